@@ -1,0 +1,56 @@
+inirung bias from a supply ramp
+.include benches/fixture.sp
+.include cells/lna.sp
+
+xsupply vcc iref 0 supply vdd={vdd} tramp=100n
+xdut rfin rfout vcc 0 iref lna
+rsource rfin 0 50
+xload rfout port 0 mixer_load
+rport port 0 50
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save xsupply.vs i(v.xsupply.vsup) i(l.xdut.xle.l1) vcc iref rfout xdut.vbias xdut.emit xdut.xcore.x xdut.xcore.vcas xdut.xcore.qc xdut.xcore.refe xdut.xcore.vd xdut.xcore.qhc
+tran 0.2n 400n 0 0.5n
+
+* IDLE CURRENT
+meas tran isupply avg i(v.xsupply.vsup) from=350n to=400n
+meas tran vsupply avg v(xsupply.vs) from=350n to=400n
+meas tran iemit avg i(l.xdut.xle.l1) from=350n to=400n
+let power_mw = -isupply*vsupply*1e3
+let icore_ma = iemit*1e3
+echo "power_mw = $&power_mw"
+echo "icore_ma = $&icore_ma"
+
+* HEADROOM
+let vce_q1 = v(xdut.xcore.x) - v(xdut.emit)
+let vce_q2 = v(rfout) - v(xdut.xcore.x)
+let vce_qref = v(xdut.xcore.qc) - v(xdut.xcore.refe)
+let vce_qd = v(iref) - v(xdut.xcore.qc)
+let vce_qh = v(xdut.xcore.qhc) - v(xdut.vbias)
+let vce_qcas = v(xdut.xcore.vd)
+meas tran q1 avg vce_q1 from=350n to=400n
+meas tran q2 avg vce_q2 from=350n to=400n
+meas tran qref avg vce_qref from=350n to=400n
+meas tran qd avg vce_qd from=350n to=400n
+meas tran qh avg vce_qh from=350n to=400n
+meas tran qcas avg vce_qcas from=350n to=400n
+meas tran vcas_v avg v(xdut.xcore.vcas) from=350n to=400n
+let vce_all = vector(6)
+let vce_all[0] = q1
+let vce_all[1] = q2
+let vce_all[2] = qref
+let vce_all[3] = qd
+let vce_all[4] = qh
+let vce_all[5] = qcas
+let vce_max_v = maximum(vce_all)
+let vce_min_v = minimum(vce_all)
+echo "vce_q1 = $&q1"
+echo "vce_q2 = $&q2"
+echo "vce_qref = $&qref"
+echo "vce_max_v = $&vce_max_v"
+echo "vce_min_v = $&vce_min_v"
+echo "vcas_v = $&vcas_v"
+.endc
+.end

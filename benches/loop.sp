@@ -1,0 +1,50 @@
+inirung helper loop return ratio
+.include benches/fixture.sp
+
+* The top level is wired here by hand, as in the lna cell, with the helper
+* loop opened between IREF and the Qh base (HB)
+xsupply vcc iref 0 supply vdd={vdd}
+xladder rfin vrf base 0 ladder cc=3p l1=2.6n lg=0.35n
+xcore vcc 0 iref hb vbias vrf base emit rfout peak core
+xle emit 0 0 inductor l=0.15n
+xlpk rfout peak 0 inductor l=2n
+rsource rfin 0 50
+xload rfout port 0 mixer_load
+rport port 0 50
+
+* INJECTION
+* Voltage in series and current into the Qh base, one run each. The return
+* ratio follows from both (Tian's method), so the loading on both sides of the
+* break is kept.
+vinject hb iref dc 0 ac 1
+iinject 0 hb dc 0 ac 0
+
+.control
+set num_threads=1
+save hb iref i(vinject)
+ac dec 40 1k 100G
+let v1 = v(hb)
+let i1 = i(vinject)
+
+alter vinject ac = 0
+alter iinject ac = 1
+ac dec 40 1k 100G
+let v2 = v(hb)
+let i2 = i(vinject)
+let d = 2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2
+let loop_gain = -1/(1 - 1/d)
+let loop_mag = mag(loop_gain)
+let loop_phase = cph(loop_gain)*180/pi
+
+meas ac dc_gain find loop_mag at=1k
+meas ac dc_phase find loop_phase at=1k
+meas ac crossover when loop_mag=1 fall=1
+meas ac phase_at find loop_phase at=crossover
+let phase_margin_deg = 180 + phase_at
+let dc_gain_db = 20*log10(dc_gain)
+let crossover_mhz = crossover/1e6
+echo "dc_gain_db = $&dc_gain_db"
+echo "crossover_mhz = $&crossover_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

@@ -1,0 +1,63 @@
+Design notes
+============
+
+Each design failure met while bringing up the first circuit is kept here with
+its cause and fix. Figures come from the schematic (no layout is drawn yet),
+simulated with ``signoff sim signoff/inirung.toml BENCH --corner CORNER``
+unless a note says otherwise.
+
+S21 at 8 GHz below the row with the planned input capacitance
+-------------------------------------------------------------
+
+The first cut followed the plan with Cex = 0.8 pF (Cpi,tot near 1.05 pF),
+Le = 0.25 nH, Lpk = 2.3 nH and RL = 20 ohm. A sweep from 3.1 to 8 GHz gave
+S21 of 10.84 dB at tt and 9.97 dB at slow_hot at 8 GHz, with S11 below
+-12 dB. The cause is the bound S21 <= 100 ohm x Gm with
+Gm ~ omegaT,eff / (2 omega Rs), where the large Cex lowers omegaT,eff.
+
+Fix: Cex was cut to 0.43 pF (17 um square) and Le to 0.15 nH, which keeps the
+real part of the base impedance near 50 ohm, and the ladder was refitted
+(Cc = 3 pF, L1 = 2.6 nH, Lg = 0.35 nH, Lpk = 2 nH). The cost is IIP3, which
+falls with Cpi,tot squared; the transistor two-tone bench decided that the
+margin allows it (see the two-tone section).
+
+S11 at the fast corners after a fit at slow_hot alone
+-----------------------------------------------------
+
+A ladder fitted at slow_hot only reached -8.4 dB S11 at fast_cold, because the
+higher fT at the fast corners raises the real part. The fit now takes the worst
+of slow_hot, tt and fast_cold for both S21 and S11. The result at all five
+corners is in the README.
+
+Helper VCE above 1.5 V with its collector on VCC
+------------------------------------------------
+
+With the Qh collector on VCC, Qh saw VCC - VBIAS = 1.82 V at 2.625 V. Moving
+the collector to VCAS fixed Qh, but its 50 uA then sagged VCAS by about
+0.24 V across the divider's 3 kohm. Q1 dropped to 0.85 V and Q2 rose to
+1.53 V at slow_hot and 2.625 V.
+
+Fix: Qh takes its current from VCC through 10 kohm of rppd. The drop of 0.4
+to 0.8 V holds its VCE between 1.01 and 1.44 V, and VCAS carries only the Q2
+base current.
+
+Helper loop cannot be opened inside the core
+--------------------------------------------
+
+The helper loop runs through the IREF node, which ties the Qd collector and base,
+the 2 pF pole capacitor and the Qh base inside the core. A return-ratio bench
+needs a break in series with the loop. The Qh base was brought out as port HB,
+which the top level ties to IREF. The loop bench wires the top level itself
+with a series voltage source and a shunt current source at HB and takes the
+return ratio from both runs, so the loading on either side of the break is
+kept. A check of the formula on a one-pole VCCS loop of known return ratio
+(8.0) gave 7.9996.
+
+Pad capacitance below the plan's budget
+---------------------------------------
+
+The pad is estimated from the kit's layer stack as a 60 x 60 um TopMetal2 pad
+over a Metal1 shield (23 fF) with 6 fF of wiring. The plan allowed 150 fF for
+the pad. The ladder is fitted with the estimated value. An ESD structure on
+the pin, which the specification does not ask for, would add to it and would
+need a refit.

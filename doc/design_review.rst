@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic on the kit's
+VBIC parameters. The findings below are kept with the fix taken and the bench,
+row or pending entry that covers each one. A second review of the plan added
+cases R1 and R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Ten Nx = 10 Q1 instances give Cmu near 0.18 pF. Left out of the match,
+       it pulls the base real part to about 30 ohm and S11 to -7.4 dB at tt.
+     - serious
+     - Q1 is 50 emitter units (ten Nx = 5). Both Cmu paths are inside the
+       simulated ladder fit, which sets Le and Cex for the real part.
+     - sparam at every corner (rows s11, s11_stretch)
+   * - 2
+     - With the 50 ohm port across the load, S21 is at most 100 ohm times Gm.
+       At Cpi,tot = 1.0 pF this leaves S21 near 11 dB at 8 GHz.
+     - serious
+     - One Q2 instance, current at the power cap, and Cpi,tot cut to about
+       0.7 pF (see the design notes). The first cut at 1.05 pF gave 9.97 dB
+       at slow_hot.
+     - sparam at every corner (rows s21, s21_mismatch); tone (rows tone,
+       tone_typical)
+   * - 3
+     - The first-order IIP3 estimate gives -11 to -12.5 dBm at 3.4 GHz at the
+       cold corners, below the -10 dBm row.
+     - serious
+     - The trade is decided by a transistor two-tone bench at every corner.
+       It reads well above the estimate (design notes), so Cpi,tot was moved
+       towards gain.
+     - twotone at every corner (project row iip3_transistors); model row iip3
+       is pending until the model is built
+   * - 4
+     - The base-current helper loop has 5 to 25 degrees of phase margin.
+     - serious
+     - 40 uA standing current in Qh, 2 pF on the IREF node, 20 pF moved to VRF
+       behind Riso, 10 Riso in the Qref base line.
+     - loop at every corner (row bias_loop); tone starts from a supply ramp
+   * - 5
+     - The DC resistance of Le cuts the Q1 current by about 12 %.
+     - serious
+     - rppd of K times the Le resistance in the common Qref emitter.
+     - bias prints icore_ma at every corner; planted fault pending
+       (fault_mirror)
+   * - 6
+     - A configuration of kind models never runs DRC or LVS, so a drawn core
+       with errors would still pass.
+     - serious
+     - The drawn core gets its own configuration of kind analog with one row
+       on the core alone.
+     - pending (core_layout, core_config, fault_layout)
+   * - 7
+     - The collector noise term was counted four times too high.
+     - minor
+     - The emitter feedback halves the collector noise current.
+     - noise at every corner (row nf)
+   * - 8
+     - A resistor temp= does not give 290 K noise in ngspice 45.
+     - minor
+     - Noiseless source and load, F = 1 + v2inoise / (4 k T0 Rs).
+     - pytest: resistive pad at -40 C and 85 C
+   * - 9
+     - A 0.76 VCC cascode bias puts Q2 at 1.46 V at 2.625 V and -40 C.
+     - minor
+     - VCAS from a divider with a diode in its lower leg.
+     - bias (rows vce_max, vce_min)
+   * - 10
+     - Qref sits at about 0.7 V at -40 C and low supply.
+     - minor
+     - None needed. It reads 0.79 V there.
+     - bias (row vce_min)
+   * - 11
+     - VCAS sags across its divider.
+     - minor
+     - Qh draws its collector current from VCC through 10k, not from VCAS.
+     - bias prints vcas_v
+   * - 12
+     - RL carries 8.8 mA at fast_hot.
+     - minor
+     - RL is 12 um wide. Contacts are set when it is drawn.
+     - pending (core_layout)
+   * - 13
+     - 100 kohm across the IREF source moves IREF by 4 %.
+     - minor
+     - 1 Mohm, returned to ground.
+     - every bench through the supply fixture
+   * - 14
+     - Nets probed by a bench must be labelled in the core's top cell.
+     - minor
+     - To be done with the layout.
+     - pending (core_layout)
+   * - R1
+     - Once the core is drawn, benches that still load the schematic core
+       would hide the S21 loss of the extracted wiring.
+     - serious
+     - Once drawn, the core gets its layout key in the models configuration,
+       so every bench there simulates the extracted core at each corner, and
+       signoff fails a row whose layout or extraction is missing.
+     - pending (extracted_benches), with core_layout
+   * - R2
+     - 50 Q1 units against five Qref units (K = 10) with IREF of 350 uA give
+       3.5 mA in Q1, not 7 mA.
+     - serious
+     - K = 10 and IREF = 700 uA PTAT at 27 C, so Q1 runs at 7.0 mA. The
+       auxiliary budget is 0.9 mA and the supply power about 20 mW.
+     - bias (rows power, power_mismatch; icore_ma)

@@ -1,0 +1,23 @@
+transconductance stage with feedback resistor, S-parameters
+
+v1 e1 0 dc 0 ac 1
+r1 e1 p1 50
+v2 e2 0 dc 0 ac 0
+r2 e2 p2 50
+rin p1 0 100
+rout p2 0 200
+rfeedback p1 p2 1k
+gstage p2 0 p1 0 0.1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 100Meg 30G
+wrdata sp_port1.txt v(p1) v(p2)
+alter v1 ac = 0
+alter v2 ac = 1
+ac dec 40 100Meg 30G
+wrdata sp_port2.txt v(p1) v(p2)
+.endc
+.end
