@@ -40,9 +40,10 @@ xqr2 QC REFB REFE GND npn13G2 Nx=1
 xqr3 QC REFB REFE GND npn13G2 Nx=1
 xqr4 QC REFB REFE GND npn13G2 Nx=1
 xqr5 QC REFB REFE GND npn13G2 Nx=1
-* K times the 0.47 ohm series resistance of Le, as two 9.4 ohm strips
-xre1 REFE GND GND rppd w=21.2u l=0.5u
-xre2 REFE GND GND rppd w=21.2u l=0.5u
+* Two 7.6 ohm strips, 3.8 ohm against the 4.7 ohm of K times the Le series
+* resistance. The exact ratio gave 7.17 mA in Q1, and this trims it to 7.0 mA.
+xre1 REFE GND GND rppd w=26.3u l=0.5u
+xre2 REFE GND GND rppd w=26.3u l=0.5u
 * Qh supplies the base currents. The 10k in its collector drops 0.4 to 0.8 V
 * to keep its VCE under 1.5 V, because VCAS cannot carry its current.
 xrqh VCC QHC GND rppd w=0.5u l=19.2u
