@@ -61,3 +61,47 @@ over a Metal1 shield (23 fF) with 6 fF of wiring. The plan allowed 150 fF for
 the pad. The ladder is fitted with the estimated value. An ESD structure on
 the pin, which the specification does not ask for, would add to it and would
 need a refit.
+
+Two-tone IIP3 far above the first-order estimate
+------------------------------------------------
+
+The plan's estimate put IIP3 at 3.4 GHz at -11 to -12.5 dBm at the cold
+corners, which made it the other side of the main trade. The transistor
+two-tone bench (tones at 3.4 and 3.5 GHz, -45 and -40 dBm per tone) gives
+these figures on the current circuit, from ``signoff run
+signoff/inirung.toml`` on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IIP3 (dBm)
+     - power gain at 5 GHz (dB)
+   * - tt
+     - 2.30
+     - 16.27
+   * - slow_cold
+     - -0.91
+     - 15.61
+   * - slow_hot
+     - 2.58
+     - 15.41
+   * - fast_hot
+     - 3.65
+     - 16.91
+   * - fast_cold
+     - -1.21
+     - 17.07
+
+The worse of the two IM3 products sets each figure. The margin of 8.8 dB at
+fast_cold is what allowed Cex to drop from 0.8 to 0.43 pF for gain.
+
+The first choice of levels, -30 and -25 dBm per tone, was not cubic. A sweep on
+an earlier version of the circuit showed a null in the lower IM3 product near
+-25 dBm, with slopes of 0.3 and 2.1 dB/dB. The bench now uses -45 and -40 dBm,
+where both slopes lie between 2.94 and 2.99 dB/dB at every corner, and the
+measurement refuses a slope more than 0.3 dB/dB from 3.
+
+Uneven time steps raised the numerical floor under the IM3 products to about
+-140 dBm. The bench holds the step at 3 ps (trtol 7000 with reltol 1e-7),
+which puts the floor near -210 dBm, 76 to 90 dB under the products.

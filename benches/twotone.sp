@@ -1,0 +1,43 @@
+inirung two-tone intermodulation at 3.4 and 3.5 GHz from a supply ramp
+.include benches/fixture.sp
+.include cells/lna.sp
+
+* SOURCE
+* Two tones of equal available power from 50 ohm, switched on at 200 ns. The
+* start is a whole number of periods of both, so they rise in phase.
+.param pin_dbm = -45
+.param emf = {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
+vlower src mid dc 0 sin(0 {emf} 3.4g 200n)
+vupper mid 0 dc 0 sin(0 {emf} 3.5g 200n)
+rsource src rfin 50
+
+* AMPLIFIER AND LOAD
+xsupply vcc iref 0 supply vdd={vdd} tramp=100n
+xdut rfin rfout vcc 0 iref lna
+xload rfout port 0 mixer_load
+rport port 0 50
+
+* Newton is held to reltol 1e-7 and 1 nV while trtol 7000 keeps the truncation
+* bound of reltol 1e-4. Every step then stays at the 3 ps maximum, because
+* uneven steps raise the floor under the IM3 products by some 30 dB. The tight
+* Newton limits take the floor from about -170 to -210 dBm.
+.options method=gear reltol=1e-7 trtol=7000 vntol=1e-9 abstol=1e-15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save src port
+
+* LEVELS
+* -45 and -40 dBm per tone, in the order rfmeas.tones expects. Both must lie
+* where IM3 rises 3 dB per dB, which rfmeas.tones checks.
+tran 3p 400n 330n
+wrdata twotone_1.txt v(src) v(port)
+alterparam pin_dbm = -40
+reset
+tran 3p 400n 330n
+wrdata twotone_2.txt v(src) v(port)
+.endc
+.end

@@ -1,0 +1,411 @@
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from .spice import SpiceOutputError
+
+SOURCE_OHMS = 50.0
+PORT_OHMS = 50.0
+VECTORS = ("v(src)", "v(port)")  # source EMF, port voltage
+
+# TONE BENCH
+TONE_FILE = "tone.txt"
+TONE_HZ = 5e9
+TONE_PAVAIL_DBM = -30.0
+
+# TWO-TONE BENCH
+TWOTONE_FILES = ("twotone_1.txt", "twotone_2.txt")
+TWOTONE_HZ = (3.4e9, 3.5e9)
+TWOTONE_PAVAIL_DBM = (-45.0, -40.0)  # per tone, one entry per file
+
+# WINDOWS
+# Both benches start their tones at 200 ns and stop at 400 ns. The figures
+# come from the last window, and the window 40 ns earlier must agree with it.
+WINDOW = (380e-9, 400e-9)
+REFERENCE_WINDOW = (340e-9, 360e-9)
+
+# LIMITS
+SAMPLE_STEP = 1e-12  # uniform grid for the FFT
+MIN_POINTS_PER_PERIOD = 50  # simulator steps per period of the highest tone
+TIME_TOLERANCE = 1e-15
+BIN_TOLERANCE = 1e-6
+LEVEL_TOLERANCE_DB = 0.01
+SETTLED_GAIN_DB = 0.01
+SETTLED_IM3_DB = 0.1  # over 40 ns, under 0.02 dB of IIP3 left for a 30 ns bias settling
+DC_FRACTION = 0.01
+FLOOR_MARGIN_DB = 40.0
+SLOPE_TOLERANCE = 0.3
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+# READER
+def read_transient(path, vectors, start, stop):
+    """Time and vectors of a wrdata file written with wr_singlescale and
+    wr_vecnames, checked whole before anything is returned."""
+    path = Path(path)
+    vectors = [name.lower() for name in vectors]
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise SpiceOutputError(path, "file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceOutputError(path, f"cannot read ({error})") from None
+
+    if not text.strip():
+        raise SpiceOutputError(path, "file is empty")
+    if not text.endswith("\n"):
+        raise SpiceOutputError(path, "truncated inside the last line (no final newline)")
+    lines = text[:-1].split("\n")
+
+    # HEADER
+    expected = ["time"] + vectors
+    header = lines[0].split()
+    if header != expected:
+        raise SpiceOutputError(
+            path, f"header {' '.join(header)!r} is not {' '.join(expected)!r}")
+
+    # ROWS
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != len(expected):
+            raise SpiceOutputError(
+                path, f"line {number} has {len(tokens)} columns, expected {len(expected)}")
+        for token in tokens:
+            if not NUMBER.fullmatch(token):
+                raise SpiceOutputError(path, f"line {number}: {token!r} is not a number")
+        row = [float(token) for token in tokens]
+        if not all(math.isfinite(value) for value in row):
+            raise SpiceOutputError(path, f"line {number} holds a value out of range")
+        rows.append(row)
+    if len(rows) < 4:
+        raise SpiceOutputError(path, f"{len(rows)} data lines, too few for a waveform")
+    data = np.array(rows)
+    time = data[:, 0]
+
+    # TIME SPAN
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0)) + 3
+        raise SpiceOutputError(path, f"time does not increase at line {bad}")
+    if time[0] > start + TIME_TOLERANCE:
+        raise SpiceOutputError(
+            path, f"data starts at {time[0]:.6g} s, after the window start {start:.6g} s")
+    if time[-1] < stop - TIME_TOLERANCE:
+        raise SpiceOutputError(
+            path, f"data stops at {time[-1]:.6g} s, before the window end {stop:.6g} s")
+
+    return time, {name: data[:, 1 + index] for index, name in enumerate(vectors)}
+
+
+# SPECTRUM
+@dataclass(frozen=True)
+class Spectrum:
+    resolution: float
+    phasors: np.ndarray  # peak amplitude per bin, DC in bin 0
+
+    def bin(self, frequency):
+        position = frequency / self.resolution
+        index = int(round(position))
+        if abs(position - index) > BIN_TOLERANCE or not 0 < index < len(self.phasors):
+            raise ValueError(
+                f"{frequency:.6g} Hz is not a bin of a {1 / self.resolution:.6g} s window")
+        return index
+
+    def amplitude(self, frequency):
+        return float(abs(self.phasors[self.bin(frequency)]))
+
+    @property
+    def dc(self):
+        return float(self.phasors[0].real)
+
+
+def spectrum(time, values, start, stop, max_step=None):
+    """FFT of a window of a waveform on the simulator's own time points.
+
+    The points are resampled on a uniform grid by a cubic spline, whose error
+    stays far below that of linear interpolation at a few dozen points per
+    period. The window must hold a whole number of periods of every tone read.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not stop > start:
+        raise ValueError(f"window {start:.6g} to {stop:.6g} s is empty")
+    if time[0] > start + TIME_TOLERANCE or time[-1] < stop - TIME_TOLERANCE:
+        raise ValueError(
+            f"waveform from {time[0]:.6g} to {time[-1]:.6g} s does not cover "
+            f"the window {start:.6g} to {stop:.6g} s")
+
+    inside = (time >= start - TIME_TOLERANCE) & (time <= stop + TIME_TOLERANCE)
+    if max_step is not None:
+        coarsest = float(np.max(np.diff(time[inside]))) if inside.sum() > 1 else math.inf
+        if coarsest > max_step * (1 + 1e-9):
+            raise ValueError(
+                f"time step {coarsest:.3g} s in the window is coarser than {max_step:.3g} s")
+
+    width = stop - start
+    count = int(round(width / SAMPLE_STEP))
+    grid = start + width * np.arange(count) / count
+    samples = CubicSpline(time, values)(grid)
+
+    phasors = np.fft.rfft(samples) / count
+    phasors[1:] *= 2
+    return Spectrum(resolution=1 / width, phasors=phasors)
+
+
+def power_dbm(amplitude, ohms=PORT_OHMS):
+    if amplitude == 0:
+        return -math.inf
+    return 10 * math.log10(amplitude ** 2 / (2 * ohms) / 1e-3)
+
+
+def available_dbm(emf_amplitude, ohms=SOURCE_OHMS):
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * ohms) / 1e-3)
+
+
+def largest_step(frequencies):
+    return 1 / (max(frequencies) * MIN_POINTS_PER_PERIOD)
+
+
+def check_level(name, measured_dbm, nominal_dbm):
+    if abs(measured_dbm - nominal_dbm) > LEVEL_TOLERANCE_DB:
+        raise ValueError(
+            f"{name} source tone is {measured_dbm:.4f} dBm available, "
+            f"not the {nominal_dbm:g} dBm that the figures assume")
+
+
+def check_dc_block(result, label):
+    # A DC block still charging drives a DC current into the port resistor.
+    if abs(result.port_dc) > DC_FRACTION * result.port_amplitude:
+        raise ValueError(
+            f"{label}: port holds {result.port_dc:.3g} V DC against a "
+            f"{result.port_amplitude:.3g} V tone, the DC block has not settled")
+
+
+# ONE TONE
+@dataclass(frozen=True)
+class ToneResult:
+    pavail_dbm: float
+    pout_dbm: float
+    gain_db: float
+    port_dc: float
+    port_amplitude: float
+
+
+def measure_tone(time, emf, port, window, frequency=TONE_HZ):
+    step = largest_step([frequency])
+    source = spectrum(time, emf, *window, max_step=step)
+    output = spectrum(time, port, *window, max_step=step)
+    pavail = available_dbm(source.amplitude(frequency))
+    pout = power_dbm(output.amplitude(frequency))
+    return ToneResult(pavail_dbm=pavail, pout_dbm=pout, gain_db=pout - pavail,
+                      port_dc=output.dc, port_amplitude=output.amplitude(frequency))
+
+
+def tone_figures(path, window=WINDOW, reference=REFERENCE_WINDOW,
+                 frequency=TONE_HZ, nominal_dbm=TONE_PAVAIL_DBM):
+    time, vectors = read_transient(path, VECTORS, min(window[0], reference[0]),
+                                   max(window[1], reference[1]))
+    final = measure_tone(time, vectors["v(src)"], vectors["v(port)"], window, frequency)
+    earlier = measure_tone(time, vectors["v(src)"], vectors["v(port)"], reference, frequency)
+
+    check_level("the", final.pavail_dbm, nominal_dbm)
+    for result, label in ((final, "final window"), (earlier, "reference window")):
+        check_dc_block(result, label)
+    drift = final.gain_db - earlier.gain_db
+    if abs(drift) > SETTLED_GAIN_DB:
+        raise ValueError(
+            f"gain moved by {drift:.4f} dB between the reference and final windows, "
+            f"the bias has not settled")
+
+    return {
+        "gain_db": final.gain_db,
+        "pout_dbm": final.pout_dbm,
+        "settle_gain_db": drift,
+    }
+
+
+# TWO TONES
+def im3_frequencies(frequencies):
+    lower, upper = frequencies
+    return 2 * lower - upper, 2 * upper - lower
+
+
+@dataclass(frozen=True)
+class TwoToneLevel:
+    pavail_dbm: tuple  # per tone
+    gain_db: tuple  # lower tone, upper tone
+    im3_dbm: tuple  # output power of the lower and upper product
+    floor_dbm: float
+    port_dc: float
+    port_amplitude: float
+
+    @property
+    def pin_dbm(self):
+        return float(np.mean(self.pavail_dbm))
+
+    @property
+    def im3_input_dbm(self):
+        # referred to the input by the mean gain of the two tones
+        gain = float(np.mean(self.gain_db))
+        return tuple(power - gain for power in self.im3_dbm)
+
+
+def measure_two_tone(time, emf, port, window, frequencies=TWOTONE_HZ):
+    products = im3_frequencies(frequencies)
+    step = largest_step(list(frequencies) + list(products))
+    source = spectrum(time, emf, *window, max_step=step)
+    output = spectrum(time, port, *window, max_step=step)
+
+    pavail = tuple(available_dbm(source.amplitude(f)) for f in frequencies)
+    gain = tuple(power_dbm(output.amplitude(f)) - p for f, p in zip(frequencies, pavail))
+    im3 = tuple(power_dbm(output.amplitude(f)) for f in products)
+
+    # Every mixing product of the two tones lies on a multiple of their
+    # spacing. With a window of at least two beat periods, the bins halfway
+    # between hold only what is not periodic, so their median is the floor.
+    spacing = frequencies[1] - frequencies[0]
+    beats = round(spacing / output.resolution)
+    if beats < 2 or abs(spacing / output.resolution - beats) > BIN_TOLERANCE:
+        raise ValueError(
+            f"window of {1 / output.resolution:.6g} s is not a whole number "
+            f"of at least two beat periods")
+    top = min(len(output.phasors) - 1, output.bin(max(products)) * 3)
+    between = [index for index in range(1, top) if index % beats]
+    floor = power_dbm(float(np.median(np.abs(output.phasors[between]))))
+
+    return TwoToneLevel(pavail_dbm=pavail, gain_db=gain, im3_dbm=im3, floor_dbm=floor,
+                        port_dc=output.dc,
+                        port_amplitude=min(output.amplitude(f) for f in frequencies))
+
+
+def intercept(levels):
+    """Input IP3 of each product and the IM3 slopes from two or more levels.
+
+    The fundamental and the IM3 product are fitted, by least squares over the
+    levels, with lines of the small-signal slopes 1 and 3 in dB per dB. They
+    meet at the mean of the single-level intercepts Pin + (Pin - Pim3,in)/2.
+    The measured slope is returned so that the caller can check that the
+    levels lie where those slopes hold.
+    """
+    if len(levels) < 2:
+        raise ValueError("the slope needs at least two input levels")
+    pin = np.array([level.pin_dbm for level in levels])
+    if np.ptp(pin) < 1:
+        raise ValueError("input levels less than 1 dB apart")
+
+    iip3, slope = [], []
+    for product in range(2):
+        referred = np.array([level.im3_input_dbm[product] for level in levels])
+        output = np.array([level.im3_dbm[product] for level in levels])
+        iip3.append(float(np.mean(pin + (pin - referred) / 2)))
+        slope.append(float(np.polyfit(pin, output, 1)[0]))
+    return tuple(iip3), tuple(slope)
+
+
+def twotone_figures(paths, window=WINDOW, reference=REFERENCE_WINDOW,
+                    frequencies=TWOTONE_HZ, nominal_dbm=TWOTONE_PAVAIL_DBM):
+    if len(paths) != len(nominal_dbm):
+        raise ValueError(f"{len(paths)} files for {len(nominal_dbm)} input levels")
+    span = (min(window[0], reference[0]), max(window[1], reference[1]))
+
+    levels, settle, margin = [], 0.0, math.inf
+    for path, nominal in zip(paths, nominal_dbm):
+        time, vectors = read_transient(path, VECTORS, *span)
+        final = measure_two_tone(time, vectors["v(src)"], vectors["v(port)"],
+                                 window, frequencies)
+        earlier = measure_two_tone(time, vectors["v(src)"], vectors["v(port)"],
+                                   reference, frequencies)
+        name = Path(path).name
+
+        for tone, measured in zip(("lower", "upper"), final.pavail_dbm):
+            check_level(f"{name}: {tone}", measured, nominal)
+        for result, label in ((final, "final window"), (earlier, "reference window")):
+            check_dc_block(result, f"{name}, {label}")
+
+        lowest = min(final.im3_dbm) - final.floor_dbm
+        if lowest < FLOOR_MARGIN_DB:
+            raise ValueError(
+                f"{name}: an IM3 product is only {lowest:.1f} dB above the "
+                f"{final.floor_dbm:.1f} dBm numerical floor")
+
+        gain_drift = max(abs(a - b) for a, b in zip(final.gain_db, earlier.gain_db))
+        im3_drift = max(abs(a - b) for a, b in zip(final.im3_dbm, earlier.im3_dbm))
+        if gain_drift > SETTLED_GAIN_DB or im3_drift > SETTLED_IM3_DB:
+            raise ValueError(
+                f"{name}: gain moved by {gain_drift:.4f} dB and IM3 by {im3_drift:.3f} dB "
+                f"between the reference and final windows, the bias has not settled")
+
+        levels.append(final)
+        settle = max(settle, im3_drift)
+        margin = min(margin, lowest)
+
+    (iip3_lower, iip3_upper), (slope_lower, slope_upper) = intercept(levels)
+    for name, slope in (("lower", slope_lower), ("upper", slope_upper)):
+        if abs(slope - 3) > SLOPE_TOLERANCE:
+            raise ValueError(
+                f"{name} IM3 rises {slope:.2f} dB per dB, so the input levels "
+                f"are outside the small-signal region")
+
+    figures = {
+        "iip3_dbm": min(iip3_lower, iip3_upper),
+        "iip3_lower_dbm": iip3_lower,
+        "iip3_upper_dbm": iip3_upper,
+        "im3_slope_lower_db_per_db": slope_lower,
+        "im3_slope_upper_db_per_db": slope_upper,
+        "gain_3g4_db": levels[0].gain_db[0],
+        "gain_3g5_db": levels[0].gain_db[1],
+    }
+    for number, level in enumerate(levels, start=1):
+        figures[f"pin_{number}_dbm"] = level.pin_dbm
+        figures[f"im3_lower_{number}_dbm"] = level.im3_dbm[0]
+        figures[f"im3_upper_{number}_dbm"] = level.im3_dbm[1]
+    figures["im3_floor_margin_db"] = margin
+    figures["settle_im3_db"] = settle
+    return figures
+
+
+# POST SCRIPT
+def run_directory():
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise ValueError("SIGNOFF_DIR is not set")
+    directory = Path(name)
+    if not directory.is_dir():
+        raise ValueError(f"SIGNOFF_DIR {name} is not a directory")
+    return directory
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("tone", "twotone"):
+        print("usage: python3 -m rfmeas.tones tone|twotone", file=sys.stderr)
+        return 2
+
+    try:
+        directory = run_directory()
+        if argv[0] == "tone":
+            figures = tone_figures(directory / TONE_FILE)
+        else:
+            figures = twotone_figures([directory / name for name in TWOTONE_FILES])
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is {value}, not a finite number")
+    except (SpiceOutputError, ValueError, OSError) as error:
+        print(f"rfmeas.tones {argv[0]}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
