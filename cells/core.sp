@@ -29,8 +29,9 @@ xrl PEAK VCC GND rppd w=12u l=0.66u
 xrtop VCC VCAS GND rppd w=0.5u l=8.4u
 xrbot VCAS VD GND rppd w=0.5u l=17.2u
 xqcas VD VD GND GND npn13G2 Nx=1
-* 7.4 pF
-xccas VCAS GND cap_cmim w=70u l=70u
+* Two 5 pF cells
+xccas1 VCAS GND cap_cmim w=58u l=58u
+xccas2 VCAS GND cap_cmim w=58u l=58u
 
 * BIAS MIRROR
 * Qref is five units against the 50 of Q1, K = 10

@@ -25,15 +25,11 @@ class Sweep:
     values: dict
 
 
-def read_wrdata(path, vectors, *, complex_values, start, stop, points=None):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames.
-
-    The whole file is checked before anything is returned: header names,
-    column count, number format, a final newline, a strictly increasing
-    frequency grid that covers start to stop and, if given, the point count.
-    """
+def read_table(path, expected, min_rows=1):
+    """Scale and value columns of a wrdata file written with wr_singlescale and
+    wr_vecnames, checked whole: header names, column count, number format, a
+    final newline and a strictly increasing first column."""
     path = Path(path)
-    vectors = [name.lower() for name in vectors]
     try:
         text = path.read_text(encoding="ascii")
     except FileNotFoundError:
@@ -52,8 +48,6 @@ def read_wrdata(path, vectors, *, complex_values, start, stop, points=None):
     lines = text[:-1].split("\n")
 
     # HEADER
-    width = 2 if complex_values else 1
-    expected = ["frequency"] + [name for name in vectors for _ in range(width)]
     header = lines[0].split()
     if header != expected:
         raise SpiceOutputError(
@@ -76,19 +70,34 @@ def read_wrdata(path, vectors, *, complex_values, start, stop, points=None):
                 raise SpiceOutputError(path, f"line {number}: {token!r} is out of range")
             row.append(value)
         rows.append(row)
-    if not rows:
-        raise SpiceOutputError(path, "header only, no data")
+    if len(rows) < min_rows:
+        raise SpiceOutputError(
+            path, f"{len(rows)} data lines, too few (at least {min_rows})")
 
     data = np.array(rows)
+    steps = np.diff(data[:, 0])
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0)) + 3
+        raise SpiceOutputError(path, f"{expected[0]} does not increase at line {bad}")
+    return data
+
+
+def read_wrdata(path, vectors, *, complex_values, start, stop, points=None):
+    """Read a frequency sweep written with wr_singlescale and wr_vecnames.
+
+    The whole file is checked before anything is returned: the table as
+    read_table checks it, a frequency grid that covers start to stop and, if
+    given, the point count.
+    """
+    vectors = [name.lower() for name in vectors]
+    width = 2 if complex_values else 1
+    expected = ["frequency"] + [name for name in vectors for _ in range(width)]
+    data = read_table(path, expected)
     frequency = data[:, 0]
 
     # FREQUENCY GRID
     if frequency[0] <= 0:
         raise SpiceOutputError(path, f"first frequency {frequency[0]:g} Hz is not positive")
-    steps = np.diff(frequency)
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0)) + 3
-        raise SpiceOutputError(path, f"frequency does not increase at line {bad}")
     if frequency[0] > start * (1 + FREQUENCY_RTOL):
         raise SpiceOutputError(
             path, f"grid starts at {frequency[0]:g} Hz, above the requested {start:g} Hz")

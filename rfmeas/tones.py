@@ -1,6 +1,4 @@
 import math
-import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +6,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .spice import SpiceOutputError
+from .entry import post_main
+from .spice import SpiceOutputError, read_table
 
 SOURCE_OHMS = 50.0
 PORT_OHMS = 50.0
@@ -42,59 +41,16 @@ DC_FRACTION = 0.01
 FLOOR_MARGIN_DB = 40.0
 SLOPE_TOLERANCE = 0.3
 
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-
 
 # READER
 def read_transient(path, vectors, start, stop):
     """Time and vectors of a wrdata file written with wr_singlescale and
     wr_vecnames, checked whole before anything is returned."""
-    path = Path(path)
     vectors = [name.lower() for name in vectors]
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise SpiceOutputError(path, "file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SpiceOutputError(path, f"cannot read ({error})") from None
-
-    if not text.strip():
-        raise SpiceOutputError(path, "file is empty")
-    if not text.endswith("\n"):
-        raise SpiceOutputError(path, "truncated inside the last line (no final newline)")
-    lines = text[:-1].split("\n")
-
-    # HEADER
-    expected = ["time"] + vectors
-    header = lines[0].split()
-    if header != expected:
-        raise SpiceOutputError(
-            path, f"header {' '.join(header)!r} is not {' '.join(expected)!r}")
-
-    # ROWS
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        tokens = line.split()
-        if len(tokens) != len(expected):
-            raise SpiceOutputError(
-                path, f"line {number} has {len(tokens)} columns, expected {len(expected)}")
-        for token in tokens:
-            if not NUMBER.fullmatch(token):
-                raise SpiceOutputError(path, f"line {number}: {token!r} is not a number")
-        row = [float(token) for token in tokens]
-        if not all(math.isfinite(value) for value in row):
-            raise SpiceOutputError(path, f"line {number} holds a value out of range")
-        rows.append(row)
-    if len(rows) < 4:
-        raise SpiceOutputError(path, f"{len(rows)} data lines, too few for a waveform")
-    data = np.array(rows)
+    data = read_table(path, ["time"] + vectors, min_rows=4)
     time = data[:, 0]
 
     # TIME SPAN
-    steps = np.diff(time)
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0)) + 3
-        raise SpiceOutputError(path, f"time does not increase at line {bad}")
     if time[0] > start + TIME_TOLERANCE:
         raise SpiceOutputError(
             path, f"data starts at {time[0]:.6g} s, after the window start {start:.6g} s")
@@ -373,38 +329,12 @@ def twotone_figures(paths, window=WINDOW, reference=REFERENCE_WINDOW,
 
 
 # POST SCRIPT
-def run_directory():
-    name = os.environ.get("SIGNOFF_DIR")
-    if not name:
-        raise ValueError("SIGNOFF_DIR is not set")
-    directory = Path(name)
-    if not directory.is_dir():
-        raise ValueError(f"SIGNOFF_DIR {name} is not a directory")
-    return directory
-
-
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("tone", "twotone"):
-        print("usage: python3 -m rfmeas.tones tone|twotone", file=sys.stderr)
-        return 2
-
-    try:
-        directory = run_directory()
-        if argv[0] == "tone":
-            figures = tone_figures(directory / TONE_FILE)
-        else:
-            figures = twotone_figures([directory / name for name in TWOTONE_FILES])
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is {value}, not a finite number")
-    except (SpiceOutputError, ValueError, OSError) as error:
-        print(f"rfmeas.tones {argv[0]}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("rfmeas.tones", {
+        "tone": lambda directory: tone_figures(directory / TONE_FILE),
+        "twotone": lambda directory: twotone_figures(
+            [directory / name for name in TWOTONE_FILES]),
+    }, argv)
 
 
 if __name__ == "__main__":

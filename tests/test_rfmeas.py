@@ -12,6 +12,7 @@ import skrf
 
 import rfmeas
 from rfmeas import SpiceOutputError
+import postrun
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -66,18 +67,10 @@ def read_noise(directory):
 
 
 def run_post(bench, directory):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, "-m", "rfmeas.post", bench], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
+    return postrun.run_post("rfmeas.post", bench, directory, timeout=60)
 
 
-def parse_figures(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        assert separator, f"unparsed line {line!r}"
-        figures[name] = float(value)
-    return figures
+parse_figures = postrun.parse_figures
 
 
 def pad_dtemp(temp):

@@ -9,6 +9,7 @@ import pytest
 
 from rfmeas import SpiceOutputError
 from rfmeas import tones
+import postrun
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -77,17 +78,10 @@ def shaped_level(path, pavail_dbm, gain, lower, upper, seed):
 
 
 def run_post(bench, directory):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, "-m", "rfmeas.tones", bench], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=300)
+    return postrun.run_post("rfmeas.tones", bench, directory, timeout=300)
 
 
-def parse_figures(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+parse_figures = postrun.parse_figures
 
 
 # READER
