@@ -34,13 +34,16 @@ let i2 = i(vinject)
 let d = 2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2
 let loop_gain = -1/(1 - 1/d)
 let loop_mag = mag(loop_gain)
-let loop_phase = cph(loop_gain)*180/pi
+let loop_phase = ph(loop_gain)*180/pi
 
+* The phase is read wrapped at the crossover. Below about 10 MHz the device
+* self-heating terms of the small-signal model turn the sign of the return
+* ratio, so the phase is not followed up from DC.
 meas ac dc_gain find loop_mag at=1k
 meas ac dc_phase find loop_phase at=1k
 meas ac crossover when loop_mag=1 fall=1
 meas ac phase_at find loop_phase at=crossover
-let phase_margin_deg = 180 + phase_at
+let phase_margin_deg = 180 - abs(phase_at)
 let dc_gain_db = 20*log10(dc_gain)
 let crossover_mhz = crossover/1e6
 echo "dc_gain_db = $&dc_gain_db"

@@ -105,3 +105,22 @@ measurement refuses a slope more than 0.3 dB/dB from 3.
 Uneven time steps raised the numerical floor under the IM3 products to about
 -140 dBm. The bench holds the step at 3 ps (trtol 7000 with reltol 1e-7),
 which puts the floor near -210 dBm, 76 to 90 dB under the products.
+
+Helper loop sign below 10 MHz in the AC analysis
+------------------------------------------------
+
+At 1 kHz the loop bench reads a return ratio of -672 at tt, which would mean
+positive feedback. A DC sweep of the same series source (1 mV) moves IREF by
+-0.998 mV for +1.93 uV at the Qh base, a return ratio of about +517, and a
+transient step of 1 mV at the break also settles with the opposite sign at the
+two sides. With ``selft=0`` on every npn13G2 the AC analysis gives +4300 at 1 kHz,
+with the same 318 MHz crossover and a phase margin within 0.1 degree. A DC
+sweep and a transient take their result from the converged solution, while
+the AC analysis takes it from the small-signal matrix, so we read the sign
+change as coming from the self-heating terms of that matrix. The thermal
+poles lie near 10 MHz, far below the crossover.
+
+The loop bench therefore takes the phase margin from the wrapped phase at the
+crossover and does not follow the phase up from DC. The tone bench, which
+starts from a supply ramp, shows the bias settling (the 5 GHz gain moves by
+less than 1e-4 dB between windows 40 ns apart).
