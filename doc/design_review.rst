@@ -113,4 +113,4 @@ cases R1 and R2.
      - serious
      - K = 10 and IREF = 700 uA PTAT at 27 C, so Q1 runs at 7.0 mA. The
        auxiliary budget is 0.9 mA and the supply power about 20 mW.
-     - bias (rows power, power_mismatch; icore_ma)
+     - bias (project row q1_current, rows power and power_mismatch)
