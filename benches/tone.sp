@@ -27,8 +27,8 @@ set wr_vecnames
 set numdgt=15
 save src port
 
-* rfmeas.tones reads 340 to 400 ns
-tran 2.5p 400n 330n
+* rfmeas.tones reads 540 to 600 ns
+tran 2.5p 600n 530n
 wrdata tone.txt v(src) v(port)
 .endc
 .end

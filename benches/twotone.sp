@@ -33,11 +33,11 @@ save src port
 * LEVELS
 * -45 and -40 dBm per tone, in the order rfmeas.tones expects. Both must lie
 * where IM3 rises 3 dB per dB, which rfmeas.tones checks.
-tran 3p 400n 330n
+tran 3p 600n 530n
 wrdata twotone_1.txt v(src) v(port)
 alterparam pin_dbm = -40
 reset
-tran 3p 400n 330n
+tran 3p 600n 530n
 wrdata twotone_2.txt v(src) v(port)
 .endc
 .end

@@ -124,3 +124,19 @@ The loop bench therefore takes the phase margin from the wrapped phase at the
 crossover and does not follow the phase up from DC. The tone bench, which
 starts from a supply ramp, shows the bias settling (the 5 GHz gain moves by
 less than 1e-4 dB between windows 40 ns apart).
+
+Two-tone run read before VCAS had settled
+-----------------------------------------
+
+After the VCAS decoupling grew from 7.4 to 10 pF, the clean-clone CI run
+refused the two-tone figures at slow_hot and slow_cold. IM3 moved by 0.55 dB
+at slow_hot between the windows ending at 360 and 400 ns, while the gain moved
+by 1e-4 dB. VCAS settles through the divider's 3.3 kohm and its 10.4 pF with a
+time constant near 38 ns at slow_hot (1.7232 V at 340 ns, 1.7237 V at 380 ns),
+and the IM3 products there sit near a partial cancellation that makes them
+sensitive to the 0.5 mV that VCE of Q1 still moved.
+
+Fix: the tone and two-tone benches now run to 600 ns and read 540 to 560 ns
+and 580 to 600 ns, so the windows sit more than 11 time constants after the
+supply ramp. IM3 then moves by 0.0024 dB at slow_hot and 0.0005 dB at
+slow_cold between the windows.

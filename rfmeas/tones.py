@@ -24,10 +24,12 @@ TWOTONE_HZ = (3.4e9, 3.5e9)
 TWOTONE_PAVAIL_DBM = (-45.0, -40.0)  # per tone, one entry per file
 
 # WINDOWS
-# Both benches start their tones at 200 ns and stop at 400 ns. The figures
+# Both benches start their tones at 200 ns and stop at 600 ns. The figures
 # come from the last window, and the window 40 ns earlier must agree with it.
-WINDOW = (380e-9, 400e-9)
-REFERENCE_WINDOW = (340e-9, 360e-9)
+# VCAS settles with a time constant near 40 ns at slow_hot, and IM3 moved by
+# 0.55 dB between windows that ended at 360 and 400 ns.
+WINDOW = (580e-9, 600e-9)
+REFERENCE_WINDOW = (540e-9, 560e-9)
 
 # LIMITS
 SAMPLE_STEP = 1e-12  # uniform grid for the FFT
@@ -36,7 +38,7 @@ TIME_TOLERANCE = 1e-15
 BIN_TOLERANCE = 1e-6
 LEVEL_TOLERANCE_DB = 0.01
 SETTLED_GAIN_DB = 0.01
-SETTLED_IM3_DB = 0.1  # over 40 ns, under 0.02 dB of IIP3 left for a 30 ns bias settling
+SETTLED_IM3_DB = 0.1  # over 40 ns
 DC_FRACTION = 0.01
 FLOOR_MARGIN_DB = 40.0
 SLOPE_TOLERANCE = 0.3

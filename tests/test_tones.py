@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 R = 50.0
 STEP = 3e-12
-SPAN = (330e-9, 400e-9)
+SPAN = (tones.REFERENCE_WINDOW[0] - 10e-9, tones.WINDOW[1])
 LOWER, UPPER = tones.TWOTONE_HZ
 IM3_LOWER, IM3_UPPER = 2 * LOWER - UPPER, 2 * UPPER - LOWER
 
@@ -146,7 +146,8 @@ def test_tone_level_mismatch_raises(tmp_path):
 def test_tone_drift_raises(tmp_path):
     time = time_grid()
     emf = cosine(time, 2 * matched_amplitude(-30), 5e9)
-    envelope = 0.1 * (1 - 0.2 * np.exp(-(time - 200e-9) / 40e-9))
+    start = tones.REFERENCE_WINDOW[0] - 140e-9
+    envelope = 0.1 * (1 - 0.2 * np.exp(-(time - start) / 40e-9))
     path = write_wrdata(tmp_path / "tone.txt", time, [emf, envelope * np.cos(2 * np.pi * 5e9 * time)])
     with pytest.raises(ValueError, match="bias has not settled"):
         tones.tone_figures(path)
