@@ -68,8 +68,8 @@ Two-tone IIP3 far above the first-order estimate
 The plan's estimate put IIP3 at 3.4 GHz at -11 to -12.5 dBm at the cold
 corners, which made it the other side of the main trade. The transistor
 two-tone bench (tones at 3.4 and 3.5 GHz, -45 and -40 dBm per tone) gives
-these figures on the current circuit, from ``signoff run
-signoff/inirung.toml`` on the schematic:
+these figures on the current circuit, from the ``signoff run
+signoff/inirung.toml`` of the clean-clone CI run, on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -78,20 +78,20 @@ signoff/inirung.toml`` on the schematic:
      - IIP3 (dBm)
      - power gain at 5 GHz (dB)
    * - tt
-     - 2.30
+     - 2.32
      - 16.27
    * - slow_cold
-     - -0.91
+     - -0.89
      - 15.61
    * - slow_hot
-     - 2.58
+     - 2.60
      - 15.41
    * - fast_hot
      - 3.65
-     - 16.91
+     - 16.92
    * - fast_cold
      - -1.21
-     - 17.07
+     - 17.08
 
 The worse of the two IM3 products sets each figure. The margin of 8.8 dB at
 fast_cold is what allowed Cex to drop from 0.8 to 0.43 pF for gain.

@@ -38,35 +38,36 @@ it to IREF, and the loop bench opens the loop there.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) in the run
-`signoff run signoff/inirung.toml` that `make test` makes, at the tt corner
-(2.5 V, 27 C). The worst corner of each row is in the sign-off report
-(build/signoff/inirung/report.json). The verdict of that run is SIGNOFF OPEN:
-the model rows wait for the model (see signoff/pending).
+All figures come from the schematic (no layout is drawn yet), in the run
+`signoff run signoff/inirung.toml` that `.ci/run` made through `make test` on a
+clean clone of this revision. The table gives the tt corner (2.5 V, 27 C). The
+verdict of that run is SIGNOFF OPEN, because the model rows wait for the model
+(see signoff/pending).
 
 | figure | bench | tt | limit |
 |---|---|---|---|
-| S21, lowest from 3.1 to 8 GHz | sparam | 14.29 dB | at least 11 dB |
+| S21, lowest from 3.1 to 8 GHz | sparam | 14.30 dB | at least 11 dB |
 | S21 at 5 GHz | sparam | 16.28 dB | |
-| S11, highest from 3.1 to 8 GHz | sparam | -13.39 dB | at most -8 dB |
-| Rollett K, lowest from 0.1 to 30 GHz | sparam | 1.66 | above 1 |
+| S11, highest from 3.1 to 8 GHz | sparam | -13.38 dB | at most -8 dB |
+| Rollett K, lowest from 0.1 to 30 GHz | sparam | 1.63 | above 1 |
 | abs(Delta), highest from 0.1 to 30 GHz | sparam | 0.733 | below 1 |
 | noise figure, highest from 3.1 to 8 GHz | noise | 1.55 dB | at most 5 dB |
 | noise figure at 4 GHz | noise | 1.18 dB | at most 3.5 dB (stretch) |
 | power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 16.27 dB | at least 11 dB |
-| two-tone IIP3 at 3.4 GHz | twotone | 2.3 dBm | at least -10 dBm |
+| two-tone IIP3 at 3.4 GHz | twotone | 2.32 dBm | at least -10 dBm (project row) |
 | supply power | bias | 19.68 mW | at most 22 mW |
-| Q1 current | bias | 7.01 mA | |
+| Q1 current | bias | 7.01 mA | 6.5 to 7.5 mA (project row) |
 | VCAS | bias | 1.90 V | |
-| helper loop phase margin | loop | 76.4 deg (crossover 318 MHz, DC gain 56.5 dB) | at least 45 deg |
+| helper loop phase margin | loop | 76.4 deg at 318 MHz | at least 45 deg |
 | input pin capacitance | pincap | 29 fF | at most 300 fF |
 
-Over the five corners, the same run gives S21 of at least 13.35 dB (slow_hot),
-S11 of at most -11.55 dB (slow_hot), noise figure of at most 2.26 dB
-(slow_hot), K of at least 1.33 (slow_hot), IIP3 of at least -1.21 dBm
-(fast_cold), and VCE from 0.79 to 1.44 V at the supply and temperature
-extremes. Under ten mismatch samples at tt, the supply power stays at or
-below 21.2 mW and S21 at or above 14.25 dB.
+Over the five corners, the same run gives S21 of at least 13.36 dB, S11 of at
+most -11.56 dB, a noise figure of at most 2.26 dB and K of at least 1.30 (all
+at slow_hot), an IIP3 of at least -1.21 dBm (fast_cold), a power gain at 5 GHz
+of at least 15.41 dB (slow_hot), a phase margin of at least 75.8 deg
+(slow_cold), and VCE from 0.79 to 1.44 V at the supply and temperature
+extremes. Under ten mismatch samples at tt, the supply power stays at or below
+21.28 mW and S21 at or above 14.14 dB.
 
 ## Use
 
