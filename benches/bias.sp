@@ -11,32 +11,32 @@ rport port 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save xsupply.vs i(v.xsupply.vsup) i(l.xdut.xle.l1) vcc iref rfout xdut.vbias xdut.emit xdut.xcore.x xdut.xcore.vcas xdut.xcore.qc xdut.xcore.refe xdut.xcore.vd xdut.xcore.qhc
+save xsupply.vs i(v.xsupply.vsup) i(l.xdut.xamplifier.xle.l1) vcc iref rfout xdut.xamplifier.vbias xdut.xamplifier.emit xdut.xamplifier.xcore.x xdut.xamplifier.xcore.vcas xdut.xamplifier.xcore.qc xdut.xamplifier.xcore.refe xdut.xamplifier.xcore.vd xdut.xamplifier.xcore.qhc
 tran 0.2n 400n 0 0.5n
 
 * IDLE CURRENT
 meas tran isupply avg i(v.xsupply.vsup) from=350n to=400n
 meas tran vsupply avg v(xsupply.vs) from=350n to=400n
-meas tran iemit avg i(l.xdut.xle.l1) from=350n to=400n
+meas tran iemit avg i(l.xdut.xamplifier.xle.l1) from=350n to=400n
 let power_mw = -isupply*vsupply*1e3
 let icore_ma = iemit*1e3
 echo "power_mw = $&power_mw"
 echo "icore_ma = $&icore_ma"
 
 * HEADROOM
-let vce_q1 = v(xdut.xcore.x) - v(xdut.emit)
-let vce_q2 = v(rfout) - v(xdut.xcore.x)
-let vce_qref = v(xdut.xcore.qc) - v(xdut.xcore.refe)
-let vce_qd = v(iref) - v(xdut.xcore.qc)
-let vce_qh = v(xdut.xcore.qhc) - v(xdut.vbias)
-let vce_qcas = v(xdut.xcore.vd)
+let vce_q1 = v(xdut.xamplifier.xcore.x) - v(xdut.xamplifier.emit)
+let vce_q2 = v(rfout) - v(xdut.xamplifier.xcore.x)
+let vce_qref = v(xdut.xamplifier.xcore.qc) - v(xdut.xamplifier.xcore.refe)
+let vce_qd = v(iref) - v(xdut.xamplifier.xcore.qc)
+let vce_qh = v(xdut.xamplifier.xcore.qhc) - v(xdut.xamplifier.vbias)
+let vce_qcas = v(xdut.xamplifier.xcore.vd)
 meas tran q1 avg vce_q1 from=350n to=400n
 meas tran q2 avg vce_q2 from=350n to=400n
 meas tran qref avg vce_qref from=350n to=400n
 meas tran qd avg vce_qd from=350n to=400n
 meas tran qh avg vce_qh from=350n to=400n
 meas tran qcas avg vce_qcas from=350n to=400n
-meas tran vcas_v avg v(xdut.xcore.vcas) from=350n to=400n
+meas tran vcas_v avg v(xdut.xamplifier.xcore.vcas) from=350n to=400n
 let vce_all = vector(6)
 let vce_all[0] = q1
 let vce_all[1] = q2

@@ -1,13 +1,10 @@
 inirung helper loop return ratio
 .include benches/fixture.sp
+.include cells/lna.sp
 
-* The top level is wired here by hand, as in the lna cell, with the helper
-* loop opened between IREF and the Qh base (HB)
+* The helper loop is opened between IREF and the Qh base (HB)
 xsupply vcc iref 0 supply vdd={vdd}
-xladder rfin vrf base 0 ladder cc=3p l1=2.6n lg=0.35n
-xcore vcc 0 iref hb vbias vrf base emit rfout peak core
-xle emit 0 0 inductor l=0.15n
-xlpk rfout peak 0 inductor l=2n
+xdut rfin rfout vcc 0 iref hb amplifier
 rsource rfin 0 50
 xload rfout port 0 mixer_load
 rport port 0 50

@@ -46,11 +46,11 @@ Helper loop cannot be opened inside the core
 
 The helper loop runs through the IREF node, which ties the Qd collector and base,
 the 2 pF pole capacitor and the Qh base inside the core. A return-ratio bench
-needs a break in series with the loop. The Qh base was brought out as port HB,
-which the top level ties to IREF. The loop bench wires the top level itself
-with a series voltage source and a shunt current source at HB and takes the
-return ratio from both runs, so the loading on either side of the break is
-kept. A check of the formula on a one-pole VCCS loop of known return ratio
+needs a break in series with the loop. The Qh base was brought out as port HB. The top level lna instantiates
+``amplifier``, which holds the ladder, the core and the inductors, with HB tied
+to IREF. The loop bench instantiates ``amplifier`` with a series voltage
+source and a shunt current source at HB and takes the return ratio from both
+runs, so the loading on either side of the break is kept. A check of the formula on a one-pole VCCS loop of known return ratio
 (8.0) gave 7.9996.
 
 Pad capacitance below the plan's budget

@@ -23,10 +23,10 @@ input (100 fF) with a 50 ohm port in parallel.
 | core | cells/core.sp | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), VCAS divider, base-current compensated mirror (Qref, Qd, Qh), Riso, RL, decoupling, estimated wire loads |
 | ladder | cells/ladder.sp | pad and wiring capacitance, Cc, L1, Lg |
 | inductor | cells/inductor.sp | lumped spiral, Q = 10 at 5 GHz, 5 fF/nH at each end |
-| lna | cells/lna.sp | top level: ladder, core, Le = 0.15 nH, Lpk = 2 nH |
+| lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH and Lpk = 2 nH |
 
 The core's port HB is the base of the helper transistor Qh. The top level ties
-it to IREF, and the loop bench opens the loop there.
+it to IREF, and the loop bench opens the helper loop there.
 
 | port | function |
 |---|---|
