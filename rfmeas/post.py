@@ -19,8 +19,7 @@ def sparam_figures(directory):
         "s21_5g_db": rfnet.s21_db_at(network, 5e9),
         "s22_max_db": rfnet.s22_max_db(network),
     }
-    network.write_touchstone(filename="sparam", dir=directory)
-    return figures
+    return figures, lambda folder: network.write_touchstone(filename="sparam", dir=folder)
 
 
 def noise_figures(directory):
