@@ -5,7 +5,7 @@ import sys
 
 CELL = "ladder"
 PIN = "rfin"
-GROUND_PORT = "gnd"
+GROUND_PORT = "vee"
 KIT_MIM_SCALE = 1e-6  # sf of the kit's cap_cmim, sizes in um
 
 

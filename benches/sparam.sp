@@ -20,13 +20,14 @@ set wr_singlescale
 set wr_vecnames
 save p1 p2
 
-* A 50 MHz grid puts 3.1, 4, 5 and 8 GHz on sweep points
-ac lin 599 100Meg 30G
+* A 50 MHz grid puts 3.1, 4, 5 and 8 GHz on sweep points. The sweep runs on to
+* 100 GHz for the wide stability figure.
+ac lin 1999 100Meg 100G
 wrdata sp_port1.txt v(p1) v(p2)
 
 alter vport1 ac = 0
 alter vport2 ac = 1
-ac lin 599 100Meg 30G
+ac lin 1999 100Meg 100G
 wrdata sp_port2.txt v(p1) v(p2)
 .endc
 .end

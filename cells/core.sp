@@ -1,76 +1,89 @@
-.subckt core VCC GND IREF HB VBIAS VRF BASE EMIT OUT PEAK
+.subckt core VCC VEE IREF HB VBIAS VRF BASE EMIT OUT PEAK
 
 * GAIN STAGE
 * Q1 is 50 emitter units in ten instances so that mismatch averages and Cmu
 * stays near 60 fF. It runs at 7 mA, 0.14 mA a unit.
-xq1a X BASE EMIT GND npn13G2 Nx=5
-xq1b X BASE EMIT GND npn13G2 Nx=5
-xq1c X BASE EMIT GND npn13G2 Nx=5
-xq1d X BASE EMIT GND npn13G2 Nx=5
-xq1e X BASE EMIT GND npn13G2 Nx=5
-xq1f X BASE EMIT GND npn13G2 Nx=5
-xq1g X BASE EMIT GND npn13G2 Nx=5
-xq1h X BASE EMIT GND npn13G2 Nx=5
-xq1i X BASE EMIT GND npn13G2 Nx=5
-xq1j X BASE EMIT GND npn13G2 Nx=5
+xq1a X BASE EMIT VEE npn13G2 Nx=5
+xq1b X BASE EMIT VEE npn13G2 Nx=5
+xq1c X BASE EMIT VEE npn13G2 Nx=5
+xq1d X BASE EMIT VEE npn13G2 Nx=5
+xq1e X BASE EMIT VEE npn13G2 Nx=5
+xq1f X BASE EMIT VEE npn13G2 Nx=5
+xq1g X BASE EMIT VEE npn13G2 Nx=5
+xq1h X BASE EMIT VEE npn13G2 Nx=5
+xq1i X BASE EMIT VEE npn13G2 Nx=5
+xq1j X BASE EMIT VEE npn13G2 Nx=5
 * Cex tops the input capacitance up to about 0.7 pF, which with Le = 0.15 nH
 * puts the real part of the base impedance near 50 ohm (0.44 pF)
 xcex BASE EMIT cap_cmim w=17u l=17u
 * One Q2 instance keeps the capacitance on OUT low (0.7 mA a unit)
-xq2 OUT VCAS X GND npn13G2 Nx=10
+xq2 OUT VCAS X VEE npn13G2 Nx=10
 
 * LOAD
 * 20 ohm, 12 um wide for 8.8 mA at fast_hot
-xrl PEAK VCC GND rppd w=12u l=0.66u
+xrl PEAK VCC VEE rppd w=12u l=0.66u
+
+* OUTPUT DAMPING
+* Ground inductance moves the Q2 base with the load current, and Q2 turns that
+* into collector current through the X capacitance, a negative output
+* resistance above 20 GHz. 100 ohm in series with 50 fF damps it out of band.
+xrdamp OUT ODAMP VEE rppd w=2u l=0.5u
+xcdamp ODAMP VEE cap_cmim w=5.8u l=5.8u
 
 * CASCODE BIAS
 * VCAS = VBE + 0.67 (VCC - VBE) from a 4.5k over 9.1k divider with a diode in
 * its lower leg, so both VCE follow VBE over temperature. About 120 uA.
-xrtop VCC VCAS GND rppd w=0.5u l=8.4u
-xrbot VCAS VD GND rppd w=0.5u l=17.2u
-xqcas VD VD GND GND npn13G2 Nx=1
+xrtop VCC VCAS VEE rppd w=0.5u l=8.4u
+xrbot VCAS VD VEE rppd w=0.5u l=17.2u
+xqcas VD VD VEE VEE npn13G2 Nx=1
 * Two 5 pF cells
-xccas1 VCAS GND cap_cmim w=58u l=58u
-xccas2 VCAS GND cap_cmim w=58u l=58u
+xccas1 VCAS VEE cap_cmim w=58u l=58u
+xccas2 VCAS VEE cap_cmim w=58u l=58u
 
 * BIAS MIRROR
 * Qref is five units against the 50 of Q1, K = 10
-xqd IREF IREF QC GND npn13G2 Nx=1
-xqr1 QC REFB REFE GND npn13G2 Nx=1
-xqr2 QC REFB REFE GND npn13G2 Nx=1
-xqr3 QC REFB REFE GND npn13G2 Nx=1
-xqr4 QC REFB REFE GND npn13G2 Nx=1
-xqr5 QC REFB REFE GND npn13G2 Nx=1
-* Two 7.6 ohm strips, 3.8 ohm against the 4.7 ohm of K times the Le series
-* resistance. The exact ratio gave 7.17 mA in Q1, and this trims it to 7.0 mA.
-xre1 REFE GND GND rppd w=26.3u l=0.5u
-xre2 REFE GND GND rppd w=26.3u l=0.5u
+xqd IREF IREF QC VEE npn13G2 Nx=1
+xqr1 QC REFB REFE VEE npn13G2 Nx=1
+xqr2 QC REFB REFE VEE npn13G2 Nx=1
+xqr3 QC REFB REFE VEE npn13G2 Nx=1
+xqr4 QC REFB REFE VEE npn13G2 Nx=1
+xqr5 QC REFB REFE VEE npn13G2 Nx=1
+* Each Qref has its own 19 ohm, two 38 ohm strips in parallel beside it, so the
+* REFE strap that joins the emitters carries almost no current and its wiring
+* stays out of the mirror ratio. 3.8 ohm in all against the 4.7 ohm of K times
+* the Le series resistance, trimmed for 7.0 mA in Q1.
+xre1a REFE VEE VEE rppd w=5.26u l=0.5u
+xre1b REFE VEE VEE rppd w=5.26u l=0.5u
+xre2a REFE VEE VEE rppd w=5.26u l=0.5u
+xre2b REFE VEE VEE rppd w=5.26u l=0.5u
+xre3a REFE VEE VEE rppd w=5.26u l=0.5u
+xre3b REFE VEE VEE rppd w=5.26u l=0.5u
+xre4a REFE VEE VEE rppd w=5.26u l=0.5u
+xre4b REFE VEE VEE rppd w=5.26u l=0.5u
+xre5a REFE VEE VEE rppd w=5.26u l=0.5u
+xre5b REFE VEE VEE rppd w=5.26u l=0.5u
 * Qh supplies the base currents. The 10k in its collector drops 0.4 to 0.8 V
 * to keep its VCE under 1.5 V, because VCAS cannot carry its current.
-xrqh VCC QHC GND rppd w=0.5u l=19.2u
-xqh QHC HB VBIAS GND npn13G2 Nx=1
+xrqh VCC QHC VEE rppd w=0.5u l=19.2u
+xqh QHC HB VBIAS VEE npn13G2 Nx=1
 * 21k pull-down for a 40 uA standing current in Qh
-xrpd VBIAS GND GND rppd w=0.5u l=40u
+xrpd VBIAS VEE VEE rppd w=0.5u l=40u
 * Riso = 200 ohm to the decoupled VRF and 10 Riso in the Qref base line, so the
 * base-current drops match
-xriso VBIAS VRF GND rppd w=1u l=0.5u
-xrisok VBIAS REFB GND rppd w=0.5u l=3.6u
+xriso VBIAS VRF VEE rppd w=1u l=0.5u
+xrisok VBIAS REFB VEE rppd w=0.5u l=3.6u
 * 2 pF dominant pole of the helper loop
-xccomp IREF GND cap_cmim w=36.5u l=36.5u
+xccomp IREF VEE cap_cmim w=36.5u l=36.5u
 
 * DECOUPLING
 * Three 5 pF cells on VRF and on VCC
-xcrf1 VRF GND cap_cmim w=58u l=58u
-xcrf2 VRF GND cap_cmim w=58u l=58u
-xcrf3 VRF GND cap_cmim w=58u l=58u
-xcvcc1 VCC GND cap_cmim w=58u l=58u
-xcvcc2 VCC GND cap_cmim w=58u l=58u
-xcvcc3 VCC GND cap_cmim w=58u l=58u
-
-* WIRE LOADS
-* Estimates until the core is drawn and extracted
-xwbase BASE GND cparasitic c=15f
-xwemit EMIT GND cparasitic c=15f
-xwout OUT GND cparasitic c=15f
-xwvrf VRF GND cparasitic c=10f
+xcrf1 VRF VEE cap_cmim w=58u l=58u
+xcrf2 VRF VEE cap_cmim w=58u l=58u
+xcrf3 VRF VEE cap_cmim w=58u l=58u
+* 25 ohm in series with one VCC cell damps the supply bond wire against the
+* 15 pF, which rang at 1.3 GHz with 60 ohm and a Q of 7
+xrvccd VCC VCCD VEE rppd w=8u l=0.5u
+xcvcc1 VCCD VEE cap_cmim w=58u l=58u
+xcvcc2 VCC VEE cap_cmim w=58u l=58u
+xcvcc3 VCC VEE cap_cmim w=58u l=58u
 .ends core

@@ -4,7 +4,7 @@ from . import network as rfnet
 from . import noise as rfnoise
 from .entry import post_main
 
-SPARAM_RANGE = (100e6, 30e9)
+SPARAM_RANGE = (100e6, 100e9)
 
 
 def sparam_figures(directory):
@@ -16,6 +16,7 @@ def sparam_figures(directory):
         "s11_max_db": rfnet.s11_max_db(network),
         "k_min": rfnet.k_min(network),
         "delta_max": rfnet.delta_max(network),
+        "k_min_100g": rfnet.k_min(network, *rfnet.WIDE_STABILITY_BAND),
         "s21_5g_db": rfnet.s21_db_at(network, 5e9),
         "s22_max_db": rfnet.s22_max_db(network),
     }

@@ -42,7 +42,7 @@ def test_series_capacitor_is_left_out(tmp_path):
 def test_kit_mim_to_ground_counts_with_area_and_perimeter(tmp_path):
     # 10 um square: 1.5 fF/um2 x 100 um2 + 0.04 fF/um x 40 um = 151.6 fF
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(LADDER.replace("Cplate", "xshunt RFIN GND cap_cmim w=10u l=10u\nCplate"))
+    netlist.write_text(LADDER.replace("Cplate", "xshunt RFIN VEE cap_cmim w=10u l=10u\nCplate"))
     assert rfin_ff(run_pincap(netlist, kit_header(tmp_path))) == pytest.approx(180.6, abs=0.1)
 
 
@@ -53,10 +53,10 @@ def test_parameter_expression_is_evaluated(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    ("Cpad RFIN GND 23f", "Rleak RFIN GND 1Meg"),
-    ("Cpad RFIN GND 23f", "xesd RFIN GND inductor l=1n"),
+    ("Cpad RFIN VEE 23f", "Rleak RFIN VEE 1Meg"),
+    ("Cpad RFIN VEE 23f", "xesd RFIN VEE inductor l=1n"),
     (".subckt ladder", ".subckt other"),
-    ("Cpad RFIN GND 23f\nCwire RFIN GND {wire}", "Cpad RFIN GND {missing}"),
+    ("Cpad RFIN VEE 23f\nCwire RFIN VEE {wire}", "Cpad RFIN VEE {missing}"),
 ])
 def test_unreadable_ladder_fails(tmp_path, change):
     netlist = tmp_path / "cells.spice"

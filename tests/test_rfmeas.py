@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 Z0 = 50.0
-SPARAM_START, SPARAM_STOP, SPARAM_POINTS = 100e6, 30e9, 100  # ac dec 40
+SPARAM_START, SPARAM_STOP, SPARAM_POINTS = 100e6, 100e9, 121  # ac dec 40
 NOISE_START, NOISE_STOP, NOISE_POINTS = 3.1e9, 8e9, 50  # noise lin 50
 
 
@@ -325,6 +325,15 @@ def test_worst_stability_ignores_points_outside_band(order):
     assert rfmeas.delta_max(network, 1e9, 3e9) == pytest.approx(UNSTABLE_DELTA, abs=1e-9)
 
 
+def test_wide_stability_sees_above_30_ghz():
+    # unstable at 60 GHz only: the 30 GHz figure misses it, the wide one does not
+    network = two_port([0.1e9, 30e9, 60e9, 100e9],
+                       [AMPLIFIER_MATRIX, PAD_MATRIX, UNSTABLE_MATRIX, AMPLIFIER_MATRIX])
+    assert rfmeas.k_min(network) == pytest.approx(PAD_K, abs=1e-9)
+    assert rfmeas.k_min(network, *rfmeas.network.WIDE_STABILITY_BAND) == pytest.approx(
+        UNSTABLE_K, abs=1e-9)
+
+
 def test_band_outside_grid_is_refused():
     network = two_port([1e9, 2e9], [PAD_MATRIX, AMPLIFIER_MATRIX])
     with pytest.raises(ValueError, match="does not cover"):
@@ -358,11 +367,12 @@ def test_shunt_resistor(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert list(figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max",
-                             "s21_5g_db", "s22_max_db"]
+                             "k_min_100g", "s21_5g_db", "s22_max_db"]
     half_db = 20 * math.log10(0.5)
     for name in ["s21_min_db", "s11_max_db", "s21_5g_db", "s22_max_db"]:
         assert figures[name] == pytest.approx(half_db, abs=1e-4)
     assert figures["k_min"] == pytest.approx(1.0, abs=1e-5)
+    assert figures["k_min_100g"] == pytest.approx(1.0, abs=1e-5)
     assert figures["delta_max"] == pytest.approx(0.0, abs=1e-6)
 
     touchstone = skrf.Network(str(run / "sparam.s2p"))

@@ -11,11 +11,11 @@ rshunt p2 0 25
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 40 100Meg 30G
+ac dec 40 100Meg 100G
 wrdata sp_port1.txt v(p1) v(p2)
 alter v1 ac = 0
 alter v2 ac = 1
-ac dec 40 100Meg 30G
+ac dec 40 100Meg 100G
 wrdata sp_port2.txt v(p1) v(p2)
 .endc
 .end
