@@ -29,5 +29,27 @@ test: venv
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 
+CROSSINGS_CONFIG := crossings/inirung.toml
+CROSSINGS_CORNERS := slow_cold_high fast_hot_low slow_rc_fast_hbt_hot slow_rc_fast_hbt_cold fast_rc_slow_hbt_hot fast_rc_slow_hbt_cold
+CROSSINGS_BENCHES := bias sparam ground supply loop noise pincap tone
+CROSSINGS_LOGS := $(foreach corner,$(CROSSINGS_CORNERS),$(foreach bench,$(CROSSINGS_BENCHES),build/crossings/$(corner)/$(bench).log))
+
+.PHONY: crossings
+
+# The short benches at the crossings of the corner ranges, outside CI. A run
+# counts once it printed its figures, because signoff sim also exits 1 for
+# the rows that hold at tt alone.
+crossings: venv
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j 4 $(CROSSINGS_LOGS)
+	cat $(CROSSINGS_LOGS) | grep -v "^Not a sign-off" > build/crossings/summary.txt
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@corner=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
+	signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+		--out build/crossings/$*.run > $@.part 2>&1; \
+	grep -q "^$$bench $$corner:" $@.part && mv $@.part $@
+
 clean:
 	rm -rf build

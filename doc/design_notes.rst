@@ -140,3 +140,164 @@ Fix: the tone and two-tone benches now run to 600 ns and read 540 to 560 ns
 and 580 to 600 ns, so the windows sit more than 11 time constants after the
 supply ramp. IM3 then moves by 0.0024 dB at slow_hot and 0.0005 dB at
 slow_cold between the windows.
+
+Negative output resistance with ground inductance
+-------------------------------------------------
+
+With 50 pH between the amplifier's VEE and the bench ground (bench
+``ground``), the first circuit read K = -0.62 at tt and -0.56 at slow_hot,
+lowest at 30 GHz, with S22 above 0 dB from about 23 GHz. The load current
+returns to the amplifier through that inductance, so VEE moves with it, and
+the Q2 base moves with VEE because both VCAS cells return there. Q2 works as
+a follower into the capacitance of the X node, so its collector current
+follows the base with a gain near jw Cx. The loop through the load is then
+close to -w^2 Lg Cx, which reads as a negative conductance at the output at
+the top of the sweep.
+
+We traced it in scratch copies at tt with 50 pH:
+
+- The VCAS cells returned to the bench ground instead of VEE gave K = 1.14,
+  which places the loop at the Q2 base.
+- A base stopper on Q2 of 50, 100, 200 and 500 ohm gave K = -0.08, 0.10, 0.34
+  and 0.51, and took S11 to -11.5, -11.1, -10.2 and -7.8 dB.
+- 10 ohm in series with the VCAS cells gave K = -0.59.
+- An RC from OUT to VEE damps the loop where it closes. A scan of R from
+  50 to 200 ohm and C from 50 to 200 fF held K between 1.21 and 1.42 at tt,
+  slow_hot and fast_cold, except 50 ohm with 50 fF (0.82 at tt and 0.52 at
+  fast_cold). The S21 cost at 8 GHz grows with C and falls with R.
+
+Fix: xrdamp (100 ohm of rppd) in series with xcdamp (50 fF of cap_cmim) from
+OUT to VEE, the cheapest pair that held every corner. With the supply
+damping below, the ground bench reads K from 1.33 (fast_hot) to 2.11
+(slow_cold) and delta at most 0.745 at the five corners. With an ideal ground
+the S21 minimum moved from 14.30 to 14.06 dB at tt and from 13.36 to 13.05 dB
+at slow_hot, and K from 0.1 to 100 GHz is at least 5.77 (slow_hot), where the
+first circuit fell below 1 from 33.7 GHz. These figures are from
+``signoff sim`` on the schematic.
+
+Supply bond wire resonance
+--------------------------
+
+The 1 nH supply bond wire and the 15 pF on VCC gave 59.9 ohm at 1.31 GHz at
+the on-chip VCC node (bench ``supply``, tt). One of the three 5 pF cells now
+sits behind a series rppd (xrvccd). Scratch copies gave a peak of 25.1 to
+27.5 ohm over the five corners with about 20 ohm (w = 10 um), 26.5 to
+30.1 ohm with about 15 ohm (w = 14 um) and 25.8 to 26.7 ohm with about 28 ohm
+(w = 7 um). We took w = 8 um (about 25 ohm), which reads 25.3 to 26.7 ohm on
+the schematic. S21 in band moved by less than 0.02 dB.
+
+Qref emitter resistors
+----------------------
+
+Once the mirror is drawn, the five Qref spread over the Q1 array, and a
+common emitter resistor at one end would put the REFE wiring in series with
+it. Each Qref now has its own 19 ohm (two 38 ohm strips, w = 5.26 um) beside
+it, and the REFE strap joins the emitters with almost no current in it. The
+total is the 3.8 ohm of the first circuit, and Q1 still runs at 7.01 mA at
+tt.
+
+EMIT strap inside Le
+--------------------
+
+The strap that joins the Q1 emitters and leaves the core as EMIT is part of
+the degeneration. The amplifier now carries it as its own inductor (xstrap,
+0.035 nH, the same lumped model) in series with xle (0.115 nH), so the total
+is the 0.15 nH that the ladder was fitted with. The strap's value is the
+hand estimate in the layout section.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the short benches (bias, sparam, ground, supply,
+loop, noise, pincap and tone) once at six crossings of the specification's
+ranges, outside CI, from ``crossings/inirung.toml``. Process follows the
+transistors there, since the kit ties it only to the MOS and diode models.
+The figures below come from one run on the schematic of the revision that
+added the ground and supply damping, before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, wcs, 2.625 V, -40 C
+     - ff, bcs, 2.375 V, 85 C
+     - RC wcs, HBT bcs, 2.375 V, 85 C
+     - RC wcs, HBT bcs, 2.625 V, -40 C
+     - RC bcs, HBT wcs, 2.375 V, 85 C
+     - RC bcs, HBT wcs, 2.625 V, -40 C
+   * - S21 min (dB)
+     - 13.28
+     - 14.82
+     - 14.14
+     - 14.34
+     - 13.70
+     - 13.95
+   * - S11 max (dB)
+     - -11.97
+     - -12.04
+     - -12.89
+     - -12.41
+     - -12.25
+     - -12.47
+   * - NF max (dB)
+     - 1.52
+     - 1.76
+     - 1.70
+     - 1.15
+     - 2.00
+     - 1.34
+   * - K min, 50 pH ground
+     - 2.12
+     - 1.33
+     - 1.97
+     - 2.00
+     - 1.38
+     - 1.47
+   * - VCC peak (ohm)
+     - 25.4
+     - 26.7
+     - 25.3
+     - 25.4
+     - 26.7
+     - 26.7
+   * - phase margin (deg)
+     - 75.8
+     - 76.3
+     - 77.3
+     - 77.4
+     - 75.3
+     - 74.8
+   * - tone gain (dB)
+     - 15.63
+     - 16.85
+     - 16.41
+     - 16.61
+     - 15.80
+     - 16.06
+   * - Q1 current (mA)
+     - 5.47
+     - 8.33
+     - 8.43
+     - 5.50
+     - 8.25
+     - 5.40
+   * - supply power (mW)
+     - 16.19
+     - 22.18
+     - 22.35
+     - 16.28
+     - 21.99
+     - 16.12
+
+Every row that holds at every corner is met at every crossing, with the
+lowest margins in vce_max (1.438 V for Qh at ff, bcs, 85 C and 2.625 V) and in
+ground_k (1.33). K with an ideal ground stays above 15.6 to 30 GHz and above
+6.09 to 100 GHz, and the pin capacitance is 29 fF throughout.
+
+The Q1 current and the supply power are held at tt alone. Both follow the
+PTAT reference, which scales 700 uA by 0.78 at -40 C and 1.19 at 85 C, so
+the hot crossings draw 22.0 to 22.4 mW at 2.375 V. That is also true of the
+locked slow_hot corner (22.19 mW) and is the intended behaviour. Qref's VCE
+is about one VBE at any supply and reads 0.630 V at 85 C with the resistors at
+wcs and the HBTs at bcs. The headroom row holds it at -40 C, where it reads
+0.79 V, so nothing was changed.
