@@ -4,9 +4,12 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIG := signoff/inirung.toml
-BENCHES := bias sparam noise loop pincap tone twotone
+CONFIGS := signoff/inirung.toml signoff/core.toml
+BENCHES := bias sparam ground supply noise loop pincap tone twotone
 CORNER := tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON_EXE ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all benches test venv clean
 
@@ -20,14 +23,15 @@ $(VENV)/.installed:
 venv: $(VENV)/.installed
 
 # Every bench once at one corner, printing its figures
-benches: venv
+benches: venv gds
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep "^$$bench $(CORNER):" || exit 1; \
 	done
 
-test: venv
+# Both configurations run even when the first fails, so that CI reports both
+test: venv gds
 	$(PYTHON) -m pytest -q
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 CROSSINGS_CONFIG := crossings/inirung.toml
 CROSSINGS_CORNERS := slow_cold_high fast_hot_low slow_rc_fast_hbt_hot slow_rc_fast_hbt_cold fast_rc_slow_hbt_hot fast_rc_slow_hbt_cold
@@ -50,6 +54,15 @@ build/crossings/%.log:
 	signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
 		--out build/crossings/$*.run > $@.part 2>&1; \
 	grep -q "^$$bench $$corner:" $@.part && mv $@.part $@
+
+# Core layout from the kit's PCells, and its picture for the notes
+.PHONY: gds layout-png
+gds:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py
+
+layout-png: gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core_png.py
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 * own supply pin, so that IREF is counted in the supply power. The reference
 * follows the supply up to 1.5 V, because a current source with no compliance
 * would pull VCC below ground during a ramp.
-.subckt supply VCC IREF VEE vdd=2.5 iref=700u tramp=0
+.subckt supply VCC IREF VEE vdd=2.5 iref=670u tramp=0
 vsup VS VEE dc {vdd} pwl(0 0 {tramp} {vdd})
 lbond VS VB 1n
 rbond VB VCC 0.2

@@ -2,7 +2,7 @@
 
 * GAIN STAGE
 * Q1 is 50 emitter units in ten instances so that mismatch averages and Cmu
-* stays near 60 fF. It runs at 7 mA, 0.14 mA a unit.
+* stays near 60 fF. It runs at 6.7 mA, 0.13 mA a unit.
 xq1a X BASE EMIT VEE npn13G2 Nx=5
 xq1b X BASE EMIT VEE npn13G2 Nx=5
 xq1c X BASE EMIT VEE npn13G2 Nx=5
@@ -43,25 +43,26 @@ xccas2 VCAS VEE cap_cmim w=58u l=58u
 * BIAS MIRROR
 * Qref is five units against the 50 of Q1, K = 10
 xqd IREF IREF QC VEE npn13G2 Nx=1
+* Each Qref has its own emitter and its own 19 ohm, two 38 ohm strips in
+* parallel beside it, so no emitter wiring is shared and none enters the mirror
+* ratio. 3.8 ohm in all against the 4.7 ohm of K times the Le series
+* resistance keeps the ratio near 10. Separate emitters also keep the five
+* units apart in the extraction, so their mismatch averages.
 xqr1 QC REFB REFE VEE npn13G2 Nx=1
-xqr2 QC REFB REFE VEE npn13G2 Nx=1
-xqr3 QC REFB REFE VEE npn13G2 Nx=1
-xqr4 QC REFB REFE VEE npn13G2 Nx=1
-xqr5 QC REFB REFE VEE npn13G2 Nx=1
-* Each Qref has its own 19 ohm, two 38 ohm strips in parallel beside it, so the
-* REFE strap that joins the emitters carries almost no current and its wiring
-* stays out of the mirror ratio. 3.8 ohm in all against the 4.7 ohm of K times
-* the Le series resistance, trimmed for 7.0 mA in Q1.
+xqr2 QC REFB REFE2 VEE npn13G2 Nx=1
+xqr3 QC REFB REFE3 VEE npn13G2 Nx=1
+xqr4 QC REFB REFE4 VEE npn13G2 Nx=1
+xqr5 QC REFB REFE5 VEE npn13G2 Nx=1
 xre1a REFE VEE VEE rppd w=5.26u l=0.5u
 xre1b REFE VEE VEE rppd w=5.26u l=0.5u
-xre2a REFE VEE VEE rppd w=5.26u l=0.5u
-xre2b REFE VEE VEE rppd w=5.26u l=0.5u
-xre3a REFE VEE VEE rppd w=5.26u l=0.5u
-xre3b REFE VEE VEE rppd w=5.26u l=0.5u
-xre4a REFE VEE VEE rppd w=5.26u l=0.5u
-xre4b REFE VEE VEE rppd w=5.26u l=0.5u
-xre5a REFE VEE VEE rppd w=5.26u l=0.5u
-xre5b REFE VEE VEE rppd w=5.26u l=0.5u
+xre2a REFE2 VEE VEE rppd w=5.26u l=0.5u
+xre2b REFE2 VEE VEE rppd w=5.26u l=0.5u
+xre3a REFE3 VEE VEE rppd w=5.26u l=0.5u
+xre3b REFE3 VEE VEE rppd w=5.26u l=0.5u
+xre4a REFE4 VEE VEE rppd w=5.26u l=0.5u
+xre4b REFE4 VEE VEE rppd w=5.26u l=0.5u
+xre5a REFE5 VEE VEE rppd w=5.26u l=0.5u
+xre5b REFE5 VEE VEE rppd w=5.26u l=0.5u
 * Qh supplies the base currents. The 10k in its collector drops 0.4 to 0.8 V
 * to keep its VCE under 1.5 V, because VCAS cannot carry its current.
 xrqh VCC QHC VEE rppd w=0.5u l=19.2u

@@ -10,16 +10,11 @@ xcore VCC VEE IREF HB VBIAS VRF BASE EMIT RFOUT PEAK core
 
 * INDUCTORS
 * Le sets the input real part with the 0.7 pF at the base. Of its 0.15 nH,
-* 0.035 nH is the EMIT strap inside the core, carried here as its own part.
-xstrap EMIT LE VEE inductor l=0.035n
-xle LE VEE VEE inductor l=0.115n
+* 0.005 nH is the EMIT strap inside the drawn core, which extraction does not
+* see, so it is carried here as its own part.
+xstrap EMIT LE VEE inductor l=0.005n
+xle LE VEE VEE inductor l=0.145n
 * Lpk peaks the load at the top of the band
 xlpk RFOUT PEAK VEE inductor l=2n
 
-* WIRE LOADS
-* Estimates for the core's wiring until the core is drawn and extracted
-xwbase BASE VEE cparasitic c=15f
-xwemit EMIT VEE cparasitic c=15f
-xwout RFOUT VEE cparasitic c=15f
-xwvrf VRF VEE cparasitic c=10f
 .ends amplifier

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and arithmetic on the kit's
 VBIC parameters. The findings below are kept with the fix taken and the bench,
 row or pending entry that covers each one. A second review of the plan added
-cases R1 and R2.
+cases R1 and R2. A third review read the landed first circuit and the plan for
+the drawn core, with runs on scratch copies of the cells, and added cases 15
+to 26.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +116,85 @@ cases R1 and R2.
      - K = 10 and IREF = 700 uA PTAT at 27 C, so Q1 runs at 7.0 mA. The
        auxiliary budget is 0.9 mA and the supply power about 20 mW.
      - bias (project row q1_current, rows power and power_mismatch)
+   * - 15
+     - Every cell named its ground port GND, which ngspice ties to node 0, so
+       no bench could put inductance in the ground. With it renamed in a copy,
+       5 pH took K below 1 near 30 GHz and 20 pH took it below 0 with S22
+       above 0 dB.
+     - serious
+     - Ground port VEE in every cell. The load current moves the Q2 base
+       through the ground inductance, and Q2 returns it as collector current
+       through the X capacitance. 100 ohm with 50 fF from OUT to VEE damps it
+       (design notes).
+     - ground at every corner (project rows ground_k, ground_delta); sparam
+       to 100 GHz (stretch row k_wide_stretch)
+   * - 16
+     - The 1 nH supply bond wire rings with the 15 pF on VCC at 1.3 GHz,
+       60 ohm with a Q of 7.3, which put a spike in S21 and S22.
+     - serious
+     - About 25 ohm of rppd in series with one of the three VCC cells
+       (design notes).
+     - supply at every corner (project row supply_impedance)
+   * - 17
+     - Shared REFE wiring across the interleaved Qref would sit in series with
+       the 3.8 ohm compensation and move Q1 near 7.7 mA once drawn.
+     - serious
+     - Each Qref has its own 19 ohm (two strips) beside it. The REFE strap
+       only joins the emitters. The strap resistances are estimated in the
+       design notes.
+     - bias (project row q1_current); mirror row in the core's own
+       configuration
+   * - 18
+     - The EMIT strap adds 20 to 45 % to Le with an end exit, which costs 1
+       to 1.8 dB of S21 at 8 GHz.
+     - serious
+     - Compact Q1 array with a centre exit. The strap estimate is carried as
+       its own inductor inside the 0.15 nH total.
+     - sparam and noise on the extracted core at every corner
+   * - 19
+     - A fault planted only in the schematic core no longer reaches the
+       benches once they simulate the extraction.
+     - serious
+     - The mirror fault patches the layout script and the schematic alike
+       and remakes the GDS.
+     - [[fault]] mirror_series, caught by q1_current
+   * - 20
+     - Nothing showed that the benches simulate the extraction.
+     - serious
+     - The core has its layout key in the models configuration, and its wire
+       load estimates left the netlists. The run's notes name only the ladder
+       as schematic.
+     - the notes of every signoff run; one run's deck read (design notes)
+   * - 21
+     - One Via1 cut left out of a base tree floats nothing, so LVS still
+       matches.
+     - serious
+     - The layout fault cuts every Via1 of one Q1 base leaf.
+     - [[fault]] in the core's configuration, caught by lvs
+   * - 22
+     - The first interleave left the last Qref beside a dummy.
+     - minor
+     - Common-centroid order.
+     - the drawn core (design notes)
+   * - 23
+     - The X net spans the Q1 array to one Q2 instance.
+     - minor
+     - Q2 beside the spine, the net held in its capacitance budget.
+     - extracted capacitance in the design notes
+   * - 24
+     - CI built no GDS and ran only one configuration.
+     - minor
+     - The test target builds the GDS and runs both configurations.
+     - .ci/run
+   * - 25
+     - The extraction must keep ten Q1 instances, or mismatch stops
+       averaging.
+     - minor
+     - Ten instances drawn apart.
+     - extracted netlist read (design notes); sparam and bias under mismatch
+   * - 26
+     - Dummies at zero current with self-heating can stall a cold operating
+       point.
+     - minor
+     - Every terminal of a dummy on VEE.
+     - bias at slow_cold on the extracted core

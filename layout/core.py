@@ -1,0 +1,369 @@
+import math
+import os
+import sys
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# DEVICE SIZES (cells/core.sp)
+DEVICES = {
+    "q1": ("npn13G2", {"Nx": 5}),  # xq1a-j and the dummies
+    "q2": ("npn13G2", {"Nx": 10}),
+    "unit": ("npn13G2", {"Nx": 1}),  # xqd, xqr1-5, xqh, xqcas
+    "rl": ("rppd", {"w": "12u", "l": "0.66u"}),
+    "rdamp": ("rppd", {"w": "2u", "l": "0.5u"}),
+    "rtop": ("rppd", {"w": "0.5u", "l": "8.4u"}),
+    "rbot": ("rppd", {"w": "0.5u", "l": "17.2u"}),
+    "re": ("rppd", {"w": "5.26u", "l": "0.5u"}),  # xre1a-xre5b
+    "rqh": ("rppd", {"w": "0.5u", "l": "19.2u"}),
+    "rpd": ("rppd", {"w": "0.5u", "l": "40u"}),
+    "riso": ("rppd", {"w": "1u", "l": "0.5u"}),
+    "risok": ("rppd", {"w": "0.5u", "l": "3.6u"}),
+    "rvccd": ("rppd", {"w": "8u", "l": "0.5u"}),
+    "c5p": ("cmim", {"w": "58u", "l": "58u"}),  # VCC, VRF and VCAS cells
+    "ccomp": ("cmim", {"w": "36.5u", "l": "36.5u"}),
+    "cex": ("cmim", {"w": "17u", "l": "17u"}),
+    "cdamp": ("cmim", {"w": "5.8u", "l": "5.8u"}),
+    "tap": ("ptap1", {"w": "2u", "l": "2u"}),
+}
+
+# FLOORPLAN
+PITCH = 6.95  # clears Act.b between rows and EXTB.c at the Qref strips
+YA = 62.85  # bottom dummy row
+X0 = 154.0  # EMIT spine
+# Keep Q2's pSD apart from the top dummies. Merged with one column's pSD, it
+# made the deck report nSDB.c on every npn13G2 of the other column.
+Y_Q2 = YA + 9 * PITCH + 7.5
+CAP_X = (0.6, 60.8, X0 + 35.2)  # VRF, VCAS and VCC columns
+CAP_Y = (0.6, 61.2, 121.8)
+
+LAYERS = {
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = {  # size, space, space in large arrays, enclosure
+    "Via1": (0.19, 0.22, 0.29, 0.05), "Via2": (0.19, 0.22, 0.29, 0.05),
+    "Via3": (0.19, 0.22, 0.29, 0.05), "Via4": (0.19, 0.22, 0.29, 0.05),
+    "TopVia1": (0.42, 0.42, 0.42, 0.42),
+}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("core")
+pcells = {}
+GRID = 0.005
+LEFT = db.DCplxTrans(1, 0, False, X0, 0)
+RIGHT = db.DCplxTrans(1, 180, True, X0, 0)
+CELL = db.DCplxTrans()
+
+
+def rect(layer, x1, y1, x2, y2, t=LEFT):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(t * db.DBox(x1, y1, x2, y2))
+
+
+def cuts(via, x1, y1, x2, y2, t=LEFT):
+    size, space, wide, enclosure = CUTS[via]
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    x1, y1, x2, y2 = x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure
+    count = [max(1, math.floor((d + space + 1e-6) / (size + space))) for d in (x2 - x1, y2 - y1)]
+    if min(count) > 3:
+        space = wide
+        count = [max(1, math.floor((d + space + 1e-6) / (size + space))) for d in (x2 - x1, y2 - y1)]
+    pitch = size + space
+    left = round((x1 + x2 - count[0] * pitch + space) / 2 / GRID) * GRID
+    bottom = round((y1 + y2 - count[1] * pitch + space) / 2 / GRID) * GRID
+    for i in range(count[0]):
+        for j in range(count[1]):
+            x, y = left + i * pitch, bottom + j * pitch
+            rect(via, x, y, x + size, y + size, t)
+
+
+def stack(x1, y1, x2, y2, low, high, t=LEFT):
+    first, last = METALS.index(low), METALS.index(high)
+    for metal in METALS[first:last + 1]:
+        rect(metal, x1, y1, x2, y2, t)
+    for via in list(CUTS)[first:last]:
+        cuts(via, x1, y1, x2, y2, t)
+
+
+def place(key, x, y, rotation=0, t=LEFT):
+    if key not in pcells:
+        name, params = DEVICES[key]
+        pcells[key] = layout.create_cell(name, "SG13_dev", dict(params))
+    local = db.DCplxTrans(1, rotation, False, x, y)
+    top.insert(db.DCellInstArray(pcells[key].cell_index(), t * local))
+
+
+def label(text, layer, x, y, t=LEFT):
+    number = LAYERS[layer][0]
+    point = t * db.DPoint(x, y)
+    top.shapes(layout.layer(number, 25)).insert(db.DText(text, point.x, point.y))
+
+
+# ARRAY SLOTS
+# Left column: D Q Q R Q Q R Q Q D from the bottom; the right column sits half a
+# pitch higher with D R Q Q R Q Q R D, so both Qref sets centre on the EMIT exit.
+Q1_X = -13.75
+QR_X = -6.35
+STRIP_A, STRIP_B = -11.2, -13.5
+BUS = {"X": (-21.6, -20.1), "BASE": (-26.1, -24.6),
+       "QC": (-29.3, -28.7), "REFB": (-30.5, -29.9), "VEE": (-34.0, -31.0)}
+TURN = {"QC": (39.4, 40.0), "REFB": (38.2, 38.8)}
+COLUMNS = (
+    (LEFT, [(kind, YA + k * PITCH) for k, kind in enumerate("DQQRQQRQQD")]),
+    (RIGHT, [(kind, YA + (k + 0.5) * PITCH) for k, kind in enumerate("DRQQRQQRD")]),
+)
+
+
+def bus(name, x_out, y1, y2, t):
+    """One leaf's M2 from its strip out to a bus, with Via2 under the bus."""
+    low, high = BUS[name]
+    rect("Metal2", low, y1, x_out, y2, t)
+    cuts("Via2", low, y1, high, y2, t)
+
+
+def q1_slot(y, t):
+    """Base and collector leave on Metal1, away from the emitter's Metal2, and
+    climb only under their buses."""
+    place("q1", Q1_X, y, t=t)
+    rect("Metal2", Q1_X + 8.2, y - 0.785, 2.0, y + 0.77, t)
+    cuts("Via2", -2.0, y - 0.785, 2.0, y + 0.77, t)
+    rect("Metal1", BUS["BASE"][0], y - 1.9, Q1_X - 0.9, y - 1.02, t)
+    stack(BUS["BASE"][0], y - 2.8, BUS["BASE"][1], y - 1.02, "Metal1", "Metal3", t)
+    rect("Metal1", BUS["X"][0], y + 1.02, Q1_X - 0.85, y + 1.9, t)
+    stack(BUS["X"][0], y + 1.02, BUS["X"][1], y + 1.9, "Metal1", "Metal3", t)
+
+
+def emitter_strips(y, t):
+    """Two rppd strips beside a Qref, REFE on their inner bars, VEE on the outer."""
+    bars = {}
+    for strip, x in (("a", STRIP_A), ("b", STRIP_B)):
+        place("re", x, y - 2.43, 90, t)
+        bars[strip + "_inner"] = (x + 0.13, x + 0.43)
+        bars[strip + "_outer"] = (x - 0.93, x - 0.63)
+    for bar in ("a_inner", "b_inner"):
+        low, high = bars[bar]
+        cuts("Via1", low - 0.05, y - 0.65, high + 0.05, y + 0.65, t)
+    for bar in ("a_outer", "b_outer"):
+        low, high = bars[bar]
+        for level in (y + 2.1, y - 2.55):
+            cuts("Via1", low - 0.05, level, high + 0.05, level + 0.5, t)
+
+
+def qref_slot(y, t):
+    """Each Qref emitter reaches only its own strips. Joined emitters would make
+    the five units parallel, and the extraction would then draw one area
+    mismatch for all five."""
+    place("unit", QR_X, y, t=t)
+    emitter_strips(y, t)
+    rect("Metal2", STRIP_B - 0.1, y - 0.785, QR_X + 0.925, y + 0.77, t)
+    cuts("Via1", QR_X - 0.85, y + 0.995, QR_X + 0.85, y + 1.285, t)
+    bus("QC", QR_X + 0.925, y + 1.02, y + 1.8, t)
+    cuts("Via1", QR_X - 0.9, y - 1.285, QR_X + 0.9, y - 0.995, t)
+    bus("REFB", QR_X + 0.975, y - 1.8, y - 1.03, t)
+    for level in (y + 2.1, y - 2.55):
+        rect("Metal2", BUS["VEE"][0], level, -11.5, level + 0.5, t)
+
+
+def dummy_slot(y, t):
+    place("q1", Q1_X, y, t=t)
+    cuts("Via1", Q1_X - 0.95, y - 1.285, Q1_X + 8.35, y - 0.995, t)
+    cuts("Via1", Q1_X - 0.9, y + 1.095, Q1_X + 8.3, y + 1.385, t)
+    rect("Metal2", Q1_X - 0.975, y - 1.9, Q1_X + 8.375, y + 1.9, t)
+    rect("Metal2", BUS["VEE"][0], y - 0.3, Q1_X - 0.975, y + 0.3, t)
+
+
+for t, slots in COLUMNS:
+    for kind, y in slots:
+        {"Q": q1_slot, "R": qref_slot, "D": dummy_slot}[kind](y, t)
+        place("tap", BUS["VEE"][0] + 0.5, y - 1.0, t=t)
+    q1 = [y for kind, y in slots if kind == "Q"]
+    qref = [y for kind, y in slots if kind == "R"]
+
+    # BUSES
+    stack(BUS["X"][0], q1[0] + 1.02, BUS["X"][1], Y_Q2 + 0.77, "Metal3", "Metal4", t)
+    stack(BUS["BASE"][0], YA - 9.0, BUS["BASE"][1], q1[-1] - 1.03, "Metal3", "Metal4", t)
+    rect("Metal3", BUS["QC"][0], TURN["QC"][0], BUS["QC"][1], qref[-1] + 1.8, t)
+    rect("Metal3", BUS["REFB"][0], TURN["REFB"][0], BUS["REFB"][1], qref[-1] - 1.03, t)
+    stack(BUS["VEE"][0], 36.0, BUS["VEE"][1], slots[-1][1] + 1.9, "Metal1", "Metal5", t)
+    rect("Metal5", -35.0, 36.0, BUS["VEE"][1], slots[-1][1] + 1.9, t)
+
+    # BASE TO CEX
+    stack(BUS["BASE"][1], YA - 9.0, -10.0, YA - 5.0, "Metal3", "Metal4", t)
+    stack(-12.4, YA - 9.0, -10.0, YA - 3.5, "Metal4", "TopMetal1", t)
+    rect("TopMetal1", -12.4, YA - 9.0, -8.0, YA - 5.0, t)
+
+# REFERENCE LINES UNDER CEX
+for name, (low, high) in TURN.items():
+    rect("Metal3", BUS[name][0], low, -BUS[name][0], high)
+
+# EMIT SPINE
+spine_low = YA + PITCH - 0.785
+spine_high = YA + 8 * PITCH + 0.77
+stack(-2.0, spine_low, 2.0, spine_high, "Metal3", "Metal5")
+rect("Metal5", -2.0, YA - 4.3, 2.0, spine_low)
+y_emit = YA + 4.5 * PITCH
+stack(-4.0, y_emit - 4.0, 4.0, y_emit + 4.0, "Metal5", "TopMetal1")
+place("cex", -8.5, YA - 21.8)
+
+# CASCODE AND OUTPUT
+place("q2", -8.325, Y_Q2)
+rect("Metal3", BUS["X"][1], Y_Q2 - 0.785, -BUS["X"][1], Y_Q2 + 0.77)
+cuts("Via2", -9.25, Y_Q2 - 0.785, 9.25, Y_Q2 + 0.77)
+cuts("Via1", -9.2, Y_Q2 + 1.165, 9.2, Y_Q2 + 1.46)
+rect("Metal2", -9.25, Y_Q2 + 1.21, 9.25, Y_Q2 + 3.5)
+stack(-9.25, Y_Q2 + 1.9, 9.25, Y_Q2 + 3.5, "Metal2", "Metal5")
+rect("TopMetal1", -9.25, Y_Q2 + 1.9, 9.25, Y_Q2 + 9.0)
+cuts("TopVia1", -9.25, Y_Q2 + 1.9, 9.25, Y_Q2 + 3.5)
+for side in (-1, 1):
+    rect("Metal1", side * 9.2, Y_Q2 - 1.26, side * 15.0, Y_Q2 - 1.02)
+    rect("Metal1", side * 13.0, Y_Q2 - 1.9, side * 15.0, Y_Q2 - 1.02)
+    cuts("Via1", side * 13.0, Y_Q2 - 1.9, side * 15.0, Y_Q2 - 1.03)
+rect("Metal2", -27.5, Y_Q2 - 1.9, -13.0, Y_Q2 - 1.03)
+rect("Metal2", 13.0, Y_Q2 - 1.9, 24.5, Y_Q2 - 1.03)
+
+# VCAS DIVIDER
+stack(-27.5, Y_Q2 - 2.5, -23.5, Y_Q2 + 1.5, "Metal2", "TopMetal1")
+rect("TopMetal1", -36.5, Y_Q2 - 2.5, -23.5, Y_Q2 + 1.5)
+place("rtop", 23.75, 134.0)
+place("rbot", 21.25, 134.0)
+rect("Metal2", 20.8, Y_Q2 - 1.9, 24.5, 133.95)
+for x in (21.25, 23.75):
+    cuts("Via1", x - 0.03, 133.52, x + 0.53, 133.92)
+rect("Metal1", 23.77, 142.53, 24.23, 143.5)
+stack(22.8, 143.0, 25.2, 145.4, "Metal1", "TopMetal1")
+rect("TopMetal1", 22.8, 143.0, 25.2, 149.5)
+place("unit", 20.0, 158.0)
+cuts("Via1", 21.22, 151.28, 21.78, 151.68)
+rect("Metal2", 15.5, 151.3, 21.78, 152.3)
+rect("Metal2", 15.5, 151.3, 16.5, 159.8)
+cuts("Via1", 19.15, 158.995, 20.85, 159.285)
+rect("Metal2", 15.5, 159.02, 20.925, 159.8)
+cuts("Via1", 19.1, 156.705, 20.9, 156.995)
+rect("Metal2", 15.5, 156.1, 20.975, 156.97)
+rect("Metal2", 19.075, 157.215, 27.5, 158.77)
+place("tap", 25.0, 157.0)
+stack(24.5, 156.5, 27.5, 159.5, "Metal1", "Metal5")
+rect("Metal5", 24.5, 156.5, 35.0, 159.5)
+
+# LOAD
+place("rl", -6.0, 146.0)
+stack(-5.98, 146.79, 5.98, 149.5, "Metal1", "TopMetal1")
+rect("TopMetal1", -5.98, 146.79, 33.4, 149.5)
+stack(-5.98, 143.8, 5.98, 145.87, "Metal1", "Metal2")
+
+# OUTPUT DAMPING
+place("rdamp", -20.0, 136.5)
+rect("Metal2", -20.0, Y_Q2 + 1.9, -9.25, Y_Q2 + 3.5)
+rect("Metal2", -20.0, Y_Q2 + 1.9, -18.0, 136.42)
+cuts("Via1", -19.98, 136.02, -18.02, 136.42)
+rect("Metal1", -19.98, 137.13, -18.02, 139.8)
+stack(-20.0, 137.8, -18.0, 139.8, "Metal1", "TopMetal1")
+rect("TopMetal1", -20.0, 137.8, -18.0, 142.0)
+place("cdamp", -22.0, 141.0)
+rect("Metal5", -35.0, 142.0, -22.0, 146.0)
+
+# VCC
+rect("TopMetal1", 31.0, 12.0, 33.4, 149.5)
+for y in (85.0, 140.0):
+    rect("TopMetal1", 32.5, y, 37.5, y + 9.5)
+
+# REFERENCE AND HELPER
+place("unit", -18.0, 31.0)
+rect("Metal2", -18.925, 30.215, -13.0, 31.77)
+rect("Metal2", -14.0, 30.215, -13.0, 40.0)
+cuts("Via2", -14.0, 39.4, -13.0, 40.0)
+cuts("Via1", -18.85, 31.995, -17.15, 32.285)
+rect("Metal2", -25.0, 32.02, -17.075, 32.8)
+cuts("Via1", -18.9, 29.705, -17.1, 29.995)
+rect("Metal2", -25.0, 29.2, -17.025, 29.97)
+stack(-27.5, 29.2, -24.0, 32.8, "Metal2", "TopMetal1")
+rect("TopMetal1", -36.5, 29.2, -24.0, 32.8)
+place("risok", -8.25, 32.5)
+cuts("Via1", -8.28, 36.18, -7.72, 36.58)
+rect("Metal2", -8.5, 36.1, -7.5, 38.8)
+cuts("Via2", -8.5, 38.2, -7.5, 38.8)
+cuts("Via1", -8.28, 32.02, -7.72, 32.42)
+rect("Metal2", -8.5, 22.1, -7.5, 32.45)
+place("unit", 6.0, 31.0)
+rect("Metal2", -8.5, 30.215, 6.925, 31.77)
+cuts("Via1", 5.1, 29.705, 6.9, 29.995)
+rect("Metal2", 0.0, 29.2, 6.975, 29.97)
+cuts("Via1", 5.15, 31.995, 6.85, 32.285)
+rect("Metal2", 5.075, 32.02, 12.0, 32.8)
+rect("Metal2", 11.0, 13.9, 12.0, 32.8)
+place("rqh", 24.0, 14.0, 90)
+cuts("Via1", 4.32, 13.97, 4.72, 14.53)
+rect("Metal2", 4.3, 13.9, 12.0, 14.6)
+rect("Metal1", 24.13, 14.02, 24.6, 14.48)
+stack(24.5, 12.5, 27.0, 16.5, "Metal1", "TopMetal1")
+place("riso", -12.5, 21.5)
+cuts("Via1", -12.53, 22.08, -11.47, 22.48)
+rect("Metal2", -26.2, 22.1, -7.5, 22.8)
+rect("Metal1", -12.48, 18.0, -11.52, 21.37)
+stack(-13.5, 15.0, -10.5, 18.5, "Metal1", "TopMetal1")
+rect("TopMetal1", 57.0 - X0, 15.0, -10.5, 18.5)
+place("rpd", 14.5, 8.0, 90)
+cuts("Via1", -25.98, 7.97, -25.58, 8.53)
+rect("Metal2", -26.2, 7.8, -25.4, 22.8)
+stack(14.6, 6.0, 17.5, 10.5, "Metal1", "Metal5")
+place("tap", 15.5, 7.0)
+rect("Metal5", BUS["VEE"][0], 9.6, -BUS["VEE"][0], 11.6)
+place("rvccd", 26.0, 1.0, 90)
+rect("Metal1", 26.13, 1.02, 27.0, 8.98)
+stack(26.8, 1.02, 31.4, 8.98, "Metal1", "TopMetal1")
+rect("TopMetal1", 26.8, 1.02, 37.5, 8.98)
+rect("Metal1", 22.5, 1.02, 25.37, 8.98)
+stack(21.0, 1.02, 23.6, 8.98, "Metal1", "TopMetal1")
+rect("TopMetal1", 21.0, 1.02, 23.6, 16.5)
+rect("TopMetal1", 21.0, 12.0, 33.4, 16.5)
+
+# VEE BELOW THE ARRAY
+stack(BUS["VEE"][0], 6.0, BUS["VEE"][1], 36.0, "Metal1", "Metal5")
+rect("Metal5", -35.0, 21.5, BUS["VEE"][1], 36.0)
+for y in (8.0, 18.0, 28.0):
+    place("tap", BUS["VEE"][0] + 0.5, y)
+rect("Metal5", -BUS["VEE"][1], 9.6, 35.0, 36.0)
+
+# CAPACITORS
+# VRF, VCAS (with Ccomp under them) and VCC columns. Bottom plates and the
+# Metal5 between them are VEE; top plates join across the gaps on TopMetal1.
+for x, y in ((CAP_X[0], y) for y in CAP_Y):
+    place("c5p", x, y, t=CELL)
+for y in CAP_Y[1:]:
+    place("c5p", CAP_X[1], y, t=CELL)
+    place("c5p", CAP_X[2], y, t=CELL)
+place("c5p", CAP_X[2], CAP_Y[0], t=CELL)
+place("ccomp", CAP_X[1] + 58.0 - 36.5, 22.0, t=CELL)
+for x, y in ((CAP_X[0], CAP_Y[1]), (CAP_X[0], CAP_Y[2]), (CAP_X[1], CAP_Y[2]),
+             (CAP_X[2], CAP_Y[1]), (CAP_X[2], CAP_Y[2])):
+    rect("Metal5", x - 0.6, y - 2.0, x + 58.6, y, CELL)
+rect("Metal5", CAP_X[1] + 20.9, CAP_Y[1] - 2.2, CAP_X[1] + 58.6, CAP_Y[1], CELL)
+rect("Metal5", CAP_X[0] + 58.0, 0.0, CAP_X[1], 180.4, CELL)
+for x, pairs in ((CAP_X[0], CAP_Y[1:]), (CAP_X[1], CAP_Y[2:]), (CAP_X[2], CAP_Y[2:])):
+    for y in pairs:
+        rect("TopMetal1", x + 10.0, y - 3.2, x + 48.0, y + 0.6, CELL)
+
+# LABELS
+for text, layer, x, y in (
+    ("VCC", "TopMetal1", 32.2, 100.0), ("VEE", "Metal2", -32.5, 50.0),
+    ("IREF", "TopMetal1", -30.0, 31.0), ("HB", "Metal2", 1.0, 29.6),
+    ("VBIAS", "Metal2", -8.0, 25.0), ("VRF", "TopMetal1", -40.0, 16.7),
+    ("BASE", "TopMetal1", 0.0, 52.0), ("EMIT", "TopMetal1", 0.0, y_emit),
+    ("OUT", "TopMetal1", 0.0, Y_Q2 + 5.0), ("PEAK", "Metal1", 0.0, 144.5),
+    ("X", "Metal3", 0.0, Y_Q2), ("VCAS", "Metal2", 22.0, Y_Q2 - 1.5),
+    ("QC", "Metal3", 0.0, 39.7), ("REFE", "Metal2", -8.0, YA + 3 * PITCH),
+    ("VD", "Metal2", 16.0, 155.0), ("QHC", "Metal2", 11.5, 20.0),
+):
+    label(text, layer, x, y)
+
+target = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+os.makedirs(target, exist_ok=True)
+layout.write(os.path.join(target, "core.gds"))

@@ -15,15 +15,15 @@ input (100 fF) with a 50 ohm port in parallel.
  RFIN ──┬───||───┬──────────────────┬─────────── BASE ──┬── Q1 ─── Q2 (cascode, VCAS) ──┬── RFOUT
        ═╪═       L1 (shunt)                             Cex                              Lpk
                  │                                  EMIT                                 │
-               VRF ── Riso ── VBIAS ── bias mirror ── IREF   Le ── GND          PEAK ── RL ── VCC
+               VRF ── Riso ── VBIAS ── bias mirror ── IREF   Le ── VEE          PEAK ── RL ── VCC
 ```
 
 | cell | file | contents |
 |---|---|---|
-| core | cells/core.sp | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), VCAS divider, base-current compensated mirror (Qref, Qd, Qh), Riso, RL, decoupling, estimated wire loads |
+| core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh), Riso, RL, decoupling with its supply damping; the drawn cell |
 | ladder | cells/ladder.sp | pad and wiring capacitance, Cc, L1, Lg |
 | inductor | cells/inductor.sp | lumped spiral, Q = 10 at 5 GHz, 5 fF/nH at each end |
-| lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH and Lpk = 2 nH |
+| lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH (0.035 nH of it the EMIT strap) and Lpk = 2 nH |
 
 The core's port HB is the base of the helper transistor Qh. The top level ties
 it to IREF, and the loop bench opens the helper loop there.
@@ -33,7 +33,7 @@ it to IREF, and the loop bench opens the helper loop there.
 | RFIN | RF input, 50 ohm |
 | RFOUT | RF output, DC coupled to the mixer |
 | VCC | 2.375 to 2.625 V |
-| GND | ground |
+| VEE | ground (never named GND, because ngspice grounds every node called gnd) |
 | IREF | PTAT reference current, 700 uA at 27 C |
 
 ## Results
