@@ -43,10 +43,10 @@ CROSSINGS_LOGS := $(foreach corner,$(CROSSINGS_CORNERS),$(foreach bench,$(CROSSI
 # The short benches at the crossings of the corner ranges, outside CI. A run
 # counts once it printed its figures, because signoff sim also exits 1 for
 # the rows that hold at tt alone.
-crossings: venv
+crossings: venv gds
 	rm -rf build/crossings
-	$(MAKE) --no-print-directory -j 4 $(CROSSINGS_LOGS)
-	cat $(CROSSINGS_LOGS) | grep -v "^Not a sign-off" > build/crossings/summary.txt
+	@$(MAKE) --no-print-directory -j 4 $(CROSSINGS_LOGS)
+	@cat $(CROSSINGS_LOGS) | grep -v "^Not a sign-off" > build/crossings/summary.txt
 
 build/crossings/%.log:
 	@mkdir -p $(@D)

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each design failure met while bringing up the first circuit is kept here with
-its cause and fix. Figures come from the schematic (no layout is drawn yet),
-simulated with ``signoff sim signoff/inirung.toml BENCH --corner CORNER``
-unless a note says otherwise.
+Each design failure met while bringing up the circuit and drawing the core is
+kept here with its cause and fix. Each section says which run its figures come
+from. Up to the section on the drawn core they come from the schematic,
+simulated with ``signoff sim signoff/inirung.toml BENCH --corner CORNER``,
+because no layout was drawn yet.
 
 S21 at 8 GHz below the row with the planned input capacitance
 -------------------------------------------------------------
@@ -212,8 +213,9 @@ Corner crossings
 loop, noise, pincap and tone) once at six crossings of the specification's
 ranges, outside CI, from ``crossings/inirung.toml``. Process follows the
 transistors there, since the kit ties it only to the MOS and diode models.
-The figures below come from one run on the schematic of the revision that
-added the ground and supply damping, before the core was drawn.
+It was run twice. The first run was on the schematic, with IREF at 700 uA,
+right after the ground and supply damping went in. The second run, below,
+was on the extracted core of the revision that the README reports.
 
 .. list-table::
    :header-rows: 1
@@ -226,33 +228,33 @@ added the ground and supply damping, before the core was drawn.
      - RC bcs, HBT wcs, 2.375 V, 85 C
      - RC bcs, HBT wcs, 2.625 V, -40 C
    * - S21 min (dB)
-     - 13.28
-     - 14.82
-     - 14.14
-     - 14.34
-     - 13.70
+     - 12.88
+     - 14.42
+     - 13.75
      - 13.95
+     - 13.29
+     - 13.52
    * - S11 max (dB)
-     - -11.97
-     - -12.04
-     - -12.89
-     - -12.41
-     - -12.25
-     - -12.47
+     - -10.45
+     - -12.09
+     - -12.27
+     - -12.70
+     - -10.57
+     - -10.80
    * - NF max (dB)
-     - 1.52
+     - 1.66
      - 1.76
-     - 1.70
-     - 1.15
-     - 2.00
-     - 1.34
+     - 1.85
+     - 1.22
+     - 2.16
+     - 1.43
    * - K min, 50 pH ground
-     - 2.12
-     - 1.33
-     - 1.97
-     - 2.00
-     - 1.38
-     - 1.47
+     - 1.98
+     - 1.18
+     - 1.84
+     - 1.88
+     - 1.24
+     - 1.32
    * - VCC peak (ohm)
      - 25.4
      - 26.7
@@ -261,43 +263,203 @@ added the ground and supply damping, before the core was drawn.
      - 26.7
      - 26.7
    * - phase margin (deg)
-     - 75.8
-     - 76.3
-     - 77.3
-     - 77.4
-     - 75.3
-     - 74.8
+     - 65.8
+     - 67.1
+     - 68.5
+     - 66.7
+     - 66.3
+     - 64.5
    * - tone gain (dB)
-     - 15.63
-     - 16.85
-     - 16.41
-     - 16.61
-     - 15.80
+     - 15.27
+     - 16.51
      - 16.06
+     - 16.27
+     - 15.45
+     - 15.69
+   * - VCE max at 2.625 V (V)
+     - 1.366
+     - 1.445
+     - 1.427
+     - 1.339
+     - 1.335
+     - 1.377
    * - Q1 current (mA)
-     - 5.47
-     - 8.33
-     - 8.43
-     - 5.50
-     - 8.25
-     - 5.40
+     - 5.23
+     - 7.98
+     - 8.07
+     - 5.26
+     - 7.91
+     - 5.17
    * - supply power (mW)
-     - 16.19
-     - 22.18
-     - 22.35
-     - 16.28
-     - 21.99
-     - 16.12
+     - 15.52
+     - 21.25
+     - 21.40
+     - 15.60
+     - 21.08
+     - 15.45
 
-Every row that holds at every corner is met at every crossing, with the
-lowest margins in vce_max (1.438 V for Qh at ff, bcs, 85 C and 2.625 V) and in
-ground_k (1.33). K with an ideal ground stays above 15.6 to 30 GHz and above
-6.09 to 100 GHz, and the pin capacitance is 29 fF throughout.
+Every row that holds at every corner is met at every crossing in both runs.
+The lowest margins are in vce_max (1.445 V for Qh at ff, bcs, 85 C and
+2.625 V) and in ground_k (1.18 at the same corner). K with an ideal ground
+stays above 9.8 to 30 GHz and above 3.8 to 100 GHz, and VCE at 2.375 V and
+-40 C stays at 0.79 V or more. The pin capacitance is 29 fF throughout.
 
 The Q1 current and the supply power are held at tt alone. Both follow the
-PTAT reference, which scales 700 uA by 0.78 at -40 C and 1.19 at 85 C, so
-the hot crossings draw 22.0 to 22.4 mW at 2.375 V. That is also true of the
-locked slow_hot corner (22.19 mW) and is the intended behaviour. Qref's VCE
-is about one VBE at any supply and reads 0.630 V at 85 C with the resistors at
-wcs and the HBTs at bcs. The headroom row holds it at -40 C, where it reads
-0.79 V, so nothing was changed.
+PTAT reference, which scales IREF by 0.78 at -40 C and 1.19 at 85 C. With
+IREF at 700 uA the hot crossings drew 22.0 to 22.4 mW at 2.375 V, and the
+locked slow_hot corner 22.19 mW. With 670 uA they draw 21.1 to 21.4 mW.
+Qref's VCE is about one VBE at any supply and reads 0.630 V at 85 C with the
+resistors at wcs and the HBTs at bcs. The headroom row holds it at -40 C,
+where it reads 0.79 V, so nothing was changed for it.
+
+Drawn core
+----------
+
+``layout/core.py`` draws the core from the kit's PCells, and ``make gds``
+writes ``build/gds/core.gds``. The cell is 247.8 by 180.4 um with
+28,567 um2 of MIM. The Q1 array stands as two columns either side of a
+vertical EMIT spine. From the bottom, the left column holds dummy, Q1, Q1,
+Qref, Q1, Q1, Qref, Q1, Q1, dummy, and the right column, half a pitch higher,
+holds dummy, Qref, Q1, Q1, Qref, Q1, Q1, Qref, dummy. Both Qref sets centre
+on the EMIT exit along the spine. Across it the centroids sit about 5 um
+apart, because one column holds two Qref and the other three. Q2 sits above
+the array, the VCAS and Ccomp cells beside it, the VRF cells on the left and
+the VCC cells on the right. Every port and the probed nets X, VCAS, QC, REFE,
+VD and QHC are labelled on metal in the top cell.
+
+.. image:: core_layout.png
+
+The emitter stack runs on Metal3 to Metal5 and leaves through an 8 um square
+TopMetal1 exit at its centre. The Q1 bases and collectors leave on Metal1 for
+their Metal3 and Metal4 buses, so they stay off the emitter's Metal2. RL is
+the kit's rppd with w = 12 um. Its PCell draws one contact bar across each
+head (11.86 um) instead of single contacts, which is the equal of about 35
+contacts at the kit's pitch. About 120 Via1 and 28 TopVia1 cuts above each
+bar carry the current on.
+
+Hand estimates
+~~~~~~~~~~~~~~
+
+Extraction is capacitance only, so the wire resistances and the strap
+inductance were estimated from the kit's sheet resistances (Metal1
+110 mohm/sq, Metal2 to Metal5 88 mohm/sq, TopMetal1 18 mohm/sq, 9 ohm a Via1
+to Via4 cut and 2.2 ohm a TopVia1 cut).
+
+- EMIT strap, about 0.12 ohm: 0.057 ohm for the ten emitter stubs and their
+  Via2 cuts in parallel, 0.031 ohm for the two spine halves fed along their
+  length, and 0.027 ohm for the 81 TopVia1 cuts of the exit.
+- Qref emitter wiring, about 5.4 ohm a Qref (1.1 ohm for the five): Via1 cuts
+  on the strip heads and the Metal2 bands to VEE. At 134 uA a Qref this is
+  0.72 mV, against 0.80 mV on the EMIT side at 6.7 mA. The two sides differ
+  by 0.08 mV, about 0.3 % of the Q1 current.
+- BASE tree, about 1.1 ohm: 0.17 ohm of via stacks at Cex, 0.41 ohm for the
+  two buses, 0.42 ohm for the ten leaves in parallel and 0.08 ohm at the turn.
+  This is over the 1 ohm aim. In series with the 50 ohm source it costs about
+  0.1 dB of noise figure, and a wider bus would cost BASE capacitance.
+- EMIT strap inductance, about 0.003 to 0.005 nH: each 25 um spine half is
+  0.014 nH by the partial self inductance of a bar, a third of that with the
+  current fed in along it, and half again for the two halves in parallel,
+  plus about 0.001 nH for the stubs and the exit. The plan had allowed
+  0.035 nH for a longer strap. The amplifier carries 0.005 nH as xstrap and
+  0.145 nH as xle, so the total stays 0.15 nH.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+Sums of every extracted capacitor on a net, from ``signoff extract`` of the
+drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted (fF)
+     - plan's budget (fF)
+     - schematic estimate it replaced (fF)
+   * - BASE
+     - 58.8
+     - 30
+     - 15
+   * - OUT
+     - 14.4
+     - 30
+     - 15
+   * - X
+     - 53.3
+     - 40
+     - none
+   * - EMIT
+     - 48.5
+     - 40
+     - 15
+
+About half of each is inside the kit's npn13G2 cells (the ten emitter Metal1
+fingers alone have 226 um of perimeter, about 10 fF). Moving the base and
+collector leaves from Metal2 to Metal1 took BASE from 84 to 57 fF and X from
+92 to 54 fF. BASE, X and EMIT stay over the plan's budget. What the budget
+protects is the S21 margin at 8 GHz and slow_hot, which the plan asked to keep
+at 1 dB or more after extraction. It reads 1.66 dB there (12.66 dB against
+11 dB) on the extracted core.
+
+Layout failures met
+~~~~~~~~~~~~~~~~~~~
+
+- The first whole run failed LVS because the right VEE bus reached the left
+  one only through the substrate. ``signoff extract`` alone did not show it.
+  A Metal5 link under the array joins them.
+- With Q2's pSD merged into one column's pSD, the kit's deck reported nSDB.c on
+  every transistor of the other column, while the flattened cell was clean.
+  Q2 was moved up until the implants no longer merge, and the script says
+  why.
+- With the Qref emitters joined by a REFE strap, the extraction merged the
+  five parallel Qref units into one Nx = 5 device. The kit draws mismatch once
+  for each instance, so the mirror lost its averaging, and ten samples at tt
+  read up to 22.67 mW against the 22 mW row. Each Qref now keeps its own
+  emitter and strips, and the extraction holds five units (and ten Q1).
+
+Supply power under mismatch
+---------------------------
+
+The extraction renumbers the devices, so the ten fixed seeds draw new
+samples. With the five Qref units kept apart, the samples at tt still reached
+22.25 mW, with a spread (sigma 1.2 mW) close to the 1.1 mW that 10 % area
+mismatch on five Qref and ten Q1 instances predicts. We kept the row and
+lowered the nominal current, as the plan allows. IREF dropped from 700 to
+670 uA (PTAT, at 27 C), so Q1 runs at 6.71 mA, the supply power at tt is
+18.86 mW, and the highest sample is 21.34 mW. S21 at 8 GHz and slow_hot moved
+from 12.80 to 12.66 dB on the extracted core.
+
+Benches on the extracted core
+-----------------------------
+
+The core has its layout key in ``signoff/inirung.toml``, and its wire load
+estimates left the netlists, so every bench there simulates Magic's
+capacitance-only extraction of the GDS. We read the sparam deck of the
+clean-clone CI run at tt once. Its cells file holds the core as "extracted by
+Magic" with 23 npn13G2 (ten Q1, five Qref, the four dummies with every
+terminal on VEE, Q2, Qh, Qd and the VCAS diode) and 191 extracted
+capacitors, with no cparasitic estimate left. The ladder comes from
+cells/ladder.sp, and the run's notes name it as the only block simulated from
+the SPICE netlist.
+
+Against the schematic of the same revision at tt, the extraction moved S21
+from 13.96 to 13.65 dB, S11 from -13.13 to -11.54 dB, the noise figure from
+1.56 to 1.67 dB, K with 50 pH of ground from 2.61 to 1.58 and the helper
+loop's phase margin from 76.5 to 66.9 degrees. The lowest K with 50 pH of
+ground is 1.18 at fast_hot, the smallest margin of the project rows. Every
+row is met at every corner, and the figures are in the README.
+
+Planted faults
+--------------
+
+Both faults of the drawn core patch the layout script, and the mirror fault
+patches the schematic too. Each entry's build remakes the GDS. Figures from
+the clean-clone CI run:
+
+- mirror_series joins the two emitter strips of each Qref in series. LVS
+  still matches, and Q1 runs at 8.28 mA at tt against the 6.5 to 7.5 mA of
+  q1_current.
+- layout_base_leaf leaves out the Via1 and Via2 stack that lifts one Q1 base
+  leaf onto the BASE bus. LVS of the core fails with "npn13g2: 11 in the
+  layout, 10 in the schematic (parallel ones as one); 24 nets in the layout,
+  23 in the schematic", and that Q1 base is left on a net of its own.

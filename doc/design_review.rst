@@ -52,15 +52,16 @@ to 26.
      - The DC resistance of Le cuts the Q1 current by about 12 %.
      - serious
      - rppd of K times the Le resistance in the common Qref emitter.
-     - bias prints icore_ma at every corner; planted fault pending
-       (fault_mirror)
+     - bias prints icore_ma at every corner; [[fault]] mirror_series
+       (strips in series), caught by q1_current
    * - 6
      - A configuration of kind models never runs DRC or LVS, so a drawn core
        with errors would still pass.
      - serious
      - The drawn core gets its own configuration of kind analog with one row
-       on the core alone.
-     - pending (core_layout, core_config, fault_layout)
+       on the core alone (the mirror ratio).
+     - signoff run of the core's configuration in CI (drc, lvs, row
+       mirror_ratio); [[fault]] layout_base_leaf, caught by lvs
    * - 7
      - The collector noise term was counted four times too high.
      - minor
@@ -89,8 +90,9 @@ to 26.
    * - 12
      - RL carries 8.8 mA at fast_hot.
      - minor
-     - RL is 12 um wide. Contacts are set when it is drawn.
-     - pending (core_layout)
+     - RL is 12 um wide. The rppd PCell draws one contact bar across each
+       head, the equal of about 35 contacts (design notes).
+     - the drawn core, read from the layout script
    * - 13
      - 100 kohm across the IREF source moves IREF by 4 %.
      - minor
@@ -99,22 +101,23 @@ to 26.
    * - 14
      - Nets probed by a bench must be labelled in the core's top cell.
      - minor
-     - To be done with the layout.
-     - pending (core_layout)
+     - Every port and probed net is labelled on metal in the top cell.
+     - lvs of the core; every bench probes them on the extraction
    * - R1
      - Once the core is drawn, benches that still load the schematic core
        would hide the S21 loss of the extracted wiring.
      - serious
-     - Once drawn, the core gets its layout key in the models configuration,
-       so every bench there simulates the extracted core at each corner, and
-       signoff fails a row whose layout or extraction is missing.
-     - pending (extracted_benches), with core_layout
+     - The core has its layout key in the models configuration, so every
+       bench there simulates the extracted core at each corner, and signoff
+       fails a row whose layout or extraction is missing.
+     - the notes of every signoff run of the models configuration
    * - R2
      - 50 Q1 units against five Qref units (K = 10) with IREF of 350 uA give
        3.5 mA in Q1, not 7 mA.
      - serious
-     - K = 10 and IREF = 700 uA PTAT at 27 C, so Q1 runs at 7.0 mA. The
-       auxiliary budget is 0.9 mA and the supply power about 20 mW.
+     - K = 10 and IREF = 700 uA PTAT at 27 C for 7.0 mA in Q1. Once drawn,
+       the mismatch samples called for margin, so IREF is now 670 uA and Q1
+       runs at 6.7 mA (design notes).
      - bias (project row q1_current, rows power and power_mismatch)
    * - 15
      - Every cell named its ground port GND, which ngspice ties to node 0, so

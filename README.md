@@ -23,7 +23,7 @@ input (100 fF) with a 50 ohm port in parallel.
 | core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh), Riso, RL, decoupling with its supply damping; the drawn cell |
 | ladder | cells/ladder.sp | pad and wiring capacitance, Cc, L1, Lg |
 | inductor | cells/inductor.sp | lumped spiral, Q = 10 at 5 GHz, 5 fF/nH at each end |
-| lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH (0.035 nH of it the EMIT strap) and Lpk = 2 nH |
+| lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH (0.005 nH of it the EMIT strap inside the core) and Lpk = 2 nH |
 
 The core's port HB is the base of the helper transistor Qh. The top level ties
 it to IREF, and the loop bench opens the helper loop there.
@@ -34,64 +34,89 @@ it to IREF, and the loop bench opens the helper loop there.
 | RFOUT | RF output, DC coupled to the mixer |
 | VCC | 2.375 to 2.625 V |
 | VEE | ground (never named GND, because ngspice grounds every node called gnd) |
-| IREF | PTAT reference current, 700 uA at 27 C |
+| IREF | PTAT reference current, 670 uA at 27 C |
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), in the run
+The core is drawn (layout/core.py) and every bench of
+`signoff/inirung.toml` simulates its extraction, capacitance only, with the
+ladder and the inductors as schematic. The extracted column comes from the
 `signoff run signoff/inirung.toml` that `.ci/run` made through `make test` on a
-clean clone of this revision. The table gives the tt corner (2.5 V, 27 C). The
-verdict of that run is SIGNOFF OPEN, because the model rows wait for the model
-(see signoff/pending).
+clean clone of this revision. Its verdict is SIGNOFF OPEN, because the model
+rows wait for the model (see signoff/pending). signoff labels those figures
+"schematic" because the ladder has no layout; its notes name the ladder as the
+only block simulated from the schematic. The schematic column comes from
+`signoff sim signoff/inirung.toml BENCH --corner tt --samples 0 --schematic`
+on the same revision, which simulates cells/core.sp with no wire loads. Both
+are at tt (2.5 V, 27 C).
 
-| figure | bench | tt | limit |
-|---|---|---|---|
-| S21, lowest from 3.1 to 8 GHz | sparam | 14.30 dB | at least 11 dB |
-| S21 at 5 GHz | sparam | 16.28 dB | |
-| S11, highest from 3.1 to 8 GHz | sparam | -13.38 dB | at most -8 dB |
-| Rollett K, lowest from 0.1 to 30 GHz | sparam | 1.63 | above 1 |
-| abs(Delta), highest from 0.1 to 30 GHz | sparam | 0.733 | below 1 |
-| noise figure, highest from 3.1 to 8 GHz | noise | 1.55 dB | at most 5 dB |
-| noise figure at 4 GHz | noise | 1.18 dB | at most 3.5 dB (stretch) |
-| power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 16.27 dB | at least 11 dB |
-| two-tone IIP3 at 3.4 GHz | twotone | 2.32 dBm | at least -10 dBm (project row) |
-| supply power | bias | 19.68 mW | at most 22 mW |
-| Q1 current | bias | 7.01 mA | 6.5 to 7.5 mA (project row) |
-| VCAS | bias | 1.90 V | |
-| helper loop phase margin | loop | 76.4 deg at 318 MHz | at least 45 deg |
-| input pin capacitance | pincap | 29 fF | at most 300 fF |
+| figure | bench | schematic, tt | extracted, tt | extracted, worst corner | limit |
+|---|---|---|---|---|---|
+| S21, lowest from 3.1 to 8 GHz | sparam | 13.96 dB | 13.65 dB | 12.66 dB (slow_hot) | at least 11 dB |
+| S21 at 5 GHz | sparam | 16.09 dB | 15.90 dB | | |
+| S11, highest from 3.1 to 8 GHz | sparam | -13.13 dB | -11.54 dB | -10.16 dB (slow_hot) | at most -8 dB |
+| Rollett K, lowest from 0.1 to 30 GHz | sparam | 26.6 | 14.4 | 12.1 (slow_hot) | above 1 |
+| abs(Delta), highest from 0.1 to 30 GHz | sparam | 0.733 | 0.733 | 0.745 (fast_hot) | below 1 |
+| Rollett K, lowest from 0.1 to 100 GHz | sparam | 6.80 | 3.97 | 3.72 (slow_hot) | above 1 (stretch) |
+| K with 50 pH of ground inductance | ground | 2.61 | 1.58 | 1.18 (fast_hot) | above 1 (project row) |
+| abs(Delta) with 50 pH of ground inductance | ground | 0.733 | 0.733 | 0.745 (fast_hot) | below 1 (project row) |
+| peak VCC impedance, 0.1 to 30 GHz | supply | 25.9 ohm | 25.8 ohm | 26.7 ohm (fast_cold) | at most 30 ohm (project row) |
+| noise figure, highest from 3.1 to 8 GHz | noise | 1.56 dB | 1.67 dB | 2.45 dB (slow_hot) | at most 5 dB |
+| noise figure at 4 GHz | noise | 1.19 dB | 1.22 dB | 1.63 dB (slow_hot) | at most 3.5 dB (stretch) |
+| power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 16.09 dB | 15.90 dB | 15.02 dB (slow_hot) | at least 11 dB |
+| two-tone IIP3 at 3.4 GHz | twotone | 2.96 dBm | 2.73 dBm | -1.84 dBm (fast_cold) | at least -10 dBm (project row) |
+| supply power | bias | 18.86 mW | 18.86 mW | | at most 22 mW |
+| supply power, ten mismatch samples | bias | | 21.34 mW | | at most 22 mW |
+| S21, ten mismatch samples | sparam | | 13.20 dB | | at least 11 dB |
+| Q1 current | bias | 6.71 mA | 6.71 mA | | 6.5 to 7.5 mA (project row) |
+| VCAS | bias | 1.90 V | 1.90 V | | |
+| VCE, highest at 2.625 V | bias | | 1.34 V | 1.44 V (fast_hot) | at most 1.5 V |
+| VCE, lowest at 2.375 V and -40 C | bias | | 0.79 V | 0.79 V (fast_hot) | at least 0.6 V |
+| helper loop phase margin | loop | 76.5 deg | 66.9 deg | 65.4 deg (fast_cold) | at least 45 deg |
+| input pin capacitance | pincap | 29 fF | 29 fF | 29 fF | at most 300 fF |
 
-Over the five corners, the same run gives S21 of at least 13.36 dB, S11 of at
-most -11.56 dB, a noise figure of at most 2.26 dB and K of at least 1.30 (all
-at slow_hot), an IIP3 of at least -1.21 dBm (fast_cold), a power gain at 5 GHz
-of at least 15.41 dB (slow_hot), a phase margin of at least 75.8 deg
-(slow_cold), and VCE from 0.79 to 1.44 V at the supply and temperature
-extremes. Under ten mismatch samples at tt, the supply power stays at or below
-21.28 mW and S21 at or above 14.14 dB.
+The same CI run signs off the core on its own (`signoff/core.toml`, SIGNOFF
+PASS): the kit's DRC finds no violation, LVS matches 49 devices and 10 ports,
+and the mirror ratio (Q1 current over a constant 670 uA IREF, from a supply
+ramp) reads 9.99 to 10.11 at tt, slow_cold and fast_hot. The core is 247.8 by
+180.4 um. Both planted faults are caught in that run: the Qref emitter strips
+joined in series take Q1 to 8.28 mA (row q1_current), and a Q1 base leaf cut
+from its tree fails LVS.
+
+![core layout](doc/core_layout.png)
+
+The corner crossings (`make crossings`, outside CI) and the design failures met
+on the way are in doc/design_notes.rst.
 
 ## Use
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
-venv, and the sign-off command `signoff`. Only a `signoff run` whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
-listed in signoff/pending with its reason.
+The project needs ngspice, Magic, netgen and KLayout, the IHP SG13G2 PDK under
+`$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout
+script, Python 3 with venv, and the sign-off command `signoff`. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed in signoff/pending with its reason.
 
 ```
-make          # every bench once at tt, printing its figures
-make test     # pytest, then signoff run signoff/inirung.toml
+make             # the GDS, then every bench once at tt, printing its figures
+make test        # the GDS, pytest, then signoff run on signoff/inirung.toml and signoff/core.toml
+make gds         # build/gds/core.gds from layout/core.py
+make layout-png  # doc/core_layout.png from the GDS
+make crossings   # the short benches at the six corner crossings, into build/crossings
 ```
 
-Both commands create the Python environment (.venv, with numpy, scipy,
-scikit-rf, matplotlib and pytest) on first use. `.ci/run` calls `make test`
-and prints signoff/pending.
+The Python environment (.venv, with numpy, scipy, scikit-rf, matplotlib and
+pytest) is created on first use. `.ci/run` calls `make test` and prints
+signoff/pending. The GDS is built, never committed.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | circuits, one block a file |
+| layout | the core's layout script and the script for its picture |
 | benches | ngspice testbenches and the pin capacitance command |
+| crossings | the configuration of the corner crossings, run outside CI |
 | rfmeas | measurement code: ngspice output, S-parameters, K, noise figure, tones |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | pytest suite, with its inputs in tests/cases |
+| tests | pytest suite, with its inputs in tests/cases and the planted faults in tests/faults |
 | doc | design review and design notes |
