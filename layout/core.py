@@ -142,7 +142,7 @@ def q1_slot(y, t):
 
 
 def emitter_strips(y, t):
-    """Two rppd strips beside a Qref, REFE on their inner bars, VEE on the outer."""
+    """Two rppd strips beside a Qref, its emitter on their inner bars, VEE on the outer."""
     bars = {}
     for strip, x in (("a", STRIP_A), ("b", STRIP_B)):
         place("re", x, y - 2.43, 90, t)
