@@ -4,7 +4,7 @@ from . import network as rfnet
 from . import noise as rfnoise
 from .entry import post_main
 
-SPARAM_RANGE = (100e6, 100e9)
+SPARAM_RANGE = rfnet.WIDE_STABILITY_BAND
 
 
 def sparam_figures(directory):
