@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIG := signoff/inirung.toml
 CONFIGS := signoff/inirung.toml signoff/core.toml
-BENCHES := bias sparam ground supply noise loop pincap tone twotone
+BENCHES := bias sparam ground supply noise loop pincap tone twotone compression model
 CORNER := tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= python3
@@ -25,7 +25,7 @@ venv: $(VENV)/.installed
 # Every bench once at one corner, printing its figures
 benches: venv gds
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep "^$$bench $(CORNER):" || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -E "^$$bench $(CORNER): [a-z0-9_]+=" || exit 1; \
 	done
 
 # Both configurations run even when the first fails, so that CI reports both
@@ -53,7 +53,7 @@ build/crossings/%.log:
 	@corner=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
 	signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
 		--out build/crossings/$*.run > $@.part 2>&1; \
-	grep -q "^$$bench $$corner:" $@.part && mv $@.part $@
+	grep -Eq "^$$bench $$corner: [a-z0-9_]+=" $@.part && mv $@.part $@
 
 # Core layout from the kit's PCells, and its picture for the notes
 .PHONY: gds layout-png
@@ -66,3 +66,58 @@ layout-png: gds
 
 clean:
 	rm -rf build
+
+# PER-CORNER VIEWS AND DATASHEET
+CORNERS := tt slow_cold slow_hot fast_hot fast_cold
+VIEWS_BENCHES := sparam noise model
+VIEWS_LOGS := $(foreach corner,$(CORNERS),$(foreach bench,$(VIEWS_BENCHES),build/views/$(corner)/$(bench).log))
+SCHEMATIC_BENCHES := twotone compression bias ground sparam noise
+EXTRACTED_BENCHES := twotone compression bias ground
+TWOTONE_SWEEP_GHZ := 3.1 4 5 6 7 7.9
+DATASHEET_LOGS := $(foreach bench,$(EXTRACTED_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/extracted/$(bench)/$(corner).log)) \
+	$(foreach ghz,$(TWOTONE_SWEEP_GHZ),build/datasheet/twotone_tt/$(ghz)ghz.log) \
+	$(foreach bench,$(SCHEMATIC_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/schematic/$(bench)/$(corner).log))
+
+.PHONY: views datasheet
+
+# A run counts once it printed its figures, as for the crossings. The command
+# line is kept beside the log, because the datasheet names its configuration.
+# The arguments are the bench, the corner and further options of signoff sim.
+define signoff_sim
+	@mkdir -p $(@D)
+	@command="signoff sim $(CONFIG) $(1) --corner $(2) $(3) --samples 0 -j 1 --out $(@:.log=)"; \
+	echo "$$command" > $@.cmd; \
+	$$command > $@.part 2>&1; \
+	grep -Eq "^$(1) $(2): [a-z0-9_]+=" $@.part && mv $@.part $@ || { cat $@.part; exit 1; }
+endef
+
+# sparam, noise and model at every corner, with build/views/inirung_CORNER.s2p,
+# inirung_CORNER_nf.csv and model_CORNER.csv
+views: venv gds
+	rm -rf build/views
+	@$(MAKE) --no-print-directory -j 4 $(VIEWS_LOGS)
+	$(PYTHON) doc/datasheet.py views
+
+build/views/%.log:
+	$(call signoff_sim,$(notdir $*),$(patsubst %/,%,$(dir $*)))
+
+# The plots and doc/datasheet_figures.rst, from schematic and extracted runs at
+# every corner, the views and a two-tone sweep at tt. The twotone runs take
+# minutes each, so they are listed first.
+datasheet: views layout-png
+	rm -rf build/datasheet
+	@$(MAKE) --no-print-directory -j 4 $(DATASHEET_LOGS)
+	$(PYTHON) doc/datasheet.py figures --sweep $(TWOTONE_SWEEP_GHZ)
+
+build/datasheet/schematic/%.log:
+	$(call signoff_sim,$(patsubst %/,%,$(dir $*)),$(notdir $*),--schematic)
+
+build/datasheet/extracted/%.log:
+	$(call signoff_sim,$(patsubst %/,%,$(dir $*)),$(notdir $*))
+
+# Copies of the extracted tt two-tone deck at other lower tones, with the
+# environment that signoff gives its own runs
+build/datasheet/twotone_tt/%ghz.log: build/datasheet/extracted/twotone/tt.log
+	@$(PYTHON) doc/datasheet.py deck $*
+	@cd $(@:.log=) && SPICE_USERINIT_DIR=$$PWD/spice ngspice -b run.sp > ../$(@F).part 2>&1 && \
+	mv ../$(@F).part ../$(@F) || { cat ../$(@F).part; exit 1; }

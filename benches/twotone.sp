@@ -3,12 +3,14 @@ inirung two-tone intermodulation at 3.4 and 3.5 GHz from a supply ramp
 .include cells/lna.sp
 
 * SOURCE
-* Two tones of equal available power from 50 ohm, switched on at 200 ns. The
-* start is a whole number of periods of both, so they rise in phase.
+* Two tones of equal available power from 50 ohm, lower_hz and 100 MHz above
+* it, switched on at 200 ns. The start is a whole number of periods of both
+* for any lower_hz on a 5 MHz grid, so they rise in phase.
+.param lower_hz = 3.4g
 .param pin_dbm = -45
 .param emf = {2*sqrt(2*50*1e-3*pwr(10, pin_dbm/10))}
-vlower src mid dc 0 sin(0 {emf} 3.4g 200n)
-vupper mid 0 dc 0 sin(0 {emf} 3.5g 200n)
+vlower src mid dc 0 sin(0 {emf} {lower_hz} 200n)
+vupper mid 0 dc 0 sin(0 {emf} {lower_hz+100meg} 200n)
 rsource src rfin 50
 
 * AMPLIFIER AND LOAD
