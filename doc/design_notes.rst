@@ -449,6 +449,144 @@ loop's phase margin from 76.5 to 66.9 degrees. The lowest K with 50 pH of
 ground is 1.18 at fast_hot, the smallest margin of the project rows. Every
 row is met at every corner, and the figures are in the README.
 
+The model
+---------
+
+The model is the Python package lnamodel. It is a nodal circuit with one
+function for each block (``blocks.py``): the ladder (pad and wiring, Cc with
+its contact resistance, L1 to VRF and Lg to the base, each inductor with the
+series loss that gives Q = 10 at 5 GHz and its end capacitors), also as an
+ABCD cascade; the VRF decoupling with Riso and the emitter of Qh; Q1 as a
+hybrid-pi (gm, gpi, Cbe with Cex across BASE and EMIT, the inner Cmu from the
+inner base and the outer Cmu from the outer base with the parasitic pnp's
+junction, the fixed overlaps, rbx, rbi, re, rcx and the collector-substrate
+junction); Le with its strap; the cascode Q2 with its base on the VCAS
+decoupling; the shunt-peaked load with the output damping, the 100 fF mixer
+and the 50 ohm port; and the supply with its decoupling, damping and bond
+wire. S21, S11 and S22 come from the nodal solution, the noise figure from
+the adjoint transfer of every noise source (thermal noise of each resistive
+part, shot noise of each base and collector current), and IIP3 from a
+third-order Volterra calculation by the method of nonlinear currents
+(``volterra.py``). The nonlinear elements are the collector current, the base
+current and the inner base-emitter and base-collector charges of Q1 and Q2,
+each as a power series about the operating point, and self-heating, with the
+collector current a function of the temperature rise and the heat a product
+of the current and VCE, fed into each device's thermal RC. The second-order
+responses at the 100 MHz beat and at 2f = 6.8 GHz see the whole circuit at
+those frequencies, so the base terminations that set the partial IM3
+cancellation enter as they are.
+
+The bench ``model`` (benches/model.py, cells core and ladder) takes every
+parameter from simulations at the corner, through the header and netlist that
+signoff hands it:
+
+- the operating point of the whole amplifier from a supply-ramp transient
+  (node voltages, the Le, Lpk and Lg currents), and in the same deck an .ac
+  of the whole amplifier with the extracted core for the transistor S21;
+- one Q1 unit (npn13G2, Nx = 5) and Q2 biased at those terminal voltages,
+  with the device's own small-signal values (gm, gpi, cbe, cbc, cbep, cbcp,
+  gx) and model parameters (rbx, re, rcx at the device temperature by VBIC's
+  laws, the overlaps, rth and cth), and every rppd of the core measured with
+  10 mV of DC;
+- DC sweeps of each unit with its self-heating off and its temperature set to
+  its own rise, at the rise and 1 K either side, for the second and third
+  Taylor terms (a fifth-order fit about the operating point) and the
+  temperature terms of the collector current;
+- ngspice's own expansion of the amplifier (``listing e``) for every R, L and
+  C of the ladder, the inductors and the extracted core;
+- the two-tone bench's own deck on the same cells for the transistor IIP3.
+
+It prints model.iip3_dbm, model.s21_error_db (the model's S21 at 5 GHz
+against the .ac of the same run), the transistor IIP3 and their difference,
+which the project row iip3_model_agreement holds within 1.5 dB at every
+corner. A row is used rather than a goal, because signoff's goals see only the
+worst figure of each row and not each corner. The bench also writes the
+model's curves from 1 to 12 GHz, the error budgets and the IIP3 steps below
+into its run folder. One run takes about 5 minutes, most of it the two-tone
+transient.
+
+Model failures
+--------------
+
+Four faults of the model were found against the transistors and fixed.
+Figures are from ``signoff sim signoff/inirung.toml model --corner tt
+--samples 0`` on the extracted core during the work.
+
+- The first model read S21 0.55 to 0.85 dB above the transistors across the
+  band. VBIC's fixed overlaps (cbeo, cbco) are not in the device's
+  small-signal output; cbco alone is 29.5 fF across Q1's base and collector.
+  With the overlaps read from the model card the error at 5 GHz fell from
+  0.63 to 0.29 dB and S11 came within 0.1 dB.
+- The model then read 0.72 dB high at 3.1 GHz and 2 dB low at 1 GHz. The load
+  resistor and Q2's base had been returned to an ideal ground. With the VCC
+  decoupling, its damping resistor and the bond wire, and the VCAS
+  decoupling, the model's S21 lies within 0.07 dB of the transistors from 1 to
+  12 GHz.
+- The Taylor terms first came from a quadratic fit of gm over the +-20 mV
+  sweep, which folds the higher terms of the exponential into the square and
+  cubic terms. A fifth-order fit moved the square term by 2.5 % and the
+  model's IIP3 at tt from -0.45 to 0.96 dBm, which shows how close to a
+  cancellation the IM3 product sits.
+- With Q1 alone nonlinear the model read 1.77 dB under the transistor
+  two-tone at tt and 0.12 to 1.35 dB under it at the other corners. Q1's
+  self-heating moved it by less than 0.5 dB. Making Q2 nonlinear too, with
+  its own terms, raised the model's IIP3 by 0.3 to 2.2 dB and brought it
+  within 0.03 to 0.53 dB of the transistors. A scratch run with ``selft=0`` on Q1
+  alone was no help here, because the cooler Q1 then ran at 9.5 mA through
+  the mirror.
+
+What sets IIP3
+--------------
+
+The bench's IIP3 steps put the nonlinearities in one group after another. At
+3.4 GHz on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nonlinear terms in the model
+     - tt (dBm)
+     - slow_cold (dBm)
+     - fast_cold (dBm)
+   * - cubic term of the Q1 exponential alone
+     - -7.64
+     - -9.33
+     - -10.67
+   * - and its square term, with the base terminations at the beat and 2f
+     - 1.21
+     - -1.15
+     - -1.84
+   * - and Q1's base current and charges
+     - 1.03
+     - -1.64
+     - -2.01
+   * - and Q1's self-heating
+     - 0.99
+     - -1.68
+     - -2.45
+   * - and the cascode Q2 (the whole model)
+     - 3.23
+     - 0.23
+     - -1.64
+
+The first row is the plan's first-order estimate done on the whole circuit,
+and it lands where that estimate did at the cold corners (-11 to -12.5 dBm).
+The square term of the exponential makes second-order currents at the beat
+and at 2f. The impedances they meet in the base-emitter loop turn them into
+second-order base-emitter voltages, which mix with the fundamental into a
+third-order current of the opposite sign to the cubic term. That cancellation
+is worth 8.2 to 8.9 dB. For the lower product at tt, which the whole model
+puts at 4.43 dBm, dropping the 2f response alone gives -4.99 dBm and dropping
+the beat response alone -3.83 dBm, so both terminations matter. With Q1 left
+out, the model's ladder and bias network present 18.4 - j84.5 ohm to the base
+at 100 MHz (the VRF decoupling and Cc in parallel) and 50.3 + j23.2 ohm at
+6.8 GHz. The charges and the base current cost up to 0.5 dB, self-heating up to 0.44 dB,
+and the cascode gives back 0.8 to 2.2 dB. Together these account for the
+10 dB between the first-order estimate and the two-tone runs.
+
+Because the product sits near a cancellation, a 2.5 % change in the square
+term moves IIP3 by 1.4 dB, and the agreement row allows 1.5 dB.
+
 Planted faults
 --------------
 

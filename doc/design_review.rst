@@ -38,10 +38,12 @@ to 26.
        cold corners, below the -10 dBm row.
      - serious
      - The trade is decided by a transistor two-tone bench at every corner.
-       It reads well above the estimate (design notes), so Cpi,tot was moved
-       towards gain.
-     - twotone at every corner (project row iip3_transistors); model row iip3
-       is pending until the model is built
+       It reads well above the estimate, so Cpi,tot was moved towards gain.
+       The model's Volterra calculation shows why: the square term of the
+       exponential, through the base terminations at the beat and at 2f,
+       cancels 8 to 9 dB of the cubic term (design notes).
+     - twotone at every corner (project row iip3_transistors); model bench
+       (rows iip3 and iip3_model_agreement at every corner)
    * - 4
      - The base-current helper loop has 5 to 25 degrees of phase margin.
      - serious
