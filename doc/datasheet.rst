@@ -74,8 +74,9 @@ Every figure below was made by ``make datasheet``, which runs ``signoff sim``
 of each bench at each corner with no mismatch sample, once on the extracted
 core and once on the schematic (``--schematic``), and the model bench on the
 extracted core. The generated part names the revision and the run folders.
-The extracted figures equal those of the CI run of the same revision, whose
-results table is in the README.
+The tree had uncommitted changes to the README and the documents only. The
+extracted figures equal those of the clean-clone CI run of revision 246358f,
+whose results table is in the README.
 
 .. include:: datasheet_figures.rst
 
@@ -113,9 +114,10 @@ The model (package lnamodel) is the view to take into a receiver plan. The
 model bench writes its curves from 1 to 12 GHz (S21, S11, S22, noise figure,
 IIP3) into ``model_curves.csv`` of its run folder, and ``make views`` copies
 them to ``build/views/model_CORNER.csv`` beside the Touchstone file of each
-corner (``build/views/inirung_CORNER.s2p``, extracted core). At 5 GHz the
-model's S21 lies within 0.07 dB of the extracted transistors at every corner,
-and within 0.1 dB from 1 to 12 GHz at tt. Its IIP3 lies within 0.6 dB of the
-transistor two-tone at every corner. Its noise figure reads 0.06 to 0.14 dB
-under .noise at tt. The noise of the bias mirror, of the VCAS divider and of
-the substrate resistance is not in the model.
+corner (``build/views/inirung_CORNER.s2p``, extracted core). In the
+clean-clone CI run of revision 246358f, the model's S21 lies within 0.07 dB
+of the extracted transistors at 5 GHz and within 0.1 dB from 1 to 12 GHz at
+every corner, and its IIP3 lies 0.03 to 0.53 dB above the transistor
+two-tone. Its noise figure reads 0.03 to 0.24 dB under .noise from 3.1 to
+8 GHz. The noise of the bias mirror, of the VCAS divider and of the substrate
+resistance is not in the model.

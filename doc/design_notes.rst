@@ -95,7 +95,8 @@ signoff/inirung.toml`` of the clean-clone CI run, on the schematic:
      - 17.08
 
 The worse of the two IM3 products sets each figure. The margin of 8.8 dB at
-fast_cold is what allowed Cex to drop from 0.8 to 0.43 pF for gain.
+fast_cold is what allowed Cex to drop from 0.8 to 0.43 pF for gain. The model
+explains the distance from the estimate (section "What sets IIP3").
 
 The first choice of levels, -30 and -25 dBm per tone, was not cubic. A sweep on
 an earlier version of the circuit showed a null in the lower IM3 product near
@@ -499,7 +500,10 @@ signoff hands it:
 It prints model.iip3_dbm, model.s21_error_db (the model's S21 at 5 GHz
 against the .ac of the same run), the transistor IIP3 and their difference,
 which the project row iip3_model_agreement holds within 1.5 dB at every
-corner. A row is used rather than a goal, because signoff's goals see only the
+corner. In the clean-clone CI run of revision 246358f the model's S21 at 5 GHz
+lies 0.04 to 0.06 dB from the transistors, and its IIP3 lies 0.03 (fast_hot)
+to 0.53 dB (slow_hot) above the two-tone: 3.23 against 2.73 dBm at tt and
+-1.64 against -1.84 dBm at fast_cold, the lowest corner of both. A row is used rather than a goal, because signoff's goals see only the
 worst figure of each row and not each corner. The bench also writes the
 model's curves from 1 to 12 GHz, the error budgets and the IIP3 steps below
 into its run folder. One run takes about 5 minutes, most of it the two-tone
@@ -539,7 +543,8 @@ What sets IIP3
 --------------
 
 The bench's IIP3 steps put the nonlinearities in one group after another. At
-3.4 GHz on the extracted core:
+3.4 GHz on the extracted core, from the model bench of the clean-clone CI run
+of revision 246358f:
 
 .. list-table::
    :header-rows: 1
@@ -591,8 +596,19 @@ Planted faults
 --------------
 
 Both faults of the drawn core patch the layout script, and the mirror fault
-patches the schematic too. Each entry's build remakes the GDS. Figures from
-the clean-clone CI run:
+patches the schematic too. Each entry's build remakes the GDS. The third fault
+is in the circuit outside the core and moves a figure of the model. Figures
+from the clean-clone CI run of revision 246358f:
+
+- le_unit_slip writes Le as 0.145p instead of 0.145n in cells/lna.sp. The
+  stage loses its degeneration, and the model's IIP3 falls to -5.85 to
+  -14.3 dBm, below the -10 dBm of row iip3 at fast_cold and one other corner.
+  A scratch run of the model bench at fast_cold under the same patch gave
+  -13.24 dBm for the model (with Q2 still linear) and -14.13 dBm for the
+  transistor two-tone, so the model follows the slip. None of the ladder's
+  value slips tried on the model (Lg written as L1, L1 as Lg, the pad in pF,
+  Cc ten times smaller) lowered IIP3, because each spoils the match and
+  lowers the drive at the base, which is why the planted slip is in Le.
 
 - mirror_series joins the two emitter strips of each Qref in series. LVS
   still matches, and Q1 runs at 8.28 mA at tt against the 6.5 to 7.5 mA of

@@ -6,7 +6,13 @@ npn13G2 cascode with inductive emitter degeneration. The input is a doubly
 terminated bandpass LC ladder whose last section is the degenerated transistor
 itself, so the real part of the base impedance, close to omegaT times Le,
 terminates the ladder near 50 ohm across the band. The output drives a mixer
-input (100 fF) with a 50 ohm port in parallel.
+input (100 fF) with a 50 ohm port in parallel. The amplifier has no logic, so
+no logic bench, reset test or digital flow applies.
+
+A Python model (lnamodel) gives S21, S11, S22, the noise figure and IIP3
+against frequency, with its parameters from block simulations at the same
+corner, and error budgets for the noise figure and the gain. The datasheet is
+doc/datasheet.rst.
 
 ## Block diagram
 
@@ -24,6 +30,7 @@ input (100 fF) with a 50 ohm port in parallel.
 | ladder | cells/ladder.sp | pad and wiring capacitance, Cc, L1, Lg |
 | inductor | cells/inductor.sp | lumped spiral, Q = 10 at 5 GHz, 5 fF/nH at each end |
 | lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH (0.005 nH of it the EMIT strap inside the core) and Lpk = 2 nH |
+| model | lnamodel, benches/model.py | the amplifier as a nodal circuit, one function a block, with a Volterra IIP3; its bench takes the parameters from simulations of core and ladder at the corner |
 
 The core's port HB is the base of the helper transistor Qh. The top level ties
 it to IREF, and the loop bench opens the helper loop there.
@@ -40,15 +47,20 @@ it to IREF, and the loop bench opens the helper loop there.
 
 The core is drawn (layout/core.py) and every bench of
 `signoff/inirung.toml` simulates its extraction, capacitance only, with the
-ladder and the inductors as schematic. The extracted column comes from the
-`signoff run signoff/inirung.toml` that `.ci/run` made through `make test` on a
-clean clone of this revision. Its verdict is SIGNOFF OPEN, because the model
-rows wait for the model (see signoff/pending). signoff labels those figures
-"schematic" because the ladder has no layout; its notes name the ladder as the
-only block simulated from the schematic. The schematic column comes from
-`signoff sim signoff/inirung.toml BENCH --corner tt --samples 0 --schematic`
-on the same revision, which simulates cells/core.sp with no wire loads. Both
-are at tt (2.5 V, 27 C).
+ladder and the inductors as schematic. The extracted and model columns come
+from the `signoff run signoff/inirung.toml` that `.ci/run` made through
+`make test` on a clean clone of revision 246358f. Its verdict is SIGNOFF PASS,
+with signoff/pending empty. signoff labels those figures "schematic" because
+the ladder has no layout; its notes name the ladder as the only block
+simulated from the schematic. The model figures come from the model bench in
+the same run, on the extracted core. The schematic column and the input
+compression come from the `signoff sim ... --samples 0` runs of
+`make datasheet` at the same revision (`--schematic` simulates cells/core.sp
+with no wire loads), except the supply, tone, loop and VCAS rows, whose
+schematic figures come from `signoff sim ... --schematic` at revision
+b1b068a, with the same circuit. The compression bench has no row, so
+`signoff run` does not run it. Both columns are at tt (2.5 V, 27 C), and every corner is in the
+datasheet.
 
 | figure | bench | schematic, tt | extracted, tt | extracted, worst corner | limit |
 |---|---|---|---|---|---|
@@ -64,7 +76,11 @@ are at tt (2.5 V, 27 C).
 | noise figure, highest from 3.1 to 8 GHz | noise | 1.56 dB | 1.67 dB | 2.45 dB (slow_hot) | at most 5 dB |
 | noise figure at 4 GHz | noise | 1.19 dB | 1.22 dB | 1.63 dB (slow_hot) | at most 3.5 dB (stretch) |
 | power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 16.09 dB | 15.90 dB | 15.02 dB (slow_hot) | at least 11 dB |
-| two-tone IIP3 at 3.4 GHz | twotone | 2.96 dBm | 2.73 dBm | -1.84 dBm (fast_cold) | at least -10 dBm (project row) |
+| two-tone IIP3 at 3.4 GHz, transistors | twotone | 2.96 dBm | 2.73 dBm | -1.84 dBm (fast_cold) | at least -10 dBm (project row) |
+| IIP3 at 3.4 GHz, model | model | | 3.23 dBm | -1.64 dBm (fast_cold) | at least -10 dBm |
+| IIP3, model less transistor two-tone | model | | 0.51 dB | 0.53 dB (slow_hot) | within 1.5 dB (project row) |
+| S21 at 5 GHz, model against transistors | model | | 0.05 dB | 0.06 dB (slow_hot) | at most 1 dB |
+| input 1 dB compression at 3.4 GHz | compression | -5.49 dBm | -5.39 dBm | -7.05 dBm (slow_hot) | |
 | supply power | bias | 18.86 mW | 18.86 mW | | at most 22 mW |
 | supply power, ten mismatch samples | bias | | 21.34 mW | | at most 22 mW |
 | S21, ten mismatch samples | sparam | | 13.20 dB | | at least 11 dB |
@@ -74,6 +90,11 @@ are at tt (2.5 V, 27 C).
 | VCE, lowest at 2.375 V and -40 C | bias | | 0.79 V | 0.79 V (fast_hot) | at least 0.6 V |
 | helper loop phase margin | loop | 76.5 deg | 66.9 deg | 65.4 deg (fast_cold) | at least 45 deg |
 | input pin capacitance | pincap | 29 fF | 29 fF | 29 fF | at most 300 fF |
+
+The model explains the 10 dB between the plan's first-order IIP3 estimate
+and the two-tone runs (doc/design_notes.rst, "What sets IIP3"). The planted
+model fault, Le written as 0.145p instead of 0.145n, takes the model's IIP3
+to -14.3 dBm at fast_cold in the faults check of that run (row iip3).
 
 The same CI run signs off the core on its own (`signoff/core.toml`, SIGNOFF
 PASS): the kit's DRC finds no violation, LVS matches 49 devices and 10 ports,
@@ -102,6 +123,8 @@ make test        # the GDS, pytest, then signoff run on signoff/inirung.toml and
 make gds         # build/gds/core.gds from layout/core.py
 make layout-png  # doc/core_layout.png from the GDS
 make crossings   # the short benches at the six corner crossings, into build/crossings
+make views       # per-corner Touchstone, noise figure and model curves, into build/views
+make datasheet   # the datasheet's plots and doc/datasheet_figures.rst (about 25 minutes)
 ```
 
 The Python environment (.venv, with numpy, scipy, scikit-rf, matplotlib and
@@ -114,9 +137,10 @@ signoff/pending. The GDS is built, never committed.
 |---|---|
 | cells | circuits, one block a file |
 | layout | the core's layout script and the script for its picture |
-| benches | ngspice testbenches and the pin capacitance command |
+| benches | ngspice testbenches and the pin capacitance and model commands |
 | crossings | the configuration of the corner crossings, run outside CI |
-| rfmeas | measurement code: ngspice output, S-parameters, K, noise figure, tones |
+| rfmeas | measurement code: ngspice output and listing, S-parameters, K, noise figure, tones, compression |
+| lnamodel | the amplifier model: nodal circuit, blocks, Volterra IIP3, figures and budgets |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | pytest suite, with its inputs in tests/cases and the planted faults in tests/faults |
-| doc | design review and design notes |
+| doc | datasheet, design review, design notes, and the script that makes the datasheet's plots and tables |
