@@ -288,7 +288,7 @@ def transistor(unit, model, kelvin, terms=None):
         cbe=unit["cbe"], cbex=unit["cbex"], cbc=unit["cbc"], cbcx=unit["cbcx"] + unit["cbep"],
         ccs=unit["cbcp"], cbeo=model["cbeo"], cbco=model["cbco"], rbx=model["rbx"] * ratio ** model["xrbx"], rbi=1 / unit["gx"],
         re=model["re"] * ratio ** model["xre"], rcx=model["rcx"] * ratio ** model["xrcx"],
-        rsub=0.0, kelvin=kelvin, **(terms or {}))
+        kelvin=kelvin, **(terms or {}))
 
 
 def passives(workdir, env):

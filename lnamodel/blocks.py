@@ -56,7 +56,6 @@ class Transistor:
     rbi: float
     re: float
     rcx: float
-    rsub: float
     kelvin: float
     gm2: float = 0.0
     gm3: float = 0.0
@@ -76,7 +75,7 @@ class Transistor:
     def parallel(self, count):
         """count equal units side by side, each with its own thermal RC."""
         scaled = {name: value * count for name, value in vars(self).items()}
-        for name in ("rbx", "rbi", "re", "rcx", "rsub", "rth"):
+        for name in ("rbx", "rbi", "re", "rcx", "rth"):
             scaled[name] = getattr(self, name) / count
         scaled["kelvin"] = self.kelvin
         scaled["vce"] = self.vce
@@ -186,7 +185,6 @@ def add_transistor(circuit, name, q, collector, base, emitter, substrate=GROUND,
     """Hybrid-pi between outer nodes, inner nodes named after the device."""
     groups = groups or {}
     bx, bi, ei, ci = (f"{name}.bx", f"{name}.bi", f"{name}.ei", f"{name}.ci")
-    sub = f"{name}.s"
     circuit.resistor(base, bx, q.rbx, groups.get("rb", "base resistance"), q.kelvin)
     circuit.resistor(bx, bi, q.rbi, groups.get("rb", "base resistance"), q.kelvin)
     circuit.resistor(emitter, ei, q.re, groups.get("re", "emitter resistance"), q.kelvin)
@@ -202,11 +200,7 @@ def add_transistor(circuit, name, q, collector, base, emitter, substrate=GROUND,
     circuit.resistor(ci, ei, 1 / q.go if q.go > 0 else 1e12)
     circuit.vccs(bi, ei, ci, ei, q.gm)
 
-    if q.rsub > 0:
-        circuit.capacitor(ci, sub, q.ccs)
-        circuit.resistor(sub, substrate, q.rsub)
-    else:
-        circuit.capacitor(ci, substrate, q.ccs)
+    circuit.capacitor(ci, substrate, q.ccs)
 
     circuit.shot_noise(ci, ei, q.ic, groups.get("ic", "collector shot noise"))
     circuit.shot_noise(bi, ei, q.ib, groups.get("ib", "base shot noise"))

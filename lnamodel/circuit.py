@@ -82,10 +82,6 @@ class Circuit:
                                     lambda w, l=henries, r=ohms: 1 / (r + 1j * w * l), group,
                                     kelvin if ohms > 0 else None))
 
-    def impedance(self, a, b, function, group="", kelvin=None):
-        """One-port given by its impedance z(omega), noisy at kelvin if lossy."""
-        self.branches.append(Branch(self.node(a), self.node(b), lambda w, z=function: 1 / z(w), group, kelvin))
-
     def vccs(self, control_p, control_n, out_p, out_n, gm):
         for name in (control_p, control_n, out_p, out_n):
             self.node(name)

@@ -74,11 +74,6 @@ def noise_shares(circuit, frequency, output):
     return 1 + sum(parts.values()), parts
 
 
-def noise_figure_db(amplifier, frequency):
-    factor, _ = noise(amplifier, frequency)
-    return 10 * np.log10(factor)
-
-
 # LINEARITY
 
 def iip3_dbm(amplifier, f_lower, spacing=TONE_SPACING):
@@ -91,7 +86,7 @@ def _iip3(circuit, amplifier, f_lower, spacing=TONE_SPACING):
     # as for the transistor two-tone
     intercepts = []
     for lower, upper in ((f_lower, f_lower + spacing), (f_lower + spacing, f_lower)):
-        h1, h3, _, _ = volterra.intermodulation(circuit, lower, upper, "rfin",
+        h1, h3 = volterra.intermodulation(circuit, lower, upper, "rfin",
                                                 amplifier.r_source, "port")
         intercepts.append(volterra.iip3_dbm(h1, h3, amplifier.r_source))
     return min(intercepts)

@@ -82,8 +82,7 @@ def intermodulation(circuit, f_lower, f_upper, source_node, r_source, out_node):
     }
     second[(1, 2)] = second[(0, 2)]
     v3 = third_order(circuit, omegas, first, second)
-    return (circuit.voltage(v1_lower, out_node), circuit.voltage(v3, out_node),
-            second[(0, 2)], second[(0, 1)])
+    return circuit.voltage(v1_lower, out_node), circuit.voltage(v3, out_node)
 
 
 def iip3_dbm(h1, h3, r_source):

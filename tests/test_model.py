@@ -26,7 +26,7 @@ def test_memoryless_conductance_matches_its_power_series(k2, k3):
     b2 = -rs * k2 * b1 ** 2 / d
     b3 = -rs * (2 * k2 * b1 * b2 + k3 * b1 ** 3) / d
 
-    h1, h3, _, _ = volterra.intermodulation(conductance_circuit(rs, k1, k2, k3), 1e9, 1.1e9,
+    h1, h3 = volterra.intermodulation(conductance_circuit(rs, k1, k2, k3), 1e9, 1.1e9,
                                              "in", rs, "in")
     assert h1 == pytest.approx(b1, rel=1e-9)
     assert h3 == pytest.approx(b3, rel=1e-9)
@@ -44,7 +44,7 @@ def test_product_of_two_controls_matches_its_power_series():
     circuit.nonlinearity(Nonlinearity("out", GROUND, [("in", GROUND), ("out", GROUND)], {(0, 1): k}))
     a = 1 / (1 + rs * g)
 
-    h1, h3, _, _ = volterra.intermodulation(circuit, 1e9, 1.1e9, "in", rs, "out")
+    h1, h3 = volterra.intermodulation(circuit, 1e9, 1.1e9, "in", rs, "out")
     assert h1 == pytest.approx(-gm / go * a, rel=1e-9)
     assert h3 == pytest.approx(-gm / go * (k / go) ** 2 * a ** 3, rel=1e-9)
 
@@ -63,7 +63,7 @@ def test_nonlinear_capacitor_matches_a_time_domain_two_tone():
     circuit.resistor("in", GROUND, 1 / g)
     circuit.capacitor("in", GROUND, c1)
     circuit.nonlinearity(Nonlinearity("in", GROUND, [("in", GROUND)], {(0, 0): c2, (0, 0, 0): c3}, charge=True))
-    h1, h3, _, _ = volterra.intermodulation(circuit, f1, f2, "in", r, "in")
+    h1, h3 = volterra.intermodulation(circuit, f1, f2, "in", r, "in")
 
     def slope(t, v):
         e = emf * (np.cos(2 * np.pi * f1 * t) + np.cos(2 * np.pi * f2 * t))
@@ -141,7 +141,7 @@ def test_self_heating_follows_the_thermal_loop_at_low_frequency():
     # current gm v + gt theta is gm v / (1 - rth vce gt) once the RC has settled
     unit = blocks.Transistor(ic=1e-3, ib=1e-6, gm=0.04, gpi=4e-5, go=0.0, cbe=20e-15, cbex=0.0,
                              cbc=2e-15, cbcx=4e-15, ccs=4e-15, cbeo=1e-15, cbco=3e-15, rbx=1e-3,
-                             rbi=1e-3, re=1e-3, rcx=1e-3, rsub=0.0, kelvin=300.0, gt=3e-5,
+                             rbi=1e-3, re=1e-3, rcx=1e-3, kelvin=300.0, gt=3e-5,
                              rth=3000.0, cth=2e-12, vce=1.0)
     circuit = Circuit()
     blocks.add_transistor(circuit, "q", unit, "c", "b", "e")

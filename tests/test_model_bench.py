@@ -97,12 +97,12 @@ def test_garbled_sweep_fails(tmp_path):
 def amplifier():
     unit = dict(ic=0.67e-3, ib=0.84e-6, gm=0.024, gpi=3.0e-5, go=0.0, cbe=18.2e-15, cbex=0.0,
                 cbc=1.83e-15, cbcx=4.26e-15, ccs=4.16e-15, cbeo=0.99e-15, cbco=2.95e-15,
-                rbx=5.64, rbi=14.6, re=5.69, rcx=10.4, rsub=0.0, kelvin=302.0,
+                rbx=5.64, rbi=14.6, re=5.69, rcx=10.4, kelvin=302.0,
                 gm2=0.41, gm3=4.28, gpi2=5.5e-4, gpi3=6.6e-3, cbe2=9.0e-14, cbe3=8.9e-13,
                 cbc2=1.4e-16, cbc3=6.6e-17, gt=2.3e-5, gmt=7.0e-4, rth=2667.0, cth=1.98e-12, vce=1.03)
     cascode = dict(ic=6.69e-3, ib=9.9e-6, gm=0.2, gpi=3.5e-4, go=0.0, cbe=68.7e-15, cbex=0.0,
                    cbc=3.6e-15, cbcx=8.4e-15, ccs=7.1e-15, cbeo=1.95e-15, cbco=5.9e-15,
-                   rbx=3.0, rbi=6.3, re=2.8, rcx=5.25, rsub=0.0, kelvin=312.0)
+                   rbx=3.0, rbi=6.3, re=2.8, rcx=5.25, kelvin=312.0)
     return blocks.Amplifier(
         ladder=blocks.Ladder(c_in=29e-15, c_cc=3e-12, r_cc=0.055, c_lad=34.7e-15, l1=2.6e-9,
                              r1=8.17, c_vrf=13e-15, lg=0.35e-9, rg=1.1, c_base=1.75e-15),
