@@ -50,7 +50,8 @@ The core is drawn (layout/core.py) and every bench of
 ladder and the inductors as schematic. The extracted and model columns come
 from the `signoff run signoff/inirung.toml` that `.ci/run` made through
 `make test` on a clean clone of revision 246358f. Its verdict is SIGNOFF PASS,
-with signoff/pending empty. signoff labels those figures "schematic" because
+with signoff/pending empty. A second clean-clone CI run, of revision 85480bd
+(which only drops unused parts of the model), passed with the same figures. signoff labels those figures "schematic" because
 the ladder has no layout; its notes name the ladder as the only block
 simulated from the schematic. The model figures come from the model bench in
 the same run, on the extracted core. The schematic column and the input
