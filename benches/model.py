@@ -36,10 +36,6 @@ OP_NODES = {
     "vrf": f"{AMPLIFIER}.vrf", "vbias": f"{AMPLIFIER}.vbias", "refb": f"{AMPLIFIER}.xcore.refb",
     "peak": f"{AMPLIFIER}.peak",
 }
-OP_CURRENTS = {
-    "ie1": f"l.{AMPLIFIER}.xle.l1", "ic2": f"l.{AMPLIFIER}.xlpk.l1",
-    "ib1": f"l.{AMPLIFIER}.xladder.xlg.l1",
-}
 DEVICE_VALUES = ("ic", "ib", "gm", "gpi", "go", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp", "vbe", "vbc")
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|aborted|unable to find|undefined",
                    re.IGNORECASE | re.MULTILINE)
@@ -91,11 +87,10 @@ def echoed(log, prefix):
 
 
 def operating_point(workdir, env):
-    """Node voltages and branch currents at the end of a supply ramp, and the
-    transistor-level S21 with the same cells."""
+    """Node voltages at the end of a supply ramp, and the transistor-level S21
+    with the same cells."""
     measures = [f"meas tran {name} avg v({node}) from=350n to=400n" for name, node in OP_NODES.items()]
-    measures += [f"meas tran {name} avg i({branch}) from=350n to=400n" for name, branch in OP_CURRENTS.items()]
-    echoes = [f'echo "op {name} = $&{name}"' for name in (*OP_NODES, *OP_CURRENTS)]
+    echoes = [f'echo "op {name} = $&{name}"' for name in OP_NODES]
     body = f"""
 xsupply vcc iref 0 supply vdd={{vdd}} tramp=100n
 xdut p1 rfout vcc 0 iref lna
@@ -117,7 +112,7 @@ wrdata transistor_s21.txt v(p1) v(p2)
 """
     log = run(workdir, "operating_point", body, env)
     values = echoed(log, "op")
-    missing = [name for name in (*OP_NODES, *OP_CURRENTS) if name not in values]
+    missing = [name for name in OP_NODES if name not in values]
     if missing:
         raise BenchError(f"operating point lacks {missing}")
     return values
@@ -253,17 +248,17 @@ def taylor_terms(workdir, env, bias, dtemp, name):
     collector_sweep = read_sweep(workdir / f"{name}_sweep_vce.txt", names)
     cool, warm = (read_sweep(workdir / f"{name}_sweep_vbe{label}.txt", names) for label in ("cool", "warm"))
 
-    def series(sweep, x, value):
+    def series(sweep, x, value, centre):
         # value = k1 + 2 k2 dx + 3 k3 dx^2 + ... about the operating point. A
         # fifth-order fit keeps the higher terms of the exponential out of k3.
-        return np.polynomial.polynomial.polyfit(sweep[x] - middle, sweep[value], 5)
+        return np.polynomial.polynomial.polyfit(sweep[x] - centre, sweep[value], 5)
 
-    middle = base_sweep["vbe"][len(base_sweep["vbe"]) // 2]
-    gm, gpi, cbe = (series(base_sweep, "vbe", name) for name in ("gm", "gpi", "cbe"))
-    middle = collector_sweep["vbc"][len(collector_sweep["vbc"]) // 2]
-    cbc = series(collector_sweep, "vbc", "cbc")
-    middle = base_sweep["vbe"][len(base_sweep["vbe"]) // 2]
-    gt, gmt = ((series(warm, "vbe", name)[0] - series(cool, "vbe", name)[0]) / 2 for name in ("ic", "gm"))
+    vbe_op = base_sweep["vbe"][len(base_sweep["vbe"]) // 2]
+    vbc_op = collector_sweep["vbc"][len(collector_sweep["vbc"]) // 2]
+    gm, gpi, cbe = (series(base_sweep, "vbe", name, vbe_op) for name in ("gm", "gpi", "cbe"))
+    cbc = series(collector_sweep, "vbc", "cbc", vbc_op)
+    gt, gmt = ((series(warm, "vbe", name, vbe_op)[0] - series(cool, "vbe", name, vbe_op)[0]) / 2
+               for name in ("ic", "gm"))
     return dict(gm2=gm[1] / 2, gm3=gm[2] / 3, gpi2=gpi[1] / 2, gpi3=gpi[2] / 3,
                 cbe2=cbe[1] / 2, cbe3=cbe[2] / 3, cbc2=cbc[1] / 2, cbc3=cbc[2] / 3, gt=gt, gmt=gmt)
 

@@ -482,7 +482,7 @@ parameter from simulations at the corner, through the header and netlist that
 signoff hands it:
 
 - the operating point of the whole amplifier from a supply-ramp transient
-  (node voltages, the Le, Lpk and Lg currents), and in the same deck an .ac
+  (node voltages), and in the same deck an .ac
   of the whole amplifier with the extracted core for the transistor S21;
 - one Q1 unit (npn13G2, Nx = 5) and Q2 biased at those terminal voltages,
   with the device's own small-signal values (gm, gpi, cbe, cbc, cbep, cbcp,
