@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIG := signoff/inirung.toml
 CONFIGS := signoff/inirung.toml signoff/core.toml
-BENCHES := bias sparam ground supply noise loop pincap tone twotone compression model
+BENCHES := bias sparam ground supply noise loop pincap tone twotone compression model model_twotone
 CORNER := tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= python3
@@ -69,7 +69,7 @@ clean:
 
 # PER-CORNER VIEWS AND DATASHEET
 CORNERS := tt slow_cold slow_hot fast_hot fast_cold
-VIEWS_BENCHES := sparam noise model
+VIEWS_BENCHES := sparam noise model model_twotone
 VIEWS_LOGS := $(foreach corner,$(CORNERS),$(foreach bench,$(VIEWS_BENCHES),build/views/$(corner)/$(bench).log))
 SCHEMATIC_BENCHES := twotone compression bias ground sparam noise
 EXTRACTED_BENCHES := twotone compression bias ground
@@ -91,8 +91,8 @@ define signoff_sim
 	grep -Eq "^$(1) $(2): [a-z0-9_]+=" $@.part && mv $@.part $@ || { cat $@.part; exit 1; }
 endef
 
-# sparam, noise and model at every corner, with build/views/inirung_CORNER.s2p,
-# inirung_CORNER_nf.csv and model_CORNER.csv
+# sparam, noise and both model benches at every corner, with
+# build/views/inirung_CORNER.s2p, inirung_CORNER_nf.csv and model_CORNER.csv
 views: venv gds
 	rm -rf build/views
 	@$(MAKE) --no-print-directory -j 4 $(VIEWS_LOGS)

@@ -15,6 +15,7 @@ from lnamodel import blocks, figures  # noqa: E402
 from lnamodel.blocks import Amplifier, Bias, Inductor, Ladder, Load, Supply, Transistor  # noqa: E402
 from rfmeas import tones  # noqa: E402
 from rfmeas.listing import ListingError, expand, joined  # noqa: E402
+from rfmeas.spice import SpiceOutputError  # noqa: E402
 
 AMPLIFIER = "xdut.xamplifier"
 TONES_HZ = (3.4e9, 3.5e9)
@@ -440,11 +441,10 @@ def write_iip3_steps(workdir, amplifier):
             writer.writerow([label, f"{value:.4f}"])
 
 
-def main():
-    env = environment()
-    workdir = Path(env["SIGNOFF_DIR"])
+def build(workdir, env):
+    """The amplifier with its parameters from the corner's own simulations, and
+    the unit data the figures need."""
     kelvin = float(env["SIGNOFF_TEMP"]) + KELVIN
-
     op = operating_point(workdir, env)
     core = core_instances(env["SIGNOFF_NETLIST"])
     units, models, rppd, bias, q1_shape = characterise(workdir, env, op, core)
@@ -452,33 +452,63 @@ def main():
     devices = passives(workdir, env)
     amplifier = build_amplifier(op, units, models, rppd, terms, q1_shape, devices, kelvin)
     (workdir / "model_parameters.txt").write_text(repr(amplifier) + "\n")
+    return amplifier, units["q1"]["ic"] * q1_shape[0]
 
+
+# FIGURES
+
+def model_figures(workdir, env):
+    amplifier, q1_current = build(workdir, env)
     s, nf = write_curves(workdir, amplifier)
     write_budget(workdir, amplifier)
     write_iip3_steps(workdir, amplifier)
     in_band = (CURVE_HZ >= 3.1e9) & (CURVE_HZ <= 8e9)
     model_s21_5g = float(figures.db(figures.sparameters(amplifier, S21_CHECK_HZ)[0, 1, 0]))
     transistor_s21_5g = float(transistor_s21(workdir, S21_CHECK_HZ))
+    return {
+        "iip3_dbm": figures.iip3_dbm(amplifier, TONES_HZ[0], TONES_HZ[1] - TONES_HZ[0]),
+        "s21_error_db": abs(model_s21_5g - transistor_s21_5g),
+        "s21_5g_db": model_s21_5g,
+        "transistor_s21_5g_db": transistor_s21_5g,
+        "s21_min_db": figures.db(s[in_band, 1, 0]).min(),
+        "s11_max_db": figures.db(s[in_band, 0, 0]).max(),
+        "s22_max_db": figures.db(s[in_band, 1, 1]).max(),
+        "nf_max_db": nf[in_band].max(),
+        "nf_4g_db": float(np.interp(4e9, CURVE_HZ, nf)),
+        "q1_current_ma": q1_current * 1e3,
+    }
 
-    model_iip3 = figures.iip3_dbm(amplifier, TONES_HZ[0], TONES_HZ[1] - TONES_HZ[0])
+
+def agreement_figures(workdir, env):
+    # The model is built again here, because benches share no results
+    amplifier, _ = build(workdir, env)
+    model = figures.iip3_dbm(amplifier, TONES_HZ[0], TONES_HZ[1] - TONES_HZ[0])
     transistor = transistor_iip3(workdir, env)
-    print(f"iip3_dbm = {model_iip3:.4g}")
-    print(f"iip3_transistor_dbm = {transistor:.4g}")
-    print(f"iip3_error_db = {model_iip3 - transistor:.4g}")
-    print(f"s21_error_db = {abs(model_s21_5g - transistor_s21_5g):.4g}")
-    print(f"s21_5g_db = {model_s21_5g:.4g}")
-    print(f"transistor_s21_5g_db = {transistor_s21_5g:.4g}")
-    print(f"s21_min_db = {figures.db(s[in_band, 1, 0]).min():.4g}")
-    print(f"s11_max_db = {figures.db(s[in_band, 0, 0]).max():.4g}")
-    print(f"s22_max_db = {figures.db(s[in_band, 1, 1]).max():.4g}")
-    print(f"nf_max_db = {nf[in_band].max():.4g}")
-    print(f"nf_4g_db = {float(np.interp(4e9, CURVE_HZ, nf)):.4g}")
-    print(f"q1_current_ma = {units['q1']['ic'] * q1_shape[0] * 1e3:.4g}")
+    return {
+        "iip3_model_dbm": model,
+        "iip3_transistor_dbm": transistor,
+        "iip3_error_db": model - transistor,
+    }
+
+
+PARTS = {"figures": model_figures, "twotone": agreement_figures}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in PARTS:
+        raise BenchError(f"usage: python3 benches/model.py {'|'.join(PARTS)}")
+    env = environment()
+    values = PARTS[argv[0]](Path(env["SIGNOFF_DIR"]), env)
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is {value}, not a finite number")
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, ListingError, OSError, KeyError, ValueError) as error:
+        main(sys.argv[1:])
+    except (BenchError, ListingError, SpiceOutputError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -83,7 +83,7 @@ GROUPS = (
     )),
     ("Linearity", (
         Row("two-tone IIP3 at 3.4 GHz", "dBm", "twotone.iip3_dbm", model="model.iip3_dbm"),
-        Row("IIP3 at 3.4 GHz, model less transistors", "dB", None, model="model.iip3_error_db"),
+        Row("IIP3 at 3.4 GHz, model less transistors", "dB", None, model="model_twotone.iip3_error_db"),
         Row("input 1 dB compression at 3.4 GHz", "dBm", "compression.p1db_in_dbm"),
     )),
     ("Stability", (
@@ -116,7 +116,7 @@ def benches(source):
 def run_log(source, bench, corner):
     """stdout of the signoff sim run, which sits beside its --out folder."""
     if source == "model":
-        return VIEWS / corner / "model.log"
+        return VIEWS / corner / f"{bench}.log"
     if source == "extracted" and bench in VIEWS_BENCHES:
         return VIEWS / corner / f"{bench}.log"
     return RUNS / source / bench / f"{corner}.log"
@@ -442,7 +442,7 @@ def write_rst(path, tables, sweep, budgets, configurations, sweep_ghz, tree):
         "   Schematic: --schematic runs in build/datasheet/schematic/BENCH/CORNER.",
         "   Extracted: build/views/CORNER/sparam and noise, build/datasheet/extracted/BENCH/CORNER.",
         "   The extraction is the core's, capacitance only, with the ladder and inductors as schematic.",
-        "   Model: the model bench in build/views/CORNER/model.",
+        "   Model: the model and model_twotone benches in build/views/CORNER.",
         f"   Two-tone sweep at tt: copies of the extracted twotone deck for {' '.join(sweep_ghz)} GHz",
         "   in build/datasheet/twotone_tt, and the bench's own run at 3.4 GHz.",
         "",

@@ -132,3 +132,43 @@ def test_lost_degeneration_lowers_the_intercept():
     undegenerated = amplifier()
     undegenerated.le = blocks.Inductor(0.145e-12, 0.456e-3)
     assert figures.iip3_dbm(undegenerated, 3.4e9) < figures.iip3_dbm(amplifier(), 3.4e9) - 6
+
+
+# THE TWO BENCHES
+
+def transistor_ac(workdir, s21_db):
+    # one row a frequency: v(p1) and v(p2) in real and imaginary, S21 = 2 v(p2)
+    half = 10 ** (s21_db / 20) / 2
+    rows = [f"{f:.6e} 0.5 0 {half:.9e} 0" for f in (4e9, 5e9, 6e9)]
+    (workdir / "transistor_s21.txt").write_text("frequency v(p1) v(p1) v(p2) v(p2)\n" + "\n".join(rows) + "\n")
+
+
+def test_model_figures_run_no_two_tone(tmp_path, monkeypatch):
+    def no_transient(*_):
+        raise AssertionError("the model bench ran the transistor two-tone")
+
+    monkeypatch.setattr(bench, "build", lambda workdir, env: (amplifier(), 6.7e-3))
+    monkeypatch.setattr(bench, "transistor_iip3", no_transient)
+    model_s21 = float(figures.db(figures.sparameters(amplifier(), 5e9)[0, 1, 0]))
+    transistor_ac(tmp_path, model_s21 - 0.25)
+
+    values = bench.model_figures(tmp_path, {})
+    assert values["s21_error_db"] == pytest.approx(0.25, abs=1e-6)
+    assert values["iip3_dbm"] == pytest.approx(figures.iip3_dbm(amplifier(), 3.4e9, 0.1e9))
+    assert values["q1_current_ma"] == pytest.approx(6.7)
+    assert "iip3_error_db" not in values
+    assert (tmp_path / "model_curves.csv").is_file() and (tmp_path / "model_budget.json").is_file()
+
+
+def test_agreement_is_model_less_transistors(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "build", lambda workdir, env: (amplifier(), 6.7e-3))
+    monkeypatch.setattr(bench, "transistor_iip3", lambda workdir, env: 1.0)
+    values = bench.agreement_figures(tmp_path, {})
+    assert values["iip3_error_db"] == pytest.approx(values["iip3_model_dbm"] - 1.0)
+    assert values["iip3_transistor_dbm"] == 1.0
+
+
+@pytest.mark.parametrize("argv", [[], ["model"], ["figures", "twotone"]])
+def test_unknown_part_fails(argv):
+    with pytest.raises(bench.BenchError, match="usage"):
+        bench.main(argv)
