@@ -477,9 +477,10 @@ responses at the 100 MHz beat and at 2f = 6.8 GHz see the whole circuit at
 those frequencies, so the base terminations that set the partial IM3
 cancellation enter as they are.
 
-The bench ``model`` (benches/model.py, cells core and ladder) takes every
-parameter from simulations at the corner, through the header and netlist that
-signoff hands it:
+Two command benches run the model from the same script, with cells core and
+ladder: ``model`` (``benches/model.py figures``) and ``model_twotone``
+(``benches/model.py twotone``). Both take every parameter from simulations at
+the corner, through the header and netlist that signoff hands them:
 
 - the operating point of the whole amplifier from a supply-ramp transient
   (node voltages), and in the same deck an .ac
@@ -494,20 +495,31 @@ signoff hands it:
   Taylor terms (a fifth-order fit about the operating point) and the
   temperature terms of the collector current;
 - ngspice's own expansion of the amplifier (``listing e``) for every R, L and
-  C of the ladder, the inductors and the extracted core;
-- the two-tone bench's own deck on the same cells for the transistor IIP3.
+  C of the ladder, the inductors and the extracted core.
 
-It prints model.iip3_dbm, model.s21_error_db (the model's S21 at 5 GHz
-against the .ac of the same run), the transistor IIP3 and their difference,
-which the project row iip3_model_agreement holds within 1.5 dB at every
-corner. In the clean-clone CI run of revision 246358f the model's S21 at 5 GHz
+``model`` prints model.iip3_dbm, model.s21_error_db (the model's S21 at 5 GHz
+against the .ac of the same run) and the model's S-parameter, noise figure
+and Q1 current figures. It also writes the model's curves from 1 to 12 GHz,
+the error budgets and the IIP3 steps below into its run folder.
+``model_twotone`` builds the model again, because benches share no results,
+and runs the two-tone bench's own deck on the same cells. It prints the
+model IIP3, the transistor IIP3 and their difference iip3_error_db, which the
+project row iip3_model_agreement holds within 1.5 dB at every corner. In the
+clean-clone CI run of revision 246358f the model's S21 at 5 GHz
 lies 0.04 to 0.06 dB from the transistors, and its IIP3 lies 0.03 (fast_hot)
 to 0.53 dB (slow_hot) above the two-tone: 3.23 against 2.73 dBm at tt and
 -1.64 against -1.84 dBm at fast_cold, the lowest corner of both. A row is used rather than a goal, because signoff's goals see only the
-worst figure of each row and not each corner. The bench also writes the
-model's curves from 1 to 12 GHz, the error budgets and the IIP3 steps below
-into its run folder. One run takes about 5 minutes, most of it the two-tone
-transient.
+worst figure of each row and not each corner. That run still had one model
+bench, which printed every figure of both.
+
+We split the bench because a fault reruns its row at every corner, and the
+two-tone transient made le_unit_slip cost 11 minutes of CI. Run alone at tt
+on the extracted core (``signoff sim signoff/inirung.toml BENCH --corner tt
+--samples 0 -j 1``, revision a2c3880), ``model`` took 8.5 s of CPU and
+``model_twotone`` 3 min 48 s. Their figures equal those of the single bench:
+model.iip3_dbm 3.234 dBm, model.s21_error_db 0.0529 dB and
+model_twotone.iip3_error_db 0.509 dB against a transistor two-tone of
+2.725 dBm.
 
 Model failures
 --------------
@@ -603,6 +615,9 @@ from the clean-clone CI run of revision 246358f:
 - le_unit_slip writes Le as 0.145p instead of 0.145n in cells/lna.sp. The
   stage loses its degeneration, and the model's IIP3 falls to -5.85 to
   -14.3 dBm, below the -10 dBm of row iip3 at fast_cold and one other corner.
+  The row now runs on the short ``model`` bench, which under the same patch
+  read -14.3 dBm at fast_cold (``signoff sim signoff/inirung.toml model
+  --corner fast_cold --samples 0`` on a patched copy of revision a2c3880).
   A scratch run of the model bench at fast_cold under the same patch gave
   -13.24 dBm for the model (with Q2 still linear) and -14.13 dBm for the
   transistor two-tone, so the model follows the slip. None of the ladder's
@@ -617,3 +632,38 @@ from the clean-clone CI run of revision 246358f:
   leaf onto the BASE bus. LVS of the core fails with "npn13g2: 11 in the
   layout, 10 in the schematic (parallel ones as one); 24 nets in the layout,
   23 in the schematic", and that Q1 base is left on a net of its own.
+
+Wake-up measurement
+-------------------
+
+The wake-up bench is not built yet. It will write three transients of the
+same deck, each with a 5 GHz tone from 50 ohm switched on at t_en: a run that
+wakes from power-down with EN and the reference rising together
+(``wakeup_en.txt``), the same deck started active (``wakeup_active.txt``) and a
+run with EN and the tone raised 200 ns into the supply ramp
+(``wakeup_supply.txt``). Its post script ``python3 -m rfmeas.wakeup`` measures
+them as follows.
+
+- The tone start is the last simulator point before v(src) leaves zero
+  (1e-3 of its peak). From there each run is resampled on a 1 ps grid by
+  cubic splines, and the simulator step must stay at or under 20 ps, ten
+  points a period.
+- The complex gain, v(port) over v(src) at 5 GHz, is taken in windows of
+  1 ns (five periods) stepped by 10 ps. A window is dated by its end, as time
+  after the run's own tone start, so the start-up transient of the ladder,
+  which both runs share, cancels.
+- The started-active run is the reference. From 10 ns after its tone start to
+  its end it must stay within 0.05 dB and 0.5 degree of its last window, and
+  the source tone of every run must hold its level within 0.1 dB.
+- A run has settled from the window after the last one that lies more than
+  0.2 dB or 2 degrees from the reference at the same time. At least 20 ns of
+  windows inside tolerance must follow up to the end of the shorter run,
+  otherwise the run fails rather than reporting its end.
+- The figure is that window's end less t_en, where EN crosses half its final
+  value in the same run. It is time_ns for the wake from power-down and
+  supply_time_ns for the supply ramp.
+
+The figure resolves one window and never reads earlier than the last
+deviation. On generated waveforms, steps of amplitude and phase, alone or one
+after the other, are found between the step and one window after it. No
+figure of the amplifier exists until the bench is built.

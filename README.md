@@ -30,7 +30,7 @@ doc/datasheet.rst.
 | ladder | cells/ladder.sp | pad and wiring capacitance, Cc, L1, Lg |
 | inductor | cells/inductor.sp | lumped spiral, Q = 10 at 5 GHz, 5 fF/nH at each end |
 | lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH (0.005 nH of it the EMIT strap inside the core) and Lpk = 2 nH |
-| model | lnamodel, benches/model.py | the amplifier as a nodal circuit, one function a block, with a Volterra IIP3; its bench takes the parameters from simulations of core and ladder at the corner |
+| model | lnamodel, benches/model.py | the amplifier as a nodal circuit, one function a block, with a Volterra IIP3; its two benches take the parameters from simulations of core and ladder at the corner |
 
 The core's port HB is the base of the helper transistor Qh. The top level ties
 it to IREF, and the loop bench opens the helper loop there.
@@ -54,7 +54,10 @@ with signoff/pending empty. A second clean-clone CI run, of revision 85480bd
 (which only drops unused parts of the model), passed with the same figures. signoff labels those figures "schematic" because
 the ladder has no layout; its notes name the ladder as the only block
 simulated from the schematic. The model figures come from the model bench in
-the same run, on the extracted core. The schematic column and the input
+the same run, on the extracted core. That bench has since been split into
+`model`, the model's own figures, and `model_twotone`, the model against the
+transistor two-tone. At tt they give the same figures as the single bench
+(design notes, section "The model"). The schematic column and the input
 compression come from the `signoff sim ... --samples 0` runs of
 `make datasheet` at the same revision (`--schematic` simulates cells/core.sp
 with no wire loads), except the supply, tone, loop and VCAS rows, whose
@@ -79,7 +82,7 @@ datasheet.
 | power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 16.09 dB | 15.90 dB | 15.02 dB (slow_hot) | at least 11 dB |
 | two-tone IIP3 at 3.4 GHz, transistors | twotone | 2.96 dBm | 2.73 dBm | -1.84 dBm (fast_cold) | at least -10 dBm (project row) |
 | IIP3 at 3.4 GHz, model | model | | 3.23 dBm | -1.64 dBm (fast_cold) | at least -10 dBm |
-| IIP3, model less transistor two-tone | model | | 0.51 dB | 0.53 dB (slow_hot) | within 1.5 dB (project row) |
+| IIP3, model less transistor two-tone | model_twotone | | 0.51 dB | 0.53 dB (slow_hot) | within 1.5 dB (project row) |
 | S21 at 5 GHz, model against transistors | model | | 0.05 dB | 0.06 dB (slow_hot) | at most 1 dB |
 | input 1 dB compression at 3.4 GHz | compression | -5.49 dBm | -5.39 dBm | -7.05 dBm (slow_hot) | |
 | supply power | bias | 18.86 mW | 18.86 mW | | at most 22 mW |
@@ -140,7 +143,7 @@ signoff/pending. The GDS is built, never committed.
 | layout | the core's layout script and the script for its picture |
 | benches | ngspice testbenches and the pin capacitance and model commands |
 | crossings | the configuration of the corner crossings, run outside CI |
-| rfmeas | measurement code: ngspice output and listing, S-parameters, K, noise figure, tones, compression |
+| rfmeas | measurement code: ngspice output and listing, S-parameters, K, noise figure, tones, compression, wake-up |
 | lnamodel | the amplifier model: nodal circuit, blocks, Volterra IIP3, figures and budgets |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | pytest suite, with its inputs in tests/cases and the planted faults in tests/faults |
