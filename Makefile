@@ -78,7 +78,10 @@ DATASHEET_LOGS := $(foreach bench,$(EXTRACTED_BENCHES),$(foreach corner,$(CORNER
 	$(foreach ghz,$(TWOTONE_SWEEP_GHZ),build/datasheet/twotone_tt/$(ghz)ghz.log) \
 	$(foreach bench,$(SCHEMATIC_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/schematic/$(bench)/$(corner).log))
 
-.PHONY: views datasheet
+MODES_BENCHES := bias powerdown wakeup
+MODES_LOGS := $(foreach bench,$(MODES_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/modes/$(bench)/$(corner).log))
+
+.PHONY: views datasheet modes
 
 # A run counts once it printed its figures, as for the crossings. The command
 # line is kept beside the log, because the datasheet names its configuration.
@@ -106,8 +109,19 @@ build/views/%.log:
 # minutes each, so they are listed first.
 datasheet: views layout-png
 	rm -rf build/datasheet
-	@$(MAKE) --no-print-directory -j 4 $(DATASHEET_LOGS)
+	@$(MAKE) --no-print-directory -j 4 $(DATASHEET_LOGS) $(MODES_LOGS)
 	$(PYTHON) doc/datasheet.py figures --sweep $(TWOTONE_SWEEP_GHZ)
+	$(PYTHON) doc/datasheet.py modes
+
+# The modes table and the wake-up plot alone, from bias, powerdown and wakeup
+# on the extracted core at every corner
+modes: venv gds
+	rm -rf build/datasheet/modes
+	@$(MAKE) --no-print-directory -j 4 $(MODES_LOGS)
+	$(PYTHON) doc/datasheet.py modes
+
+build/datasheet/modes/%.log:
+	$(call signoff_sim,$(patsubst %/,%,$(dir $*)),$(notdir $*))
 
 build/datasheet/schematic/%.log:
 	$(call signoff_sim,$(patsubst %/,%,$(dir $*)),$(notdir $*),--schematic)
