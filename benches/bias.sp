@@ -3,7 +3,8 @@ inirung bias from a supply ramp
 .include cells/lna.sp
 
 xsupply vcc iref 0 supply vdd={vdd} tramp=100n
-xdut rfin rfout vcc 0 iref lna
+xdut rfin rfout vcc 0 iref en lna
+xenable en vcc 0 enable_driver
 rsource rfin 0 50
 xload rfout port 0 mixer_load
 rport port 0 50
@@ -11,7 +12,7 @@ rport port 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save xsupply.vs i(v.xsupply.vsup) i(l.xdut.xamplifier.xle.l1) vcc iref rfout xdut.xamplifier.vbias xdut.xamplifier.emit xdut.xamplifier.xcore.x xdut.xamplifier.xcore.vcas xdut.xamplifier.xcore.qc xdut.xamplifier.xcore.refe xdut.xamplifier.xcore.vd xdut.xamplifier.xcore.qhc
+save xsupply.vs i(v.xsupply.vsup) i(l.xdut.xamplifier.xle.l1) vcc iref rfout xdut.xamplifier.vbias xdut.xamplifier.emit xdut.xamplifier.xcore.x xdut.xamplifier.xcore.vcas xdut.xamplifier.xcore.qc xdut.xamplifier.xcore.refe xdut.xamplifier.xcore.vd xdut.xamplifier.xcore.case xdut.xamplifier.xcore.qhc
 tran 0.2n 400n 0 0.5n
 
 * IDLE CURRENT
@@ -29,7 +30,7 @@ let vce_q2 = v(rfout) - v(xdut.xamplifier.xcore.x)
 let vce_qref = v(xdut.xamplifier.xcore.qc) - v(xdut.xamplifier.xcore.refe)
 let vce_qd = v(iref) - v(xdut.xamplifier.xcore.qc)
 let vce_qh = v(xdut.xamplifier.xcore.qhc) - v(xdut.xamplifier.vbias)
-let vce_qcas = v(xdut.xamplifier.xcore.vd)
+let vce_qcas = v(xdut.xamplifier.xcore.vd) - v(xdut.xamplifier.xcore.case)
 meas tran q1 avg vce_q1 from=350n to=400n
 meas tran q2 avg vce_q2 from=350n to=400n
 meas tran qref avg vce_qref from=350n to=400n

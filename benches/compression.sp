@@ -11,7 +11,8 @@ rsource src rfin 50
 
 * AMPLIFIER AND LOAD
 xsupply vcc iref 0 supply vdd={vdd} tramp=100n
-xdut rfin rfout vcc 0 iref lna
+xdut rfin rfout vcc 0 iref en lna
+xenable en vcc 0 enable_driver
 xload rfout port 0 mixer_load
 rport port 0 50
 

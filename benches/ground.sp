@@ -5,7 +5,8 @@ inirung S-parameters with 50 pH in the common ground
 xsupply vcc iref 0 supply vdd={vdd}
 * The amplifier returns through 50 pH of ground bond wire. Source, load, mixer
 * load and supply stay on the bench ground.
-xdut p1 rfout vcc vee iref lna
+xdut p1 rfout vcc vee iref en lna
+xenable en vcc 0 enable_driver
 lground vee 0 50p
 xload rfout p2 0 mixer_load
 

@@ -4,7 +4,8 @@ inirung helper loop return ratio
 
 * The helper loop is opened between IREF and the Qh base (HB)
 xsupply vcc iref 0 supply vdd={vdd}
-xdut rfin rfout vcc 0 iref hb amplifier
+xdut rfin rfout vcc 0 iref hb en amplifier
+xenable en vcc 0 enable_driver
 rsource rfin 0 50
 xload rfout port 0 mixer_load
 rport port 0 50

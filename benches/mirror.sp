@@ -1,5 +1,7 @@
 inirung core mirror ratio from a supply ramp
-xcore vcc 0 iref iref vbias vrf base emit out peak core
+.include benches/fixture.sp
+xcore vcc 0 0 iref iref vbias vrf base emit out peak en core
+xenable en vcc 0 enable_driver
 
 * SUPPLY AND REFERENCE
 * A constant 670 uA with no PTAT slope, drawn from VCC and following it up to

@@ -93,7 +93,8 @@ def operating_point(workdir, env):
     echoes = [f'echo "op {name} = $&{name}"' for name in OP_NODES]
     body = f"""
 xsupply vcc iref 0 supply vdd={{vdd}} tramp=100n
-xdut p1 rfout vcc 0 iref lna
+xdut p1 rfout vcc 0 iref en lna
+xenable en vcc 0 enable_driver
 xload rfout p2 0 mixer_load
 vport1 e1 0 dc 0 ac 1
 rport1 e1 p1 50
@@ -290,7 +291,7 @@ def passives(workdir, env):
     """Every R, L and C of the amplifier after ngspice's own expansion."""
     cells = workdir / "model_cells.spice"
     cells.write_text(f'.include "{env["SIGNOFF_NETLIST"]}"\n.include "{ROOT / "cells/lna.sp"}"\n')
-    devices = expand(cells, ["xa rfin rfout vcc 0 iref iref amplifier"],
+    devices = expand(cells, ["xa rfin rfout vcc 0 iref iref en amplifier"],
                      header=env["SIGNOFF_HEADER"], workdir=workdir / "listing")
     return [device for device in devices if device.kind in "rlc"]
 

@@ -3,7 +3,8 @@ inirung noise figure by .noise
 .include cells/lna.sp
 
 xsupply vcc iref 0 supply vdd={vdd}
-xdut p1 rfout vcc 0 iref lna
+xdut p1 rfout vcc 0 iref en lna
+xenable en vcc 0 enable_driver
 xload rfout p2 0 mixer_load
 
 * PORTS

@@ -3,7 +3,8 @@ inirung impedance of the on-chip supply node
 .include cells/lna.sp
 
 xsupply vcc iref 0 supply vdd={vdd}
-xdut rfin rfout vcc 0 iref lna
+xdut rfin rfout vcc 0 iref en lna
+xenable en vcc 0 enable_driver
 rsource rfin 0 50
 xload rfout port 0 mixer_load
 rport port 0 50

@@ -1,4 +1,4 @@
-.subckt core VCC VEE IREF HB VBIAS VRF BASE EMIT OUT PEAK
+.subckt core VCC VEE VEEREF IREF HB VBIAS VRF BASE EMIT OUT PEAK EN
 
 * GAIN STAGE
 * Q1 is 50 emitter units in ten instances so that mismatch averages and Cmu
@@ -33,12 +33,30 @@ xcdamp ODAMP VEE cap_cmim w=5.8u l=5.8u
 * CASCODE BIAS
 * VCAS = VBE + 0.67 (VCC - VBE) from a 4.5k over 9.1k divider with a diode in
 * its lower leg, so both VCE follow VBE over temperature. About 120 uA.
-xrtop VCC VCAS VEE rppd w=0.5u l=8.4u
-xrbot VCAS VD VEE rppd w=0.5u l=17.2u
-xqcas VD VD VEE VEE npn13G2 Nx=1
+* xmptop and xmncas open the divider in power-down. Their 0.35k and 0.18k on
+* are taken out of xrtop and xrbot, so VCAS stays at 1.905 V at tt.
+xmptop CTOP ENB VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
+xrtop CTOP VCAS VEE rppd w=0.5u l=7.72u
+xrbot VCAS VD VEE rppd w=0.5u l=16.67u
+xqcas VD VD CASE VEE npn13G2 Nx=1
+xmncas CASE EN VEE VEE sg13_hv_nmos w=10u l=0.45u
 * Two 5 pF cells
 xccas1 VCAS VEE cap_cmim w=58u l=58u
 xccas2 VCAS VEE cap_cmim w=58u l=58u
+
+* KEEP-ALIVE
+* With xmncas off, xrkeep (450k) and xrkeepb (860k) run about 1.4 uA through
+* xrbot and xqcas. VCAS then follows VBE as the main divider does and sits
+* 40 to 80 mV under its active value, which the divider makes up within the
+* dead time of a wake-up. The 10 pF charges with a time constant near 3 us
+* after a supply ramp.
+xrkeep VCC VCAS VEE rhigh w=0.5u l=152u
+xrkeepb CASE VEE VEE rhigh w=0.5u l=291u
+* The bleeder's 680k draws about 2 uA from X through Q2, so X sits one VBE
+* under VCAS and Q1 and Q2 both see 1.2 to 1.4 V at 2.625 V. With no current
+* X drifts up towards VCAS, and Q1 would see more than 1.5 V.
+xmnbleed X ENB BLEED VEE sg13_hv_nmos w=0.5u l=0.45u
+xrbleed BLEED VEE VEE rhigh w=0.5u l=228u
 
 * BIAS MIRROR
 * Qref is five units against the 50 of Q1, K = 10
@@ -53,19 +71,21 @@ xqr2 QC REFB REFE2 VEE npn13G2 Nx=1
 xqr3 QC REFB REFE3 VEE npn13G2 Nx=1
 xqr4 QC REFB REFE4 VEE npn13G2 Nx=1
 xqr5 QC REFB REFE5 VEE npn13G2 Nx=1
-xre1a REFE VEE VEE rppd w=5.26u l=0.5u
-xre1b REFE VEE VEE rppd w=5.26u l=0.5u
-xre2a REFE2 VEE VEE rppd w=5.26u l=0.5u
-xre2b REFE2 VEE VEE rppd w=5.26u l=0.5u
-xre3a REFE3 VEE VEE rppd w=5.26u l=0.5u
-xre3b REFE3 VEE VEE rppd w=5.26u l=0.5u
-xre4a REFE4 VEE VEE rppd w=5.26u l=0.5u
-xre4b REFE4 VEE VEE rppd w=5.26u l=0.5u
-xre5a REFE5 VEE VEE rppd w=5.26u l=0.5u
-xre5b REFE5 VEE VEE rppd w=5.26u l=0.5u
+xre1a REFE VEEREF VEE rppd w=5.26u l=0.5u
+xre1b REFE VEEREF VEE rppd w=5.26u l=0.5u
+xre2a REFE2 VEEREF VEE rppd w=5.26u l=0.5u
+xre2b REFE2 VEEREF VEE rppd w=5.26u l=0.5u
+xre3a REFE3 VEEREF VEE rppd w=5.26u l=0.5u
+xre3b REFE3 VEEREF VEE rppd w=5.26u l=0.5u
+xre4a REFE4 VEEREF VEE rppd w=5.26u l=0.5u
+xre4b REFE4 VEEREF VEE rppd w=5.26u l=0.5u
+xre5a REFE5 VEEREF VEE rppd w=5.26u l=0.5u
+xre5b REFE5 VEEREF VEE rppd w=5.26u l=0.5u
 * Qh supplies the base currents. The 10k in its collector drops 0.4 to 0.8 V
-* to keep its VCE under 1.5 V, because VCAS cannot carry its current.
-xrqh VCC QHC VEE rppd w=0.5u l=19.2u
+* to keep its VCE under 1.5 V, because VCAS cannot carry its current. xmpqh
+* opens it in power-down, and its 0.7k on at 50 uA takes 35 mV more off Qh.
+xmpqh QHT ENB VCC VCC sg13_hv_pmos w=10u l=0.45u
+xrqh QHT QHC VEE rppd w=0.5u l=19.2u
 xqh QHC HB VBIAS VEE npn13G2 Nx=1
 * 21k pull-down for a 40 uA standing current in Qh
 xrpd VBIAS VEE VEE rppd w=0.5u l=40u
@@ -75,6 +95,21 @@ xriso VBIAS VRF VEE rppd w=1u l=0.5u
 xrisok VBIAS REFB VEE rppd w=0.5u l=3.6u
 * 2 pF dominant pole of the helper loop
 xccomp IREF VEE cap_cmim w=36.5u l=36.5u
+
+* ENABLE
+* A floating EN reads low through xmpd, a 40 um long nMOS that sinks about
+* 2.3 uA while EN is high. One inverter drives ENB, about 80 fF of switch
+* gates, in under 0.2 ns. xmncas takes EN itself.
+xmpd EN VCC VEE VEE sg13_hv_nmos w=0.5u l=40u
+xmninv ENB EN VEE VEE sg13_hv_nmos w=1u l=0.45u
+xmpinv ENB EN VCC VCC sg13_hv_pmos w=2u l=0.45u
+
+* POWER-DOWN HOLDS
+* VBIAS falls to VEE in power-down, so QHC is pulled to VEE as well, or Qh
+* would see the whole supply. IREF is held low so that the mirror stays off
+* whatever the reference leaks. Both carry no current, so they are small.
+xmnqhc QHC ENB VEE VEE sg13_hv_nmos w=0.5u l=0.45u
+xmnref IREF ENB VEE VEE sg13_hv_nmos w=1u l=0.45u
 
 * DECOUPLING
 * Three 5 pF cells on VRF and on VCC

@@ -1,12 +1,13 @@
-.subckt lna RFIN RFOUT VCC VEE IREF
-xamplifier RFIN RFOUT VCC VEE IREF IREF amplifier
+.subckt lna RFIN RFOUT VCC VEE IREF EN
+xamplifier RFIN RFOUT VCC VEE IREF IREF EN amplifier
 .ends lna
 
 * The top level with the Qh base brought out as HB, which lna ties to IREF.
 * The loop bench opens the helper loop there.
-.subckt amplifier RFIN RFOUT VCC VEE IREF HB
+.subckt amplifier RFIN RFOUT VCC VEE IREF HB EN
 xladder RFIN VRF BASE VEE ladder cc=3p l1=2.6n lg=0.35n
-xcore VCC VEE IREF HB VBIAS VRF BASE EMIT RFOUT PEAK core
+* The Qref emitter strips return on VEEREF, tied to VEE here
+xcore VCC VEE VEE IREF HB VBIAS VRF BASE EMIT RFOUT PEAK EN core
 
 * INDUCTORS
 * Le sets the input real part with the 0.7 pF at the base. Of its 0.15 nH,
