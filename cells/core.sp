@@ -98,8 +98,8 @@ xccomp IREF VEE cap_cmim w=36.5u l=36.5u
 
 * ENABLE
 * A floating EN reads low through xmpd, a 40 um long nMOS that sinks about
-* 2.3 uA while EN is high. One inverter drives ENB, about 80 fF of switch
-* gates, in under 0.2 ns. xmncas takes EN itself.
+* 2.3 uA while EN is high. One small inverter drives the ENB gates, and
+* xmncas takes EN itself.
 xmpd EN VCC VEE VEE sg13_hv_nmos w=0.5u l=40u
 xmninv ENB EN VEE VEE sg13_hv_nmos w=1u l=0.45u
 xmpinv ENB EN VCC VCC sg13_hv_pmos w=2u l=0.45u

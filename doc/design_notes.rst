@@ -450,6 +450,288 @@ loop's phase margin from 76.5 to 66.9 degrees. The lowest K with 50 pH of
 ground is 1.18 at fast_hot, the smallest margin of the project rows. Every
 row is met at every corner, and the figures are in the README.
 
+Power-down mode
+---------------
+
+EN low turns the amplifier off. The VCAS divider's main path, Qh and the
+mirror stop, and a keep-alive of about 1.4 uA holds VCAS near its active
+value so that the wake-up is not held back by the divider's 30 ns time
+constant. EN is a CMOS input of the VCC domain, high for active. A floating
+EN reads low, so the amplifier powers down. The stage acts on bias nodes
+only. No switch sits in the RF path, in a Q1 emitter or in a Qref emitter, so
+the mirror ratio and the RF rows do not move. Every figure in this section is
+from the schematic, simulated with ``signoff sim signoff/inirung.toml BENCH
+--corner CORNER --schematic --samples 0`` (``--samples 10`` for the mismatch
+samples) on the circuit of revision a218e7b. The drawn core has neither the
+enable stage nor the EN and VEEREF ports yet, so the extracted runs of
+``signoff run`` cannot use it until it is drawn again.
+
+Circuit
+~~~~~~~
+
+The switches are the kit's HV MOS (sg13_hv_nmos and sg13_hv_pmos), whose
+leakage is far below the supply row. Their bulk is VEE for the nMOS and VCC
+for the pMOS. The resistors are rhigh, 0.5 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type and size
+     - d g s (or ends)
+     - placed beside, and what it does
+   * - xmpd
+     - nMOS 0.5/40 um
+     - EN VCC VEE
+     - the EN pin; pulls a floating EN low, 2.3 uA while EN is high
+   * - xmninv, xmpinv
+     - nMOS 1/0.45 um, pMOS 2/0.45 um
+     - ENB EN VEE, ENB EN VCC
+     - the EN pin; the inverter that drives ENB
+   * - xmptop
+     - pMOS 20/0.45 um, ng = 2
+     - CTOP ENB VCC
+     - the top of xrtop; opens the divider's upper leg
+   * - xmncas
+     - nMOS 10/0.45 um
+     - CASE EN VEE
+     - the emitter of Qcas; shorts xrkeepb while active, opens the lower leg
+   * - xrkeep
+     - rhigh, l = 152 um (450 kohm)
+     - VCC to VCAS
+     - the VCAS cells; upper leg of the keep-alive
+   * - xrkeepb
+     - rhigh, l = 291 um (860 kohm)
+     - CASE to VEE
+     - Qcas; lower leg of the keep-alive, in series with xrbot and Qcas
+   * - xmnbleed
+     - nMOS 0.5/0.45 um
+     - X ENB BLEED
+     - the X node; connects the bleeder in power-down only
+   * - xrbleed
+     - rhigh, l = 228 um (680 kohm)
+     - BLEED to VEE
+     - xmnbleed; draws about 2 uA from X through Q2
+   * - xmpqh
+     - pMOS 10/0.45 um
+     - QHT ENB VCC
+     - the top of xrqh; opens Qh's collector supply
+   * - xmnqhc
+     - nMOS 0.5/0.45 um
+     - QHC ENB VEE
+     - Qh's collector; holds QHC at VEE
+   * - xmnref
+     - nMOS 1/0.45 um
+     - IREF ENB VEE
+     - the IREF node; holds it low so that the mirror stays off
+
+The two series switches carry the divider's 120 uA, so their on-resistance
+(about 0.35 kohm for xmptop and 0.18 kohm for xmncas) was taken out of xrtop
+(7.72 um) and xrbot (16.67 um). VCAS reads 1.905 V at tt, as before.
+
+Headroom in power-down
+~~~~~~~~~~~~~~~~~~~~~~
+
+With Q1's base at VEE, X is held only by what flows through Q2. A bleeder of
+about 2 uA from X keeps Q2 conducting, so X sits one VBE (at 0.2 uA a unit)
+under VCAS, and both VCE stay near 1.3 V at 2.625 V. The keep-alive current
+runs through xrbot and Qcas, so VCAS in power-down follows VBE as the active
+divider does, 40 to 80 mV under its active value. QHC is held at VEE, so Qh
+sees no voltage. IREF and QC sit at VEE, and Qref and Qd see none either.
+
+The bench ``powerdown`` ramps the supply in 100 ns with EN low and the
+reference off (iref = 0), reads the state at 20 us, about seven time
+constants of the keep-alive, and repeats the run at ``gmin=1e-14``. It
+prints the larger of the two readings for each figure. The bleeder sets X, so
+the two runs agree within 2 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply current (uA)
+     - supply current at 2.625 V (uA)
+     - highest VCE at 2.625 V (V)
+   * - tt
+     - 2.94
+     - 3.14
+     - 1.334 (Q1)
+   * - slow_cold
+     - 1.82
+     - 2.09
+     - 1.404 (Q2)
+   * - slow_hot
+     - 2.62
+     - 2.98
+     - 1.385 (Q1)
+   * - fast_hot
+     - 4.95
+     - 4.95
+     - 1.401 (Q1)
+   * - fast_cold
+     - 3.43
+     - 3.43
+     - 1.356 (Q2)
+
+The rows are 10 uA and 1.5 V at every corner. The current is the keep-alive,
+the bleeder and leakage, and it grows at fast_hot because rhigh falls by a
+quarter at bcs and by a further 13 % at 85 C.
+
+Wake-up
+~~~~~~~
+
+The bench ``wakeup`` runs one deck three times. The first ramps the supply
+with EN low and the reference off, dwells to 20 us and then raises EN and
+the reference together with 1 ns edges, with the -30 dBm tone at 5 GHz
+switched on at the same time. The second is the same deck started active,
+with the tone at 20 us, and is the reference. The third raises EN and the
+reference 200 ns into the supply ramp, with the tone at that time. Each is
+written from 10 ns before the tone to 160 ns after it, and
+``rfmeas.wakeup`` compares 1 ns windows of the complex gain with the
+reference. The wake-up time runs from EN's half-swing crossing until the
+gain stays within 0.2 dB and 2 degrees of the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wake-up from power-down (ns)
+     - wake-up 200 ns after supply-up (ns)
+     - active gain at 5 GHz (dB)
+     - CPU time of the bench (s)
+   * - tt
+     - 38.1
+     - 41.5
+     - 16.05
+     - 79
+   * - slow_cold
+     - 51.9
+     - 54.9
+     - 15.39
+     - 87
+   * - slow_hot
+     - 37.3
+     - 51.0
+     - 15.19
+     - 72
+   * - fast_hot
+     - 29.2
+     - 32.1
+     - 16.70
+     - 76
+   * - fast_cold
+     - 39.0
+     - 39.9
+     - 16.86
+     - 82
+
+The row is 100 ns at every corner. The times were read with the measurement
+code at its revision a2c3880, on the files of these runs. Most of each time
+is the dead time in which IREF charges the 15 pF on VRF through Qh before Q1
+conducts, about 24 ns at tt and 34 ns at slow_cold. VCAS starts 40 to 80 mV
+under its value, and what is left of that once Q1 conducts is inside the
+tolerance. A precharge of VRF is the lever left if a shorter time is needed.
+
+The wake-up time assumes this power-up sequence:
+
+1. VCC rises with EN low and the reference off.
+2. The amplifier stays powered down for at least 20 us, while the keep-alive
+   charges VCAS.
+3. EN and the reference rise together.
+
+EN raised 100 ns after the supply is up gives the times in the third column,
+up to 55 ns, where VCAS starts far lower. That figure has no row.
+
+Active rows with the enable stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The enable stage adds about 4 uA at tt while active: 2.3 uA in the EN
+pull-down and 1.4 uA through xrkeep. At tt, from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - first release, schematic
+     - with the enable stage
+     - limit
+   * - S21, lowest from 3.1 to 8 GHz
+     - 13.96 dB
+     - 13.96 dB
+     - at least 11 dB
+   * - S11, highest from 3.1 to 8 GHz
+     - -13.13 dB
+     - -13.13 dB
+     - at most -8 dB
+   * - Rollett K, lowest from 0.1 to 30 GHz
+     - 26.6
+     - 26.6
+     - above 1
+   * - noise figure, highest from 3.1 to 8 GHz
+     - 1.56 dB
+     - 1.56 dB
+     - at most 5 dB
+   * - power gain at 5 GHz (tone)
+     - 16.09 dB
+     - 16.09 dB
+     - at least 11 dB
+   * - supply power
+     - 18.86 mW
+     - 18.87 mW
+     - at most 22 mW
+   * - supply power, ten mismatch samples
+     -
+     - 19.82 mW
+     - at most 22 mW
+   * - Q1 current
+     - 6.71 mA
+     - 6.71 mA
+     - 6.5 to 7.5 mA
+   * - VCAS
+     - 1.90 V
+     - 1.905 V
+     -
+   * - helper loop phase margin
+     - 76.5 deg
+     - 76.5 deg
+     - at least 45 deg
+
+At slow_cold and fast_hot the highest VCE at 2.625 V reads 1.367 V (Q2) and
+1.416 V (Qh, 29 mV lower than before because of xmpqh), the lowest at
+2.375 V and -40 C 0.795 V and 0.791 V (Qref), and the phase margin 75.9 and
+76.3 degrees. The mirror bench on the core alone (``signoff/core.toml``,
+schematic) reads a ratio of 10.04, 9.98 and 10.11 at tt, slow_cold and
+fast_hot. The mismatch samples are the schematic's own draws, so they do not
+repeat the 21.34 mW of the extracted core.
+
+The noise bench runs with the switches on and reads 1.56 dB (highest) and
+1.19 dB at 4 GHz, as before, so the switches' noise is sane.
+
+Failures met
+~~~~~~~~~~~~
+
+- ngspice keeps one largest step (tmax) for a whole run, so the dwell cannot
+  be coarse and the tone fine by tmax. The deck lets the truncation bound set
+  the step instead, with tmax at 1 ns for the dwell. With trtol 1 it took
+  4.4 CPU-minutes at tt and more than 5 at slow_cold before it was stopped.
+  The run raised 200 ns into the ramp took 69,000 steps in its first 30 ns
+  at tt, with VCAS still far from its value. With trtol 4 the tone holds the
+  step near 5 ps (at most 13.6 ps, against the 20 ps that the measurement
+  accepts), and the bench takes 72 to 87 CPU-seconds a corner.
+- With trtol 7, one step of 96 ps crossed the tone start in the started-active
+  run at slow_cold, because nothing else moved at that time and the
+  truncation bound reacts only once the tone is under way. A 1 kohm marker
+  pulse whose edges sit 1 ns before the tone and at its start now cuts the
+  step there in every run.
+- The first EN pull-down (0.5/20 um) sank 4.6 uA at 2.625 V. A 40 um gate
+  halves it.
+- The keep-alive's 1.4 uA into VCAS and the 20 mV across xmncas first raised
+  the active VCAS by 12 mV, to 1.916 V at tt. xrbot was shortened from 17.2 to
+  16.67 um.
+- With xrkeep at 145 um, X in power-down sat high: Q1 read 1.422 V at
+  fast_hot and Q2 1.379 V at slow_cold, margins of 78 and 121 mV. At 152 um
+  both read 1.40 V.
+
 The model
 ---------
 

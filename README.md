@@ -42,6 +42,7 @@ it to IREF, and the loop bench opens the helper loop there.
 | VCC | 2.375 to 2.625 V |
 | VEE | ground (never named GND, because ngspice grounds every node called gnd) |
 | IREF | PTAT reference current, 670 uA at 27 C |
+| EN | enable, CMOS levels of the VCC domain, high for active; low or floating powers the amplifier down (design notes, section "Power-down mode") |
 
 ## Results
 
