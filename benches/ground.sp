@@ -6,7 +6,10 @@ xsupply vcc iref 0 supply vdd={vdd}
 * The amplifier returns through 50 pH of ground bond wire. Source, load, mixer
 * load and supply stay on the bench ground.
 xdut p1 rfout vcc vee iref en lna
-xenable en vcc 0 enable_driver
+* The enable driver is a block of the chip and returns to the amplifier's
+* ground. On the bench ground its pMOS gate bridged the on-chip VCC to the
+* bench ground across the 50 pH and lowered K by about 0.2 near 29 GHz.
+xenable en vcc vee enable_driver
 lground vee 0 50p
 xload rfout p2 0 mixer_load
 

@@ -37,6 +37,7 @@ OP_NODES = {
     "peak": f"{AMPLIFIER}.peak",
 }
 DEVICE_VALUES = ("ic", "ib", "gm", "gpi", "go", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp", "vbe", "vbc")
+MOS = re.compile(r"^\s*x\S*\s.*\bsg13_(hv|lv)_(nmos|pmos)\b", re.IGNORECASE)
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|aborted|unable to find|undefined",
                    re.IGNORECASE | re.MULTILINE)
 
@@ -288,9 +289,17 @@ def transistor(unit, model, kelvin, terms=None):
 
 
 def passives(workdir, env):
-    """Every R, L and C of the amplifier after ngspice's own expansion."""
+    """Every R, L and C of the amplifier after ngspice's own expansion.
+
+    The kit's MOS of the enable stage expand into lines longer than ngspice's
+    listing holds, and they carry no R, L or C, so they are left out of the
+    copy that is expanded.
+    """
+    text = re.sub(r"\n\s*\+", " ", Path(env["SIGNOFF_NETLIST"]).read_text())
+    netlist = workdir / "model_netlist.spice"
+    netlist.write_text("".join(line for line in text.splitlines(keepends=True) if not MOS.search(line)))
     cells = workdir / "model_cells.spice"
-    cells.write_text(f'.include "{env["SIGNOFF_NETLIST"]}"\n.include "{ROOT / "cells/lna.sp"}"\n')
+    cells.write_text(f'.include "{netlist}"\n.include "{ROOT / "cells/lna.sp"}"\n')
     devices = expand(cells, ["xa rfin rfout vcc 0 iref iref en amplifier"],
                      header=env["SIGNOFF_HEADER"], workdir=workdir / "listing")
     return [device for device in devices if device.kind in "rlc"]

@@ -33,11 +33,12 @@ xcdamp ODAMP VEE cap_cmim w=5.8u l=5.8u
 * CASCODE BIAS
 * VCAS = VBE + 0.67 (VCC - VBE) from a 4.5k over 9.1k divider with a diode in
 * its lower leg, so both VCE follow VBE over temperature. About 120 uA.
-* xmptop and xmncas open the divider in power-down. Their 0.35k and 0.18k on
-* are taken out of xrtop and xrbot, so VCAS stays at 1.905 V at tt.
+* xmptop and xmncas open the divider in power-down. Their 0.35k and 0.18k on,
+* and the keep-alive's current into VCAS, are taken out of xrtop and xrbot,
+* so VCAS stays at 1.904 V at tt.
 xmptop CTOP ENB VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
 xrtop CTOP VCAS VEE rppd w=0.5u l=7.72u
-xrbot VCAS VD VEE rppd w=0.5u l=16.67u
+xrbot VCAS VD VEE rppd w=0.5u l=16.48u
 xqcas VD VD CASE VEE npn13G2 Nx=1
 xmncas CASE EN VEE VEE sg13_hv_nmos w=10u l=0.45u
 * Two 5 pF cells
@@ -45,13 +46,13 @@ xccas1 VCAS VEE cap_cmim w=58u l=58u
 xccas2 VCAS VEE cap_cmim w=58u l=58u
 
 * KEEP-ALIVE
-* With xmncas off, xrkeep (450k) and xrkeepb (860k) run about 1.4 uA through
+* With xmncas off, xrkeep (240k) and xrkeepb (430k) run about 2.7 uA through
 * xrbot and xqcas. VCAS then follows VBE as the main divider does and sits
-* 40 to 80 mV under its active value, which the divider makes up within the
-* dead time of a wake-up. The 10 pF charges with a time constant near 3 us
-* after a supply ramp.
-xrkeep VCC VCAS VEE rhigh w=0.5u l=152u
-xrkeepb CASE VEE VEE rhigh w=0.5u l=291u
+* about 50 mV under its active value, which the divider makes up during the
+* dead time of a wake-up. The current is set by the 10 pF, which it charges
+* with a time constant under 3 us after a supply ramp.
+xrkeep VCC VCAS VEE rhigh w=0.5u l=81u
+xrkeepb CASE VEE VEE rhigh w=0.5u l=145.5u
 * The bleeder's 680k draws about 2 uA from X through Q2, so X sits one VBE
 * under VCAS and Q1 and Q2 both see 1.2 to 1.4 V at 2.625 V. With no current
 * X drifts up towards VCAS, and Q1 would see more than 1.5 V.
