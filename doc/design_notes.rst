@@ -454,7 +454,7 @@ Power-down mode
 ---------------
 
 EN low turns the amplifier off. The VCAS divider's main path, Qh and the
-mirror stop, and a keep-alive of about 1.4 uA holds VCAS near its active
+mirror stop, and a keep-alive of about 2.7 uA holds VCAS near its active
 value so that the wake-up is not held back by the divider's 30 ns time
 constant. EN is a CMOS input of the VCC domain, high for active. A floating
 EN reads low, so the amplifier powers down. The stage acts on bias nodes
@@ -462,7 +462,7 @@ only. No switch sits in the RF path, in a Q1 emitter or in a Qref emitter, so
 the mirror ratio and the RF rows do not move. Every figure in this section is
 from the schematic, simulated with ``signoff sim signoff/inirung.toml BENCH
 --corner CORNER --schematic --samples 0`` (``--samples 10`` for the mismatch
-samples) on the circuit of revision a218e7b. The drawn core has neither the
+samples) on the circuit of revision cddfe3e. The drawn core has neither the
 enable stage nor the EN and VEEREF ports yet, so the extracted runs of
 ``signoff run`` cannot use it until it is drawn again.
 
@@ -497,11 +497,11 @@ for the pMOS. The resistors are rhigh, 0.5 um wide.
      - CASE EN VEE
      - the emitter of Qcas; shorts xrkeepb while active, opens the lower leg
    * - xrkeep
-     - rhigh, l = 152 um (450 kohm)
+     - rhigh, l = 81 um (240 kohm)
      - VCC to VCAS
      - the VCAS cells; upper leg of the keep-alive
    * - xrkeepb
-     - rhigh, l = 291 um (860 kohm)
+     - rhigh, l = 145.5 um (430 kohm)
      - CASE to VEE
      - Qcas; lower leg of the keep-alive, in series with xrbot and Qcas
    * - xmnbleed
@@ -527,7 +527,8 @@ for the pMOS. The resistors are rhigh, 0.5 um wide.
 
 The two series switches carry the divider's 120 uA, so their on-resistance
 (about 0.35 kohm for xmptop and 0.18 kohm for xmncas) was taken out of xrtop
-(7.72 um) and xrbot (16.67 um). VCAS reads 1.905 V at tt, as before.
+(7.72 um) and xrbot, and so was the keep-alive's current into VCAS (xrbot
+16.48 um). VCAS reads 1.904 V at tt, against 1.905 V before.
 
 Headroom in power-down
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -536,11 +537,11 @@ With Q1's base at VEE, X is held only by what flows through Q2. A bleeder of
 about 2 uA from X keeps Q2 conducting, so X sits one VBE (at 0.2 uA a unit)
 under VCAS, and both VCE stay near 1.3 V at 2.625 V. The keep-alive current
 runs through xrbot and Qcas, so VCAS in power-down follows VBE as the active
-divider does, 40 to 80 mV under its active value. QHC is held at VEE, so Qh
+divider does, about 50 mV under its active value. QHC is held at VEE, so Qh
 sees no voltage. IREF and QC sit at VEE, and Qref and Qd see none either.
 
 The bench ``powerdown`` ramps the supply in 100 ns with EN low and the
-reference off (iref = 0), reads the state at 20 us, about seven time
+reference off (iref = 0), reads the state at 20 us, at least seven time
 constants of the keep-alive, and repeats the run at ``gmin=1e-14``. It
 prints the larger of the two readings for each figure. The bleeder sets X, so
 the two runs agree within 2 uV.
@@ -553,25 +554,25 @@ the two runs agree within 2 uV.
      - supply current at 2.625 V (uA)
      - highest VCE at 2.625 V (V)
    * - tt
-     - 2.94
-     - 3.14
-     - 1.334 (Q1)
+     - 4.09
+     - 4.36
+     - 1.321 (Q1)
    * - slow_cold
-     - 1.82
-     - 2.09
-     - 1.404 (Q2)
+     - 2.50
+     - 2.87
+     - 1.377 (Q2)
    * - slow_hot
-     - 2.62
-     - 2.98
-     - 1.385 (Q1)
+     - 3.63
+     - 4.14
+     - 1.381 (Q1)
    * - fast_hot
-     - 4.95
-     - 4.95
-     - 1.401 (Q1)
+     - 6.88
+     - 6.88
+     - 1.385 (Q1)
    * - fast_cold
-     - 3.43
-     - 3.43
-     - 1.356 (Q2)
+     - 4.78
+     - 4.78
+     - 1.373 (Q2)
 
 The rows are 10 uA and 1.5 V at every corner. The current is the keep-alive,
 the bleeder and leakage, and it grows at fast_hot because rhigh falls by a
@@ -601,34 +602,34 @@ gain stays within 0.2 dB and 2 degrees of the reference.
      - CPU time of the bench (s)
    * - tt
      - 38.1
-     - 41.5
+     - 41.1
      - 16.05
-     - 79
+     - 81
    * - slow_cold
      - 51.9
-     - 54.9
+     - 54.7
      - 15.39
-     - 87
+     - 94
    * - slow_hot
      - 37.3
-     - 51.0
+     - 49.5
      - 15.19
-     - 72
+     - 73
    * - fast_hot
      - 29.2
-     - 32.1
+     - 31.7
      - 16.70
-     - 76
+     - 80
    * - fast_cold
      - 39.0
-     - 39.9
+     - 39.8
      - 16.86
-     - 82
+     - 80
 
 The row is 100 ns at every corner. The times were read with the measurement
 code at its revision a2c3880, on the files of these runs. Most of each time
 is the dead time in which IREF charges the 15 pF on VRF through Qh before Q1
-conducts, about 24 ns at tt and 34 ns at slow_cold. VCAS starts 40 to 80 mV
+conducts, about 24 ns at tt and 34 ns at slow_cold. VCAS starts about 50 mV
 under its value, and what is left of that once Q1 conducts is inside the
 tolerance. A precharge of VRF is the lever left if a shorter time is needed.
 
@@ -645,8 +646,8 @@ up to 55 ns, where VCAS starts far lower. That figure has no row.
 Active rows with the enable stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The enable stage adds about 4 uA at tt while active: 2.3 uA in the EN
-pull-down and 1.4 uA through xrkeep. At tt, from the same runs:
+The enable stage adds about 5 uA at tt while active: 2.3 uA in the EN
+pull-down and 2.7 uA through xrkeep. At tt, from the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -688,15 +689,15 @@ pull-down and 1.4 uA through xrkeep. At tt, from the same runs:
      - 6.71 mA
      - 6.5 to 7.5 mA
    * - VCAS
-     - 1.90 V
      - 1.905 V
+     - 1.904 V
      -
    * - helper loop phase margin
      - 76.5 deg
      - 76.5 deg
      - at least 45 deg
 
-At slow_cold and fast_hot the highest VCE at 2.625 V reads 1.367 V (Q2) and
+At slow_cold and fast_hot the highest VCE at 2.625 V reads 1.369 V (Q2) and
 1.416 V (Qh, 29 mV lower than before because of xmpqh), the lowest at
 2.375 V and -40 C 0.795 V and 0.791 V (Qref), and the phase margin 75.9 and
 76.3 degrees. The mirror bench on the core alone (``signoff/core.toml``,
@@ -710,6 +711,9 @@ The noise bench runs with the switches on and reads 1.56 dB (highest) and
 Failures met
 ~~~~~~~~~~~~
 
+The figures in this list come from the same commands on the circuit as it
+stood at each step.
+
 - ngspice keeps one largest step (tmax) for a whole run, so the dwell cannot
   be coarse and the tone fine by tmax. The deck lets the truncation bound set
   the step instead, with tmax at 1 ns for the dwell. With trtol 1 it took
@@ -717,7 +721,7 @@ Failures met
   The run raised 200 ns into the ramp took 69,000 steps in its first 30 ns
   at tt, with VCAS still far from its value. With trtol 4 the tone holds the
   step near 5 ps (at most 13.6 ps, against the 20 ps that the measurement
-  accepts), and the bench takes 72 to 87 CPU-seconds a corner.
+  accepts), and the bench takes 73 to 94 CPU-seconds a corner.
 - With trtol 7, one step of 96 ps crossed the tone start in the started-active
   run at slow_cold, because nothing else moved at that time and the
   truncation bound reacts only once the tone is under way. A 1 kohm marker
@@ -725,12 +729,29 @@ Failures met
   step there in every run.
 - The first EN pull-down (0.5/20 um) sank 4.6 uA at 2.625 V. A 40 um gate
   halves it.
-- The keep-alive's 1.4 uA into VCAS and the 20 mV across xmncas first raised
+- The first keep-alive ran 1.4 uA (xrkeep 152 um, xrkeepb 291 um). With rhigh
+  at wcs and -40 C its time constant was near 5 us, and at slow_cold X still
+  rose by 72 mV between 15 and 20 us after the ramp. Twice the current, with
+  half the resistor lengths, leaves 7.5 mV in those 5 us (about 1.5 mV still
+  to come) and raises the power-down current at fast_hot from 4.95 to
+  6.88 uA.
+- At 76 um for xrkeep, X in power-down sat high: Q1 read 1.414 V at fast_hot
+  and Q2 1.350 V at slow_cold. At 81 um the four outer corners read 1.373 to
+  1.385 V.
+- The keep-alive's current into VCAS and the 20 mV across xmncas first raised
   the active VCAS by 12 mV, to 1.916 V at tt. xrbot was shortened from 17.2 to
-  16.67 um.
-- With xrkeep at 145 um, X in power-down sat high: Q1 read 1.422 V at
-  fast_hot and Q2 1.379 V at slow_cold, margins of 78 and 121 mV. At 152 um
-  both read 1.40 V.
+  16.48 um.
+- In the ground bench, the enable driver on the bench ground took K from 2.61
+  to 2.38 at tt and from 2.10 to 1.88 at fast_hot, lowest near 29 GHz. Its
+  pMOS gate, driven from the bench ground, bridged the on-chip VCC to the
+  bench ground across the 50 pH. None of the enable stage's own loads on EN
+  accounted for it. The driver is a block of the chip, so it now returns to
+  the amplifier's VEE there, and K reads 2.61 at tt again.
+- The model bench stopped on ngspice's warning that the listing would be
+  truncated, because the kit's MOS expand into very long lines. It now leaves
+  the MOS lines out of the copy of the core that it expands, since they carry
+  no R, L or C. On the schematic at tt, with the first keep-alive, it then
+  read the transistor IIP3 as 2.96 dBm, the model within 0.72 dB of it and S21 within 0.05 dB.
 
 The model
 ---------
