@@ -15,7 +15,7 @@ rport port 0 50
 set num_threads=1
 save i(v.xsupply.vsup) vcc iref rfout en xdut.xamplifier.vbias xdut.xamplifier.emit xdut.xamplifier.xcore.x xdut.xamplifier.xcore.vcas xdut.xamplifier.xcore.qc xdut.xamplifier.xcore.refe xdut.xamplifier.xcore.vd xdut.xamplifier.xcore.case xdut.xamplifier.xcore.qhc
 
-* The keep-alive charges VCAS with a time constant of about 3 us, so the state
+* The keep-alive charges VCAS with a time constant under 3 us, so the state
 * is read after 20 us. Nodes that only leakage holds move with gmin, so the
 * run is repeated at 1e-14 S and the worse figure kept.
 let current_worst = 0

@@ -25,6 +25,10 @@ xdut rfin rfout vcc 0 iref en lna
 xload rfout port 0 mixer_load
 rport port 0 50
 
+* ngspice keeps one largest step for a whole run, so the dwell takes steps of
+* up to 1 ns and the truncation bound sets the step once the tone is on. With
+* trtol 4 it stays near 5 ps and under 14 ps, inside the 20 ps that
+* rfmeas.wakeup accepts.
 .options method=gear reltol=1e-4 trtol=4
 
 .control
@@ -34,14 +38,17 @@ set wr_vecnames
 set numdgt=15
 save en src port
 
+* FROM POWER-DOWN
 tran 2.5p 20.16u 19.99u 1n
 wrdata wakeup_en.txt v(en) v(src) v(port)
 
+* STARTED ACTIVE
 alterparam t_on = -1n
 reset
 tran 2.5p 20.16u 19.99u 1n
 wrdata wakeup_active.txt v(en) v(src) v(port)
 
+* EN 200 NS INTO THE SUPPLY RAMP
 alterparam t_on = 200n
 alterparam t_tone = 200n
 reset
