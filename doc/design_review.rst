@@ -6,7 +6,10 @@ VBIC parameters. The findings below are kept with the fix taken and the bench,
 row or pending entry that covers each one. A second review of the plan added
 cases R1 and R2. A third review read the landed first circuit and the plan for
 the drawn core, with runs on scratch copies of the cells, and added cases 15
-to 26.
+to 26. A fourth review read the drawn core of the first release (its script,
+GDS and extraction) and the plan for the power-down mode, the wider band and
+the ESD input, with short runs on copies of the cells, and added cases 27 to
+36.
 
 .. list-table::
    :header-rows: 1
@@ -203,3 +206,85 @@ to 26.
      - minor
      - Every terminal of a dummy on VEE.
      - bias at slow_cold on the extracted core
+   * - 27
+     - Each Q1 collector leaf touches the PCell's 0.44 um Metal1 strip at one
+       end only, so 0.67 mA (tt) to 0.81 mA (fast_hot) runs along a strip
+       rated for 0.44 mA at 105 C.
+     - serious
+     - Metal1 drawn along the whole collector of every Q1.
+     - current-density table in the design notes at fast_hot; every bench on
+       the extraction after the change
+   * - 28
+     - X crosses to Q2 on Metal3 alone (4.84 mA at fast_hot against
+       3.11 mA), Qd's two Via2 cuts into QC sit at their limit and RL's
+       contact bar at 84 % of it.
+     - serious
+     - X on a Metal3 and Metal4 stack, more cuts at Qd, margin at RL's heads.
+     - current-density table in the design notes
+   * - 29
+     - The two halves of VEE meet through one 2 um Metal5 link of 2.7 to
+       3.8 ohm, which moves the mirror ratio from 10.04 to 10.29 (10.41 at
+       fast_hot). LVS and the extraction see one node.
+     - serious
+     - The Qref emitter strips return on a Kelvin line to the core port
+       VEEREF, which the amplifier ties to VEE where Le lands.
+     - mirror bench of the core's configuration with the estimated Kelvin
+       line resistance in series (row mirror_ratio)
+   * - 30
+     - The EMIT exit sits 86 to 97 um inside the core. Its shortest escape,
+       0.056 to 0.074 nH, is carried nowhere, and 0.07 nH takes S21 at
+       slow_hot from 12.66 to 11.48 dB.
+     - serious
+     - The array moved to the core's edge with the exit where Le lands. The
+       route is drawn, its inductance estimated and carried in the strap,
+       and Le is the total less the strap.
+     - sparam and noise on the extraction at every corner; the estimate in
+       the design notes
+   * - 31
+     - The core's metal density (Metal5 72 %, Metal1 to Metal4 3 to 4 %) is
+       outside the kit's window, so the chip's fill would land among BASE, X
+       and EMIT.
+     - minor
+     - See the design notes, section on metal density.
+     - the drawn core
+   * - 32
+     - Retuning Lpk or RL does not buy the gain at 10.6 GHz (10.38 dB at
+       slow_hot on the extraction).
+     - serious
+     - Cex cut and Le reduced so that omegaT Le stays near 50 ohm, with the
+       ladder refitted on 3.1 to 10.6 GHz. Not built yet.
+     - rows s21_uwb, s21_uwb_mismatch and iip3, pending in signoff/pending
+   * - 33
+     - Holding VCAS near its active value in power-down lets X float up, and
+       Q1 sees 1.54 to 1.79 V at 2.625 V. Qh sees the whole supply if VBIAS
+       falls while QHC stays on VCC.
+     - serious
+     - See the power-down section of the design notes: X is held one VBE
+       under VCAS by a bleed current through Q2, and QHC is held.
+     - powerdown at every corner, at the default gmin and at 1e-14 (row
+       powerdown_vce)
+   * - 34
+     - A keep-alive of a few uA takes microseconds to charge VCAS, and a
+       wake-up that starts with VCAS low takes 180 to 216 ns.
+     - serious
+     - The powerdown bench reads the settled state after 20 us, the wakeup
+       bench starts from it, and the datasheet states the power-up sequence.
+       A wake-up 200 ns into the supply ramp is printed on its own.
+     - powerdown and wakeup at every corner (rows powerdown_current,
+       wakeup)
+   * - 35
+     - The wakeup bench could take CI past 30 minutes, and CI spent 11
+       minutes rerunning the model bench's two-tone for the planted model
+       fault.
+     - serious
+     - The tone is switched on at EN, the dwell is coarse and the fine step
+       starts at EN. The model's own figures come from a short command bench
+       and the agreement with the two-tone from a second one.
+     - the CI run's time, recorded in the README
+   * - 36
+     - The pin-capacitance command cannot size a diode and drops capacitance
+       to VCC.
+     - serious
+     - An .ac of the ladder with Cc's far side open. Not built yet; it comes
+       with the ESD pair.
+     - row input_capacitance; pending with the ESD pair
