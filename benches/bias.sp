@@ -20,8 +20,10 @@ meas tran isupply avg i(v.xsupply.vsup) from=350n to=400n
 meas tran vsupply avg v(xsupply.vs) from=350n to=400n
 meas tran iemit avg i(l.xdut.xamplifier.xle.l1) from=350n to=400n
 let power_mw = -isupply*vsupply*1e3
+let supply_ma = -isupply*1e3
 let icore_ma = iemit*1e3
 echo "power_mw = $&power_mw"
+echo "supply_ma = $&supply_ma"
 echo "icore_ma = $&icore_ma"
 
 * HEADROOM

@@ -37,6 +37,7 @@ MODES = RUNS / "modes"
 MODES_RST = DOC / "datasheet_modes.rst"
 WAKEUP_CORNERS = ("tt", "slow_cold", "fast_hot")  # the plot's; the table has every corner
 WAKEUP_SPAN_NS = (-5, 100)
+PHASE_FROM_DB = -6  # the phase of a port still near silence is noise
 
 # MODEL FILES
 MODEL_CURVES = "model_curves.csv"
@@ -596,6 +597,7 @@ def plot_wakeup(path):
     for corner in WAKEUP_CORNERS:
         time_ns, gain_db, phase_deg = wakeup_deviation(corner)
         top.plot(time_ns, gain_db, color=COLORS[corner], linewidth=1.2, label=corner)
+        phase_deg = np.where(gain_db > PHASE_FROM_DB, phase_deg, np.nan)
         bottom.plot(time_ns, phase_deg, color=COLORS[corner], linewidth=1.2, label=corner)
     for axes, limit, unit in ((top, wakeup.GAIN_DB, "dB"), (bottom, wakeup.PHASE_DEG, "deg")):
         axes.axhspan(-limit, limit, color="0.92", zorder=0)
@@ -604,7 +606,7 @@ def plot_wakeup(path):
     top.set_ylim(-3, 1)
     bottom.set_ylim(-20, 20)
     top.set_ylabel("gain against active (dB)")
-    bottom.set_ylabel("phase against active (deg)")
+    bottom.set_ylabel(f"phase against active (deg),\nwhere the gain is within {-PHASE_FROM_DB} dB")
     bottom.set_xlabel("time after EN (ns), 1 ns windows dated by their end")
     bottom.set_xlim(*WAKEUP_SPAN_NS)
     top.set_title("Wake-up at 5 GHz, -30 dBm, extracted core, against the run started active")
