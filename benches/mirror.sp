@@ -1,5 +1,10 @@
 inirung core mirror ratio from a supply ramp
-xcore vcc 0 iref iref vbias vrf base emit out peak core
+xcore vcc 0 veeref iref iref vbias vrf base emit out peak core
+
+* KELVIN RETURN
+* The Qref grounds meet the bench ground through rkelvin, the estimated
+* resistance of the Kelvin line, or through 1 uohm for an ideal tie
+rkelvin veeref 0 {rkelvin}
 
 * SUPPLY AND REFERENCE
 * A constant 670 uA with no PTAT slope, drawn from VCC and following it up to

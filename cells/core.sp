@@ -1,4 +1,4 @@
-.subckt core VCC VEE IREF HB VBIAS VRF BASE EMIT OUT PEAK
+.subckt core VCC VEE VEEREF IREF HB VBIAS VRF BASE EMIT OUT PEAK
 
 * GAIN STAGE
 * Q1 is 50 emitter units in ten instances so that mismatch averages and Cmu
@@ -21,7 +21,7 @@ xq2 OUT VCAS X VEE npn13G2 Nx=10
 
 * LOAD
 * 20 ohm, 12 um wide for 8.8 mA at fast_hot
-xrl PEAK VCC VEE rppd w=12u l=0.66u
+xrl PEAK VCC VEE rppd w=14u l=0.81u
 
 * OUTPUT DAMPING
 * Ground inductance moves the Q2 base with the load current, and Q2 turns that
@@ -53,16 +53,16 @@ xqr2 QC REFB REFE2 VEE npn13G2 Nx=1
 xqr3 QC REFB REFE3 VEE npn13G2 Nx=1
 xqr4 QC REFB REFE4 VEE npn13G2 Nx=1
 xqr5 QC REFB REFE5 VEE npn13G2 Nx=1
-xre1a REFE VEE VEE rppd w=5.26u l=0.5u
-xre1b REFE VEE VEE rppd w=5.26u l=0.5u
-xre2a REFE2 VEE VEE rppd w=5.26u l=0.5u
-xre2b REFE2 VEE VEE rppd w=5.26u l=0.5u
-xre3a REFE3 VEE VEE rppd w=5.26u l=0.5u
-xre3b REFE3 VEE VEE rppd w=5.26u l=0.5u
-xre4a REFE4 VEE VEE rppd w=5.26u l=0.5u
-xre4b REFE4 VEE VEE rppd w=5.26u l=0.5u
-xre5a REFE5 VEE VEE rppd w=5.26u l=0.5u
-xre5b REFE5 VEE VEE rppd w=5.26u l=0.5u
+xre1a REFE VEEREF VEE rppd w=5.26u l=0.5u
+xre1b REFE VEEREF VEE rppd w=5.26u l=0.5u
+xre2a REFE2 VEEREF VEE rppd w=5.26u l=0.5u
+xre2b REFE2 VEEREF VEE rppd w=5.26u l=0.5u
+xre3a REFE3 VEEREF VEE rppd w=5.26u l=0.5u
+xre3b REFE3 VEEREF VEE rppd w=5.26u l=0.5u
+xre4a REFE4 VEEREF VEE rppd w=5.26u l=0.5u
+xre4b REFE4 VEEREF VEE rppd w=5.26u l=0.5u
+xre5a REFE5 VEEREF VEE rppd w=5.26u l=0.5u
+xre5b REFE5 VEEREF VEE rppd w=5.26u l=0.5u
 * Qh supplies the base currents. The 10k in its collector drops 0.4 to 0.8 V
 * to keep its VCE under 1.5 V, because VCAS cannot carry its current.
 xrqh VCC QHC VEE rppd w=0.5u l=19.2u

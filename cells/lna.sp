@@ -6,14 +6,15 @@ xamplifier RFIN RFOUT VCC VEE IREF IREF amplifier
 * The loop bench opens the helper loop there.
 .subckt amplifier RFIN RFOUT VCC VEE IREF HB
 xladder RFIN VRF BASE VEE ladder cc=3p l1=2.6n lg=0.35n
-xcore VCC VEE IREF HB VBIAS VRF BASE EMIT RFOUT PEAK core
+* VEEREF, the Kelvin return of the Qref grounds, meets VEE at Le's ground end
+xcore VCC VEE VEE IREF HB VBIAS VRF BASE EMIT RFOUT PEAK core
 
 * INDUCTORS
 * Le sets the input real part with the 0.7 pF at the base. Of its 0.15 nH,
-* 0.005 nH is the EMIT strap inside the drawn core, which extraction does not
-* see, so it is carried here as its own part.
-xstrap EMIT LE VEE inductor l=0.005n
-xle LE VEE VEE inductor l=0.145n
+* 0.02 nH is the EMIT route inside the drawn core (spine and TopMetal2 exit),
+* which extraction does not see, so it is carried here as its own part.
+xstrap EMIT LE VEE inductor l=0.02n
+xle LE VEE VEE inductor l=0.13n
 * Lpk peaks the load at the top of the band
 xlpk RFOUT PEAK VEE inductor l=2n
 

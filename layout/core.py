@@ -13,7 +13,7 @@ DEVICES = {
     "q1": ("npn13G2", {"Nx": 5}),  # xq1a-j and the dummies
     "q2": ("npn13G2", {"Nx": 10}),
     "unit": ("npn13G2", {"Nx": 1}),  # xqd, xqr1-5, xqh, xqcas
-    "rl": ("rppd", {"w": "12u", "l": "0.66u"}),
+    "rl": ("rppd", {"w": "14u", "l": "0.81u"}),
     "rdamp": ("rppd", {"w": "2u", "l": "0.5u"}),
     "rtop": ("rppd", {"w": "0.5u", "l": "8.4u"}),
     "rbot": ("rppd", {"w": "0.5u", "l": "17.2u"}),
@@ -33,23 +33,26 @@ DEVICES = {
 # FLOORPLAN
 PITCH = 6.95  # clears Act.b between rows and EXTB.c at the Qref strips
 YA = 62.85  # bottom dummy row
-X0 = 154.0  # EMIT spine
+X0 = 214.2  # EMIT spine
 # Keep Q2's pSD apart from the top dummies. Merged with one column's pSD, it
 # made the deck report nSDB.c on every npn13G2 of the other column.
 Y_Q2 = YA + 9 * PITCH + 7.5
-CAP_X = (0.6, 60.8, X0 + 35.2)  # VRF, VCAS and VCC columns
+CAP_X = (0.6, 60.8, 121.0)  # VRF, VCAS and VCC columns, left of the array
 CAP_Y = (0.6, 61.2, 121.8)
+EDGE = 38.4  # right edge of the core, where Le lands
+KELVIN = (-19.6, -4.7)  # Metal5 plate of the Qref grounds in each column
 
 LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0), "NoMetFiller": (160, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = {  # size, space, space in large arrays, enclosure
     "Via1": (0.19, 0.22, 0.29, 0.05), "Via2": (0.19, 0.22, 0.29, 0.05),
     "Via3": (0.19, 0.22, 0.29, 0.05), "Via4": (0.19, 0.22, 0.29, 0.05),
-    "TopVia1": (0.42, 0.42, 0.42, 0.42),
+    "TopVia1": (0.42, 0.42, 0.42, 0.42), "TopVia2": (0.9, 1.06, 1.06, 0.5),
 }
 
 layout = db.Layout()
@@ -137,8 +140,8 @@ def q1_slot(y, t):
     cuts("Via2", -2.0, y - 0.785, 2.0, y + 0.77, t)
     rect("Metal1", BUS["BASE"][0], y - 1.9, Q1_X - 0.9, y - 1.02, t)
     stack(BUS["BASE"][0], y - 2.8, BUS["BASE"][1], y - 1.02, "Metal1", "Metal3", t)
-    rect("Metal1", BUS["X"][0], y + 1.02, Q1_X - 0.85, y + 1.9, t)
-    stack(BUS["X"][0], y + 1.02, BUS["X"][1], y + 1.9, "Metal1", "Metal3", t)
+    rect("Metal1", BUS["X"][0], y + 1.02, Q1_X + 8.325, y + 2.2, t)
+    stack(BUS["X"][0], y + 1.02, BUS["X"][1], y + 2.2, "Metal1", "Metal3", t)
 
 
 def emitter_strips(y, t):
@@ -168,8 +171,9 @@ def qref_slot(y, t):
     bus("QC", QR_X + 0.925, y + 1.02, y + 1.8, t)
     cuts("Via1", QR_X - 0.9, y - 1.285, QR_X + 0.9, y - 0.995, t)
     bus("REFB", QR_X + 0.975, y - 1.8, y - 1.03, t)
-    for level in (y + 2.1, y - 2.55):
-        rect("Metal2", BUS["VEE"][0], level, -11.5, level + 0.5, t)
+    for low, high in ((y + 2.1, y + 3.0), (y - 2.95, y - 2.05)):
+        rect("Metal2", KELVIN[0] + 0.2, low, -11.5, high, t)
+        stack(KELVIN[0] + 0.2, low, -15.0, high, "Metal2", "Metal5", t)
 
 
 def dummy_slot(y, t):
@@ -194,11 +198,22 @@ for t, slots in COLUMNS:
     rect("Metal3", BUS["REFB"][0], TURN["REFB"][0], BUS["REFB"][1], qref[-1] - 1.03, t)
     stack(BUS["VEE"][0], 36.0, BUS["VEE"][1], slots[-1][1] + 1.9, "Metal1", "Metal5", t)
     rect("Metal5", -35.0, 36.0, BUS["VEE"][1], slots[-1][1] + 1.9, t)
+    rect("Metal5", KELVIN[0], 59.7, KELVIN[1], qref[-1] + 3.2, t)
+    stack(KELVIN[0] + 0.2, 59.7, KELVIN[1] - 0.2, 65.5, "Metal3", "Metal5", t)
 
     # BASE TO CEX
     stack(BUS["BASE"][1], YA - 9.0, -10.0, YA - 5.0, "Metal3", "Metal4", t)
     stack(-12.4, YA - 9.0, -10.0, YA - 3.5, "Metal4", "TopMetal1", t)
     rect("TopMetal1", -12.4, YA - 9.0, -8.0, YA - 5.0, t)
+
+# KELVIN LINE
+# The Qref grounds return on their own plates to VEEREF beside the EMIT exit,
+# so no VEE current enters the mirror ratio.
+for metal in ("Metal3", "Metal4"):
+    rect(metal, KELVIN[0] + 0.2, 59.7, -KELVIN[0] - 0.2, 65.5)
+y_emit = YA + 4.5 * PITCH
+stack(10.0, y_emit + 7.1, 16.0, y_emit + 9.6, "Metal5", "TopMetal2")
+rect("TopMetal2", 10.0, y_emit + 7.1, EDGE, y_emit + 9.6)
 
 # REFERENCE LINES UNDER CEX
 for name, (low, high) in TURN.items():
@@ -209,13 +224,15 @@ spine_low = YA + PITCH - 0.785
 spine_high = YA + 8 * PITCH + 0.77
 stack(-2.0, spine_low, 2.0, spine_high, "Metal3", "Metal5")
 rect("Metal5", -2.0, YA - 4.3, 2.0, spine_low)
-y_emit = YA + 4.5 * PITCH
-stack(-4.0, y_emit - 4.0, 4.0, y_emit + 4.0, "Metal5", "TopMetal1")
+stack(-4.0, y_emit - 4.0, 4.0, y_emit + 4.0, "Metal5", "TopMetal2")
+rect("TopMetal2", -4.0, y_emit - 5.0, EDGE, y_emit + 5.0)
 place("cex", -8.5, YA - 21.8)
 
 # CASCODE AND OUTPUT
 place("q2", -8.325, Y_Q2)
-rect("Metal3", BUS["X"][1], Y_Q2 - 0.785, -BUS["X"][1], Y_Q2 + 0.77)
+for metal in ("Metal3", "Metal4"):
+    rect(metal, BUS["X"][0], Y_Q2 - 0.785, -BUS["X"][0], Y_Q2 + 0.77)
+cuts("Via3", BUS["X"][1] + 0.1, Y_Q2 - 0.785, -BUS["X"][1] - 0.1, Y_Q2 + 0.77)
 cuts("Via2", -9.25, Y_Q2 - 0.785, 9.25, Y_Q2 + 0.77)
 cuts("Via1", -9.2, Y_Q2 + 1.165, 9.2, Y_Q2 + 1.46)
 rect("Metal2", -9.25, Y_Q2 + 1.21, 9.25, Y_Q2 + 3.5)
@@ -230,8 +247,9 @@ rect("Metal2", -27.5, Y_Q2 - 1.9, -13.0, Y_Q2 - 1.03)
 rect("Metal2", 13.0, Y_Q2 - 1.9, 24.5, Y_Q2 - 1.03)
 
 # VCAS DIVIDER
-stack(-27.5, Y_Q2 - 2.5, -23.5, Y_Q2 + 1.5, "Metal2", "TopMetal1")
-rect("TopMetal1", -36.5, Y_Q2 - 2.5, -23.5, Y_Q2 + 1.5)
+stack(-27.5, Y_Q2 - 2.5, -23.5, Y_Q2 + 1.5, "Metal2", "TopMetal2")
+rect("TopMetal2", CAP_X[1] + 40.0 - X0, Y_Q2 - 2.5, -23.5, Y_Q2 + 1.5)
+stack(CAP_X[1] + 40.0 - X0, Y_Q2 - 2.5, CAP_X[1] + 50.0 - X0, Y_Q2 + 1.5, "TopMetal1", "TopMetal2")
 place("rtop", 23.75, 134.0)
 place("rbot", 21.25, 134.0)
 rect("Metal2", 20.8, Y_Q2 - 1.9, 24.5, 133.95)
@@ -252,12 +270,13 @@ rect("Metal2", 19.075, 157.215, 27.5, 158.77)
 place("tap", 25.0, 157.0)
 stack(24.5, 156.5, 27.5, 159.5, "Metal1", "Metal5")
 rect("Metal5", 24.5, 156.5, 35.0, 159.5)
+rect("Metal5", -BUS["VEE"][1], 120.0, 35.0, 159.5)
 
 # LOAD
-place("rl", -6.0, 146.0)
-stack(-5.98, 146.79, 5.98, 149.5, "Metal1", "TopMetal1")
-rect("TopMetal1", -5.98, 146.79, 33.4, 149.5)
-stack(-5.98, 143.8, 5.98, 145.87, "Metal1", "Metal2")
+place("rl", -7.0, 146.0)
+stack(-6.98, 146.94, 6.98, 149.5, "Metal1", "TopMetal1")
+rect("TopMetal1", -6.98, 146.94, EDGE, 149.5)
+stack(-6.98, 143.8, 6.98, 145.87, "Metal1", "Metal2")
 
 # OUTPUT DAMPING
 place("rdamp", -20.0, 136.5)
@@ -271,9 +290,12 @@ place("cdamp", -22.0, 141.0)
 rect("Metal5", -35.0, 142.0, -22.0, 146.0)
 
 # VCC
-rect("TopMetal1", 31.0, 12.0, 33.4, 149.5)
-for y in (85.0, 140.0):
-    rect("TopMetal1", 32.5, y, 37.5, y + 9.5)
+# The rail runs outside the VEE bus so that the VEE link can land on it. The
+# VCC cells sit left of the array and take VCC over the top on TopMetal2.
+rect("TopMetal1", EDGE - 2.4, 12.0, EDGE, 176.0)
+stack(EDGE - 2.4, 166.0, EDGE, 176.0, "TopMetal1", "TopMetal2")
+rect("TopMetal2", CAP_X[2] + 10.0 - X0, 166.0, EDGE, 176.0)
+stack(CAP_X[2] + 10.0 - X0, 166.0, CAP_X[2] + 20.0 - X0, 176.0, "TopMetal1", "TopMetal2")
 
 # REFERENCE AND HELPER
 place("unit", -18.0, 31.0)
@@ -284,8 +306,9 @@ cuts("Via1", -18.85, 31.995, -17.15, 32.285)
 rect("Metal2", -25.0, 32.02, -17.075, 32.8)
 cuts("Via1", -18.9, 29.705, -17.1, 29.995)
 rect("Metal2", -25.0, 29.2, -17.025, 29.97)
-stack(-27.5, 29.2, -24.0, 32.8, "Metal2", "TopMetal1")
-rect("TopMetal1", -36.5, 29.2, -24.0, 32.8)
+stack(-27.5, 29.2, -24.0, 32.8, "Metal2", "TopMetal2")
+rect("TopMetal2", CAP_X[1] + 40.0 - X0, 29.2, -24.0, 32.8)
+stack(CAP_X[1] + 40.0 - X0, 29.2, CAP_X[1] + 50.0 - X0, 32.8, "TopMetal1", "TopMetal2")
 place("risok", -8.25, 32.5)
 cuts("Via1", -8.28, 36.18, -7.72, 36.58)
 rect("Metal2", -8.5, 36.1, -7.5, 38.8)
@@ -309,7 +332,11 @@ cuts("Via1", -12.53, 22.08, -11.47, 22.48)
 rect("Metal2", -26.2, 22.1, -7.5, 22.8)
 rect("Metal1", -12.48, 18.0, -11.52, 21.37)
 stack(-13.5, 15.0, -10.5, 18.5, "Metal1", "TopMetal1")
-rect("TopMetal1", 57.0 - X0, 15.0, -10.5, 18.5)
+rect("TopMetal1", 57.0 - X0, 15.0, CAP_X[2] - 4.0 - X0, 18.5)
+stack(CAP_X[2] - 14.0 - X0, 15.0, CAP_X[2] - 4.0 - X0, 18.5, "TopMetal1", "TopMetal2")
+rect("TopMetal2", CAP_X[2] - 14.0 - X0, 15.0, -26.0, 18.5)
+stack(-31.0, 15.0, -26.0, 18.5, "TopMetal1", "TopMetal2")
+rect("TopMetal1", -31.0, 15.0, -10.5, 18.5)
 place("rpd", 14.5, 8.0, 90)
 cuts("Via1", -25.98, 7.97, -25.58, 8.53)
 rect("Metal2", -26.2, 7.8, -25.4, 22.8)
@@ -319,11 +346,20 @@ rect("Metal5", BUS["VEE"][0], 9.6, -BUS["VEE"][0], 11.6)
 place("rvccd", 26.0, 1.0, 90)
 rect("Metal1", 26.13, 1.02, 27.0, 8.98)
 stack(26.8, 1.02, 31.4, 8.98, "Metal1", "TopMetal1")
-rect("TopMetal1", 26.8, 1.02, 37.5, 8.98)
+stack(26.8, 1.02, 31.4, 8.98, "TopMetal1", "TopMetal2")
+rect("TopMetal2", CAP_X[2] + 10.0 - X0, 1.02, 31.4, 8.98)
+stack(CAP_X[2] + 10.0 - X0, 1.02, CAP_X[2] + 20.0 - X0, 8.98, "TopMetal1", "TopMetal2")
 rect("Metal1", 22.5, 1.02, 25.37, 8.98)
 stack(21.0, 1.02, 23.6, 8.98, "Metal1", "TopMetal1")
 rect("TopMetal1", 21.0, 1.02, 23.6, 16.5)
-rect("TopMetal1", 21.0, 12.0, 33.4, 16.5)
+rect("TopMetal1", 21.0, 12.0, EDGE, 16.5)
+
+# VEE LINK
+# TopMetal1 over the top rows joins the two VEE buses in under 0.1 ohm. The
+# Metal5 strip under the reference carries the rest.
+rect("TopMetal1", -33.5, 113.0, 34.3, 128.5)
+stack(-33.5, 113.0, BUS["VEE"][1], YA + 9 * PITCH + 1.9, "Metal5", "TopMetal1")
+stack(-BUS["VEE"][1], 113.0, 34.3, YA + 8.5 * PITCH + 1.9, "Metal5", "TopMetal1")
 
 # VEE BELOW THE ARRAY
 stack(BUS["VEE"][0], 6.0, BUS["VEE"][1], 36.0, "Metal1", "Metal5")
@@ -347,16 +383,23 @@ for x, y in ((CAP_X[0], CAP_Y[1]), (CAP_X[0], CAP_Y[2]), (CAP_X[1], CAP_Y[2]),
     rect("Metal5", x - 0.6, y - 2.0, x + 58.6, y, CELL)
 rect("Metal5", CAP_X[1] + 20.9, CAP_Y[1] - 2.2, CAP_X[1] + 58.6, CAP_Y[1], CELL)
 rect("Metal5", CAP_X[0] + 58.0, 0.0, CAP_X[1], 180.4, CELL)
+rect("Metal5", CAP_X[1] + 58.0, 0.0, CAP_X[2], 180.4, CELL)
 for x, pairs in ((CAP_X[0], CAP_Y[1:]), (CAP_X[1], CAP_Y[2:]), (CAP_X[2], CAP_Y[2:])):
     for y in pairs:
         rect("TopMetal1", x + 10.0, y - 3.2, x + 48.0, y + 0.6, CELL)
 
+# FILL EXCLUSION
+# Chip fill is kept off the array, Cex, Q2, the load and the EMIT exit, where
+# it would add capacitance that the extraction of the core does not see.
+rect("NoMetFiller", -35.0, 38.0, EDGE, 153.0)
+
 # LABELS
 for text, layer, x, y in (
-    ("VCC", "TopMetal1", 32.2, 100.0), ("VEE", "Metal2", -32.5, 50.0),
-    ("IREF", "TopMetal1", -30.0, 31.0), ("HB", "Metal2", 1.0, 29.6),
-    ("VBIAS", "Metal2", -8.0, 25.0), ("VRF", "TopMetal1", -40.0, 16.7),
-    ("BASE", "TopMetal1", 0.0, 52.0), ("EMIT", "TopMetal1", 0.0, y_emit),
+    ("VCC", "TopMetal1", EDGE - 1.2, 100.0), ("VEE", "Metal2", -32.5, 50.0),
+    ("IREF", "TopMetal1", -25.5, 31.0), ("HB", "Metal2", 1.0, 29.6),
+    ("VBIAS", "Metal2", -8.0, 25.0), ("VRF", "TopMetal1", -20.0, 16.7),
+    ("BASE", "TopMetal1", 0.0, 52.0), ("EMIT", "TopMetal2", EDGE - 1.0, y_emit),
+    ("VEEREF", "TopMetal2", EDGE - 1.0, y_emit + 8.35),
     ("OUT", "TopMetal1", 0.0, Y_Q2 + 5.0), ("PEAK", "Metal1", 0.0, 144.5),
     ("X", "Metal3", 0.0, Y_Q2), ("VCAS", "Metal2", 22.0, Y_Q2 - 1.5),
     ("QC", "Metal3", 0.0, 39.7), ("REFE", "Metal2", -8.0, YA + 3 * PITCH),
