@@ -40,7 +40,9 @@ Y_Q2 = YA + 9 * PITCH + 7.5
 CAP_X = (0.6, 60.8, 121.0)  # VRF, VCAS and VCC columns, left of the array
 CAP_Y = (0.6, 61.2, 121.8)
 EDGE = 38.4  # right edge of the core, where Le lands
-KELVIN = (-19.6, -4.7)  # Metal5 plate of the Qref grounds in each column
+# Metal5 plate of the Qref grounds in each column, 2 um clear of the X bus,
+# whose capacitance lowers K with ground inductance
+KELVIN = (-18.0, -6.2)
 
 LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -140,7 +142,9 @@ def q1_slot(y, t):
     cuts("Via2", -2.0, y - 0.785, 2.0, y + 0.77, t)
     rect("Metal1", BUS["BASE"][0], y - 1.9, Q1_X - 0.9, y - 1.02, t)
     stack(BUS["BASE"][0], y - 2.8, BUS["BASE"][1], y - 1.02, "Metal1", "Metal3", t)
-    rect("Metal1", BUS["X"][0], y + 1.02, Q1_X + 8.325, y + 2.2, t)
+    # Past the third emitter the strip carries two fifths of the current, which
+    # its own 0.44 um holds, and the band stops to keep capacitance off X
+    rect("Metal1", BUS["X"][0], y + 1.02, Q1_X + 4.05, y + 2.2, t)
     stack(BUS["X"][0], y + 1.02, BUS["X"][1], y + 2.2, "Metal1", "Metal3", t)
 
 
@@ -212,8 +216,8 @@ for t, slots in COLUMNS:
 for metal in ("Metal3", "Metal4"):
     rect(metal, KELVIN[0] + 0.2, 59.7, -KELVIN[0] - 0.2, 65.5)
 y_emit = YA + 4.5 * PITCH
-stack(10.0, y_emit + 7.1, 16.0, y_emit + 9.6, "Metal5", "TopMetal2")
-rect("TopMetal2", 10.0, y_emit + 7.1, EDGE, y_emit + 9.6)
+stack(10.0, y_emit + 7.1, 16.0, y_emit + 11.6, "Metal5", "TopMetal2")
+rect("TopMetal2", 10.0, y_emit + 7.1, EDGE, y_emit + 11.6)
 
 # REFERENCE LINES UNDER CEX
 for name, (low, high) in TURN.items():
@@ -399,7 +403,7 @@ for text, layer, x, y in (
     ("IREF", "TopMetal1", -25.5, 31.0), ("HB", "Metal2", 1.0, 29.6),
     ("VBIAS", "Metal2", -8.0, 25.0), ("VRF", "TopMetal1", -20.0, 16.7),
     ("BASE", "TopMetal1", 0.0, 52.0), ("EMIT", "TopMetal2", EDGE - 1.0, y_emit),
-    ("VEEREF", "TopMetal2", EDGE - 1.0, y_emit + 8.35),
+    ("VEEREF", "TopMetal2", EDGE - 1.0, y_emit + 9.35),
     ("OUT", "TopMetal1", 0.0, Y_Q2 + 5.0), ("PEAK", "Metal1", 0.0, 144.5),
     ("X", "Metal3", 0.0, Y_Q2), ("VCAS", "Metal2", 22.0, Y_Q2 - 1.5),
     ("QC", "Metal3", 0.0, 39.7), ("REFE", "Metal2", -8.0, YA + 3 * PITCH),
