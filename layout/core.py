@@ -305,7 +305,10 @@ stack(CAP_X[2] + 10.0 - X0, 166.0, CAP_X[2] + 20.0 - X0, 176.0, "TopMetal1", "To
 place("unit", -18.0, 31.0)
 rect("Metal2", -18.925, 30.215, -13.0, 31.77)
 rect("Metal2", -14.0, 30.215, -13.0, 40.0)
-cuts("Via2", -14.0, 39.4, -13.0, 40.0)
+# Qd carries the whole mirror current into QC, about 0.8 mA at fast_hot
+for metal in ("Metal2", "Metal3"):
+    rect(metal, -15.0, 39.4, -12.0, 41.2)
+cuts("Via2", -15.0, 39.4, -12.0, 41.2)
 cuts("Via1", -18.85, 31.995, -17.15, 32.285)
 rect("Metal2", -25.0, 32.02, -17.075, 32.8)
 cuts("Via1", -18.9, 29.705, -17.1, 29.995)
