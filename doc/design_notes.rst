@@ -317,80 +317,417 @@ Drawn core
 ----------
 
 ``layout/core.py`` draws the core from the kit's PCells, and ``make gds``
-writes ``build/gds/core.gds``. The cell is 247.8 by 180.4 um with
-28,567 um2 of MIM. The Q1 array stands as two columns either side of a
-vertical EMIT spine. From the bottom, the left column holds dummy, Q1, Q1,
-Qref, Q1, Q1, Qref, Q1, Q1, dummy, and the right column, half a pitch higher,
-holds dummy, Qref, Q1, Q1, Qref, Q1, Q1, Qref, dummy. Both Qref sets centre
-on the EMIT exit along the spine. Across it the centroids sit about 5 um
-apart, because one column holds two Qref and the other three. Q2 sits above
-the array, the VCAS and Ccomp cells beside it, the VRF cells on the left and
-the VCC cells on the right. Every port and the probed nets X, VCAS, QC, REFE,
-VD and QHC are labelled on metal in the top cell.
+writes ``build/gds/core.gds``. The cell is 252.6 by 180.4 um with
+28,567 um2 of MIM. The three columns of 5 pF cells (VRF, VCAS with Ccomp
+under it, and VCC) stand on the left, and the active block takes the right
+edge. The Q1 array stands as two columns either side of a vertical EMIT
+spine, whose centre is 38.4 um from the right edge. From the bottom, the left
+column holds dummy, Q1, Q1, Qref, Q1, Q1, Qref, Q1, Q1, dummy, and the right
+column, half a pitch higher, holds dummy, Qref, Q1, Q1, Qref, Q1, Q1, Qref,
+dummy. Both Qref sets centre on the EMIT exit along the spine. Across it the
+centroids sit about 5 um apart, because one column holds two Qref and the
+other three. Q2 sits above the array with the load and the VCAS divider,
+Cex under it, and the reference and helper at the bottom. Every port and the
+probed nets X, VCAS, QC, REFE, VD and QHC are labelled on metal in the top
+cell.
 
 .. image:: core_layout.png
 
-The emitter stack runs on Metal3 to Metal5 and leaves through an 8 um square
-TopMetal1 exit at its centre. The Q1 bases and collectors leave on Metal1 for
-their Metal3 and Metal4 buses, so they stay off the emitter's Metal2. RL is
-the kit's rppd with w = 12 um. Its PCell draws one contact bar across each
-head (11.86 um) instead of single contacts, which is the equal of about 35
-contacts at the kit's pitch. About 120 Via1 and 28 TopVia1 cuts above each
-bar carry the current on.
+The ports are, in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - drawn as
+   * - VCC
+     - TopMetal1 rail on the right edge, with a TopMetal2 strap over the top to the VCC cells
+   * - VEE
+     - Metal1 to Metal5 buses beside each column, the MIM bottom plates and a TopMetal1 link over the array
+   * - VEEREF
+     - TopMetal2 at the right edge, 2.1 um above the EMIT exit
+   * - IREF, HB, VBIAS, VRF
+     - the reference block at the bottom, IREF and VRF on TopMetal2 over the VCC cells
+   * - BASE
+     - Cex top plate on TopMetal1
+   * - EMIT
+     - TopMetal2, 10 um wide, from the spine's centre to the right edge
+   * - OUT, PEAK
+     - TopMetal1 over Q2, and the lower head of RL
+
+The emitter stack runs on Metal3 to Metal5 and climbs at the spine's centre
+to a TopMetal2 bar that reaches the right edge, where Le lands. The Q1 bases
+and collectors leave on Metal1 for their Metal3 and Metal4 buses, so they stay
+off the emitter's Metal2. X crosses to Q2 on Metal3 and Metal4. RL is the
+kit's rppd with w = 14 um and l = 0.81 um (20.0 ohm by the kit's sheet and
+contact resistances, against 20.1 ohm for the former 12 um by 0.66 um).
+
+The amplifier ties VEEREF to VEE at Le's ground end (cells/lna.sp), and the
+mirror bench ties it to its ground either directly or through the Kelvin
+line's estimated resistance.
 
 Hand estimates
 ~~~~~~~~~~~~~~
 
-Extraction is capacitance only, so the wire resistances and the strap
-inductance were estimated from the kit's sheet resistances (Metal1
-110 mohm/sq, Metal2 to Metal5 88 mohm/sq, TopMetal1 18 mohm/sq, 9 ohm a Via1
-to Via4 cut and 2.2 ohm a TopVia1 cut).
+Extraction is capacitance only, so the wire resistances and the EMIT route's
+inductance were estimated from the drawn shapes and the kit's typical sheet
+resistances (Metal1 110 mohm/sq, Metal2 to Metal5 88 mohm/sq, TopMetal1
+18 mohm/sq, TopMetal2 11 mohm/sq, 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1
+cut and 1.1 ohm a TopVia2 cut, from the SG13G2 Process Specification, section
+2.16 and the table of sheet and via resistances).
 
-- EMIT strap, about 0.12 ohm: 0.057 ohm for the ten emitter stubs and their
+- EMIT route, about 0.23 ohm: 0.057 ohm for the ten emitter stubs and their
   Via2 cuts in parallel, 0.031 ohm for the two spine halves fed along their
-  length, and 0.027 ohm for the 81 TopVia1 cuts of the exit.
-- Qref emitter wiring, about 5.4 ohm a Qref (1.1 ohm for the five): Via1 cuts
-  on the strip heads and the Metal2 bands to VEE. At 134 uA a Qref this is
-  0.72 mV, against 0.80 mV on the EMIT side at 6.7 mA. The two sides differ
-  by 0.08 mV, about 0.3 % of the Q1 current.
+  length, 0.027 ohm for the 81 TopVia1 cuts, 0.069 ohm for the 16 TopVia2
+  cuts and 0.042 ohm for the TopMetal2 bar (3.8 squares).
+- EMIT route inductance, about 0.021 nH. The TopMetal2 bar (38.4 um long,
+  10 um wide, 3 um thick) is 0.018 nH by the partial self inductance of a bar,
+  L = 0.2 l (ln(2l/(w+t)) + 0.5 + 0.22 (w+t)/l) nH with l in mm. The spine
+  halves add 0.002 nH (0.014 nH each, a third of that with the current fed in
+  along them, and half again for the two in parallel), and the stubs and the
+  via stack about 0.001 nH. The RF return is the VEE of the chip, which meets
+  the core's VEE buses at right angles to the bar, so no mutual is taken off.
+  The VEEREF line beside the bar carries only the mirror's DC current. The
+  amplifier carries 0.02 nH as xstrap and 0.13 nH as xle, so the total stays
+  0.15 nH, and the wider-band refit can still take Le down to about 0.02 nH.
+- Kelvin line, about 1.2 ohm from the farthest Qref to VEEREF: 0.31 ohm of
+  the left Metal5 plate (11.8 um wide) from the upper left Qref to the join,
+  0.12 ohm for the Via3 and Via4 cuts between the plates and the join, 0.09
+  ohm for the Metal3 and Metal4 join under the spine, 0.30 ohm of the right
+  plate up to the exit, and 0.34 ohm for the exit (24 TopVia1 and 6 TopVia2
+  cuts and 6.3 squares of TopMetal2). The three right-hand Qref see less.
+  The mirror bench takes 1.5 ohm, the whole mirror current through the
+  longest path with about 30 % over the typical estimate.
+- Qref own wiring, about 3.4 ohm a Qref: one Via1 cut on each outer bar at
+  each of two levels, the Metal2 bands and their 14-cut stacks to the plate.
+  It adds to each 19 ohm emitter resistor as before (5.4 ohm a Qref in the
+  former layout).
+- VEE link between the two columns, about 0.20 ohm: 0.08 ohm of TopMetal1
+  (67.8 by 15.5 um) and 0.13 ohm for its 32 and 36 TopVia1 cuts onto the
+  buses, in parallel with 3 ohm of the Metal5 strip under the reference. The
+  cuts are limited by the 3 um buses. The link now carries only the divider,
+  Qcas and pull-down currents (about 0.2 mA), and none of the mirror's.
 - BASE tree, about 1.1 ohm: 0.17 ohm of via stacks at Cex, 0.41 ohm for the
   two buses, 0.42 ohm for the ten leaves in parallel and 0.08 ohm at the turn.
   This is over the 1 ohm aim. In series with the 50 ohm source it costs about
   0.1 dB of noise figure, and a wider bus would cost BASE capacitance.
-- EMIT strap inductance, about 0.003 to 0.005 nH: each 25 um spine half is
-  0.014 nH by the partial self inductance of a bar, a third of that with the
-  current fed in along it, and half again for the two halves in parallel,
-  plus about 0.001 nH for the stubs and the exit. The plan had allowed
-  0.035 nH for a longer strap. The amplifier carries 0.005 nH as xstrap and
-  0.145 nH as xle, so the total stays 0.15 nH.
+
+Current density
+~~~~~~~~~~~~~~~
+
+The limits are those of the SG13G2 Process Specification Rev. 1.2, section
+2.15 "Maximum Current Densities", given for 11 years at 105 C: Metal1
+1 mA/um above 0.36 um width, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um,
+TopMetal2 16 mA/um, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut, 1.4 mA a
+TopVia1 cut and 10 mA a TopVia2 cut. Rppd is held to 1.2 mA/um of width
+(section 2.8). The currents are at fast_hot from ``signoff sim
+signoff/inirung.toml bias --corner fast_hot --samples 0`` on the extracted
+core at revision f5c3ff1: icore_ma = 8.06, so 0.81 mA a Q1, 4.84 mA for the
+six Q1 of the left column, and about 0.80 mA of mirror current (670 uA PTAT
+at 27 C, times 1.19 at 85 C), 0.16 mA a Qref. The base currents are below
+0.1 mA and are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - shape
+     - current (mA)
+     - width or cuts
+     - limit (mA)
+     - use
+   * - Q1 collector leaf and band along the first three emitters, Metal1
+     - 0.81
+     - 1.18 um
+     - 1.18
+     - 68 %
+   * - Q1 collector strip of the PCell past the third emitter, Metal1
+     - 0.32
+     - 0.44 um
+     - 0.44
+     - 73 %
+   * - Q1 collector leaf onto the X bus, Via1
+     - 0.81
+     - 9 cuts
+     - 3.6
+     - 22 %
+   * - X bus of the left column, Metal3 and Metal4
+     - 4.84
+     - 1.5 um each
+     - 6.0
+     - 81 %
+   * - X crossing to Q2, Metal3 and Metal4
+     - 4.84
+     - 1.555 um each
+     - 6.22
+     - 78 %
+   * - X crossing, Via3
+     - 8.06
+     - 249 cuts
+     - 99.6
+     - 8 %
+   * - X onto the Q2 emitter, Via2
+     - 8.06
+     - 114 cuts
+     - 45.6
+     - 18 %
+   * - Q1 emitter strip and stub, Metal2
+     - 0.81
+     - 1.555 um
+     - 3.11
+     - 26 %
+   * - Q1 emitter stub into the spine, Via2
+     - 0.81
+     - 24 cuts
+     - 9.6
+     - 8 %
+   * - EMIT spine at the exit, Metal3 to Metal5
+     - 4.84
+     - 4 um each
+     - 24
+     - 20 %
+   * - EMIT exit, TopVia1
+     - 8.06
+     - 81 cuts
+     - 113
+     - 7 %
+   * - EMIT exit, TopVia2
+     - 8.06
+     - 16 cuts
+     - 160
+     - 5 %
+   * - EMIT route, TopMetal2
+     - 8.06
+     - 10 um
+     - 160
+     - 5 %
+   * - Q2 emitter fingers, Via1 of the PCell
+     - 8.06
+     - 80 cuts
+     - 32
+     - 25 %
+   * - Q2 collector strip onto OUT, Via1
+     - 8.06
+     - 45 cuts
+     - 18
+     - 45 %
+   * - OUT, Via2 (Via3 and Via4 alike)
+     - 8.06
+     - 114 cuts
+     - 45.6
+     - 18 %
+   * - OUT, TopVia1
+     - 8.06
+     - 21 cuts
+     - 29.4
+     - 27 %
+   * - OUT, TopMetal1
+     - 8.06
+     - 18.5 um
+     - 277
+     - 3 %
+   * - RL heads, contact bar
+     - 8.06
+     - 13.86 um, about 40 contacts
+     - 12.2
+     - 66 %
+   * - RL body, rppd
+     - 8.06
+     - 14 um
+     - 16.8
+     - 48 %
+   * - RL upper head to VCC, Via1 and TopVia1
+     - 8.06
+     - 145 and 32 cuts
+     - 58 and 44.8
+     - 14 % and 18 %
+   * - PEAK, RL lower head, Via1
+     - 8.06
+     - 116 cuts
+     - 46.4
+     - 17 %
+   * - PEAK, Metal2
+     - 8.06
+     - 13.96 um
+     - 27.9
+     - 29 %
+   * - VCC rail, TopMetal1
+     - 8.3
+     - 2.4 um
+     - 36
+     - 23 %
+   * - Qd emitter onto QC, Via2
+     - 0.80
+     - 24 cuts
+     - 9.6
+     - 8 %
+   * - Qd emitter, Metal2
+     - 0.80
+     - 1 um
+     - 2.0
+     - 40 %
+   * - QC line under Cex, Metal3
+     - 0.80
+     - 0.6 um
+     - 1.2
+     - 67 %
+   * - Qref strip outer bar, Via1
+     - 0.08
+     - 2 cuts
+     - 0.8
+     - 10 %
+   * - Qref Kelvin pad, Via2 to Via4
+     - 0.16
+     - 14 cuts a level
+     - 5.6
+     - 3 %
+   * - Kelvin plates, Metal5, and join, Metal3 and Metal4
+     - 0.80
+     - 11.8 um and 5.8 um
+     - 23.6 and 23.2
+     - 3 %
+   * - VEEREF exit, TopVia1 and TopVia2
+     - 0.80
+     - 24 and 6 cuts
+     - 33.6 and 60
+     - 2 %
+
+The Q1 collector band stops past the third emitter, because the strip beyond
+it carries two fifths of the device current, which its own 0.44 um holds, and
+the band over the rest of the device would only add capacitance on X. The RL
+contact bar's 66 % is before the resistor's own heating. Every shape is under
+its limit at fast_hot.
+
+Mirror ratio with the Kelvin return
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten outer bars of the Qref strips (xre1a to xre5b) reach no VEE wire. In
+each column they climb through Metal2 pads to a Metal5 plate over the
+devices, the two plates meet on Metal3 and Metal4 under the spine's foot, and
+the right plate leaves on TopMetal2 beside the EMIT exit as VEEREF. The
+mirror's current therefore never enters the VEE link, whose former 2 um of
+Metal5 (2.7 to 3.8 ohm, about 0.55 mA) moved the ratio. ``signoff run
+signoff/core.toml`` at revision f5c3ff1 reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VEEREF tied ideally
+     - through 1.5 ohm
+   * - tt
+     - 10.04
+     - 10.33
+   * - slow_cold
+     - 9.99
+     - 10.32
+   * - fast_hot
+     - 10.11
+     - 10.37
+
+Both cases hold the 9.5 to 10.5 row. The plates sit 2 um clear of the X bus
+and leave the spine 4 um, because their first cut, 0.5 um from the X bus,
+added 18 fF to X (see below).
+
+EMIT exit and its effect
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The former exit, an 8 um TopMetal1 square at the spine's centre, lay 86 to
+97 um inside the core, and its escape was carried nowhere. The array now
+takes the right edge, and the exit is 38.4 um of TopMetal2. The strap's
+0.015 nH more moved from xle to xstrap, so the total stays 0.15 nH and the
+ladder was not refitted. The sparam bench on the extracted core, before
+(revision b4cebf3, former layout, xstrap 0.005 nH) and after (revision
+f5c3ff1), with ``signoff sim signoff/inirung.toml sparam --corner CORNER
+--samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 lowest, 3.1 to 8 GHz (dB)
+     - S21 at 5 GHz (dB)
+     - S11 highest (dB)
+   * - slow_hot, before / after
+     - 12.66 / 12.63
+     - 15.04 / 15.02
+     - -10.16 / -10.16
+   * - tt, before / after
+     - 13.65 / 13.63
+     - 15.91 / 15.89
+     - -11.54 / -11.51
+   * - fast_cold, before / after
+     - 14.62 / 14.60
+     - 16.72 / 16.71
+     - -12.19 / -12.16
+
+Metal density
+~~~~~~~~~~~~~
+
+The core alone has Metal5 near 72 % (the MIM bottom plates) and Metal1 to
+Metal4 near 3 to 4 %, against the kit's 35 to 60 % global range (rules Mn.j,
+Mn.k) and 25 to 75 % in any 800 by 800 um window (MFil.h, MFil.k) of the
+SG13G2 Layout Rules, sections 5.17 and 5.18. Chip fill must therefore be
+generated, and it would land among BASE, X and EMIT. We draw the kit's
+NoMetFiller marker (160/0) over the active block, 73.4 by 115 um from the
+array's left bus to the right edge and from under Cex to above RL, rather
+than carrying our own fill. The kit's Metal and TopMetal filler macros remove
+every metal fill under that marker, so the capacitance of the signed-off
+extraction stays what the silicon has. The fill we would draw ourselves would
+add capacitance to X and EMIT, which the ground bench's K at fast_hot
+(1.085) can least afford. The marked area is 1.3 % of an 800 um window, so
+chip fill outside it can meet the window rules, and the MIM columns are left
+open to fill in Metal1 to Metal4. The kit's DRC, as signoff runs it, finds no
+violation with the marker.
+
+Room for the enable stage
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two areas are held free for the enable stage (about eight HV MOS, W up to
+10 um and L 0.45 um, and two or three high-value resistors), in the core's
+own coordinates:
+
+- x 180 to 228 um, y 151 to 180 um, above the damping and RL and beside the
+  VCAS divider and Qcas (x 229 to 242 um), for the VCAS and QHC switches and
+  the resistors. Only the VCC strap on TopMetal2 (y 166 to 176 um) passes
+  over it.
+- x 61.5 to 81.5 um, y 21 to 58 um, beside Ccomp on IREF, and the strip
+  x 242 to 250 um, y 17 to 36 um, between rqh and the VCC rail next to QHC,
+  for the switches on IREF, VBIAS and QHC. VBIAS and QHC are reached from
+  the reference block below the array (x 190 to 240 um, y 0 to 40 um).
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
 Sums of every extracted capacitor on a net, from ``signoff extract`` of the
-drawn core:
+drawn core, in the former floorplan (revision b4cebf3) and the present one
+(revision f5c3ff1):
 
 .. list-table::
    :header-rows: 1
 
    * - net
+     - former layout (fF)
      - extracted (fF)
      - plan's budget (fF)
      - schematic estimate it replaced (fF)
    * - BASE
      - 58.8
+     - 61.5
      - 30
      - 15
    * - OUT
      - 14.4
+     - 15.1
      - 30
      - 15
    * - X
      - 53.3
+     - 65.3
      - 40
      - none
    * - EMIT
      - 48.5
+     - 64.8
      - 40
      - 15
 
@@ -399,8 +736,10 @@ fingers alone have 226 um of perimeter, about 10 fF). Moving the base and
 collector leaves from Metal2 to Metal1 took BASE from 84 to 57 fF and X from
 92 to 54 fF. BASE, X and EMIT stay over the plan's budget. What the budget
 protects is the S21 margin at 8 GHz and slow_hot, which the plan asked to keep
-at 1 dB or more after extraction. It reads 1.66 dB there (12.66 dB against
-11 dB) on the extracted core.
+at 1 dB or more after extraction. It reads 1.63 dB there (12.63 dB against
+11 dB) on the extracted core. X gained 12 fF from the wider collector bands
+and the Kelvin pads beside its bus, and EMIT 16 fF to VEE and VEEREF from the
+plates, their join under the spine and the TopMetal2 exit.
 
 Layout failures met
 ~~~~~~~~~~~~~~~~~~~
@@ -417,6 +756,24 @@ Layout failures met
   for each instance, so the mirror lost its averaging, and ten samples at tt
   read up to 22.67 mW against the 22 mW row. Each Qref now keeps its own
   emitter and strips, and the extraction holds five units (and ten Q1).
+- After the VCC cells moved to the left, LVS split VCC, because its label
+  still stood where the rail had been. The label now sits on the rail.
+- Qcas's emitter then reached VEE only through the substrate, because its
+  Metal5 had ended on the bottom plates of the VCC cells on the right. A
+  Metal5 strip from the right VEE bus now reaches it.
+- Via3 arrays drawn twice over one area (the X crossing over the end of the
+  X bus, the Kelvin join over the plates' stacks) gave 738 V3.a, 752 V3.b and
+  18 M4.c1 errors in the kit's deck. Each area now gets its cuts once.
+- The first Kelvin plate ran 0.5 um from the X bus and the collector bands ran
+  over the whole device. X rose from 53 to 71 fF and K with 50 pH of ground
+  fell from 1.18 to 1.065 at fast_hot (``signoff sim signoff/inirung.toml
+  ground --corner fast_hot --samples 0`` on the extracted core, scratch
+  revisions). The Q1 to Q2 loop through X is the one the output damping
+  holds. A copy with the former strap split (0.005 and 0.145 nH) read 1.075,
+  so the layout and not the strap caused it. The plate now keeps 2 um from
+  the X bus and the band stops past the third emitter: X is 65 fF and K
+  1.085. A slotted plate that cleared only the collector bands gained
+  nothing (1.076).
 
 Supply power under mismatch
 ---------------------------
@@ -617,3 +974,11 @@ from the clean-clone CI run of revision 246358f:
   leaf onto the BASE bus. LVS of the core fails with "npn13g2: 11 in the
   layout, 10 in the schematic (parallel ones as one); 24 nets in the layout,
   23 in the schematic", and that Q1 base is left on a net of its own.
+
+Both layout patches were regenerated for the redrawn core and checked at
+revision f5c3ff1. mirror_series now ends strip b on VEEREF. In a scratch copy
+with it applied, ``make gds`` and ``signoff sim signoff/inirung.toml bias
+--corner tt --samples 0`` read icore_ma = 8.28 on the extracted core.
+layout_base_leaf fails LVS in ``signoff run signoff/core.toml`` with "npn13g2:
+11 in the layout, 10 in the schematic (parallel ones as one); 25 nets in the
+layout, 24 in the schematic", and that Q1 base is left on a net of its own.
