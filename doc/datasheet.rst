@@ -105,7 +105,7 @@ Plots
 
 .. figure:: core_layout.png
 
-   The drawn core, 247.8 by 180.4 um.
+   The drawn core, 252.6 by 180.4 um.
 
 Using the model
 ---------------

@@ -362,11 +362,11 @@ rect("TopMetal1", 21.0, 1.02, 23.6, 16.5)
 rect("TopMetal1", 21.0, 12.0, EDGE, 16.5)
 
 # VEE LINK
-# TopMetal1 over the top rows joins the two VEE buses in under 0.1 ohm. The
-# Metal5 strip under the reference carries the rest.
-rect("TopMetal1", -33.5, 113.0, 34.3, 128.5)
-stack(-33.5, 113.0, BUS["VEE"][1], YA + 9 * PITCH + 1.9, "Metal5", "TopMetal1")
-stack(-BUS["VEE"][1], 113.0, 34.3, YA + 8.5 * PITCH + 1.9, "Metal5", "TopMetal1")
+# TopMetal1 over the top rows joins the two VEE buses in under 0.1 ohm. Its
+# Metal5 pads reach in over the QC and REFB buses to hold enough TopVia1 cuts.
+rect("TopMetal1", -33.5, 108.0, 34.3, 128.5)
+stack(-33.5, 108.0, -27.0, YA + 9 * PITCH + 1.9, "Metal5", "TopMetal1")
+stack(27.0, 108.0, 34.3, YA + 8.5 * PITCH + 1.9, "Metal5", "TopMetal1")
 
 # VEE BELOW THE ARRAY
 stack(BUS["VEE"][0], 6.0, BUS["VEE"][1], 36.0, "Metal1", "Metal5")

@@ -26,10 +26,10 @@ doc/datasheet.rst.
 
 | cell | file | contents |
 |---|---|---|
-| core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh), Riso, RL, decoupling with its supply damping; the drawn cell |
+| core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh) with its grounds on a Kelvin port VEEREF, Riso, RL, decoupling with its supply damping; the drawn cell |
 | ladder | cells/ladder.sp | pad and wiring capacitance, Cc, L1, Lg |
 | inductor | cells/inductor.sp | lumped spiral, Q = 10 at 5 GHz, 5 fF/nH at each end |
-| lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH (0.005 nH of it the EMIT strap inside the core) and Lpk = 2 nH |
+| lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH (0.02 nH of it the EMIT route inside the core), and ties the core's VEEREF to VEE at Le's ground end and Lpk = 2 nH |
 | model | lnamodel, benches/model.py | the amplifier as a nodal circuit, one function a block, with a Volterra IIP3; its bench takes the parameters from simulations of core and ladder at the corner |
 
 The core's port HB is the base of the helper transistor Qh. The top level ties
