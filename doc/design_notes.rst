@@ -402,11 +402,12 @@ cut and 1.1 ohm a TopVia2 cut, from the SG13G2 Process Specification, section
   each of two levels, the Metal2 bands and their 14-cut stacks to the plate.
   It adds to each 19 ohm emitter resistor as before (5.4 ohm a Qref in the
   former layout).
-- VEE link between the two columns, about 0.20 ohm: 0.08 ohm of TopMetal1
-  (67.8 by 15.5 um) and 0.13 ohm for its 32 and 36 TopVia1 cuts onto the
-  buses, in parallel with 3 ohm of the Metal5 strip under the reference. The
-  cuts are limited by the 3 um buses. The link now carries only the divider,
-  Qcas and pull-down currents (about 0.2 mA), and none of the mirror's.
+- VEE link between the two columns, about 0.09 ohm: 0.060 ohm of TopMetal1
+  (67.8 by 20.5 um over the top rows) and 0.029 ohm for its 154 and 144
+  TopVia1 cuts onto Metal5 pads at the buses, in parallel with 3 ohm of the
+  former Metal5 strip under the reference. The link now carries only the
+  divider, Qcas and pull-down currents (about 0.2 mA), and none of the
+  mirror's.
 - BASE tree, about 1.1 ohm: 0.17 ohm of via stacks at Cex, 0.41 ohm for the
   two buses, 0.42 ohm for the ten leaves in parallel and 0.08 ohm at the turn.
   This is over the 1 ohm aim. In series with the 50 ohm source it costs about
@@ -606,7 +607,7 @@ devices, the two plates meet on Metal3 and Metal4 under the spine's foot, and
 the right plate leaves on TopMetal2 beside the EMIT exit as VEEREF. The
 mirror's current therefore never enters the VEE link, whose former 2 um of
 Metal5 (2.7 to 3.8 ohm, about 0.55 mA) moved the ratio. ``signoff run
-signoff/core.toml`` at revision f5c3ff1 reads:
+signoff/core.toml`` at revision 399663b reads:
 
 .. list-table::
    :header-rows: 1
@@ -636,9 +637,9 @@ The former exit, an 8 um TopMetal1 square at the spine's centre, lay 86 to
 takes the right edge, and the exit is 38.4 um of TopMetal2. The strap's
 0.015 nH more moved from xle to xstrap, so the total stays 0.15 nH and the
 ladder was not refitted. The sparam bench on the extracted core, before
-(revision b4cebf3, former layout, xstrap 0.005 nH) and after (revision
-f5c3ff1), with ``signoff sim signoff/inirung.toml sparam --corner CORNER
---samples 0``:
+(revision b4cebf3, former layout, xstrap 0.005 nH, ``signoff sim
+signoff/inirung.toml sparam --corner CORNER --samples 0``) and after (the
+``signoff run signoff/inirung.toml -j 2`` of revision 399663b):
 
 .. list-table::
    :header-rows: 1
@@ -650,15 +651,94 @@ f5c3ff1), with ``signoff sim signoff/inirung.toml sparam --corner CORNER
    * - slow_hot, before / after
      - 12.66 / 12.63
      - 15.04 / 15.02
-     - -10.16 / -10.16
+     - -10.16 / -10.15
    * - tt, before / after
-     - 13.65 / 13.63
+     - 13.65 / 13.62
      - 15.91 / 15.89
-     - -11.54 / -11.51
+     - -11.54 / -11.49
    * - fast_cold, before / after
-     - 14.62 / 14.60
+     - 14.62 / 14.59
      - 16.72 / 16.71
-     - -12.19 / -12.16
+     - -12.19 / -12.14
+
+S21 lost at most 0.03 dB and S11 rose by at most 0.05 dB, from the
+capacitance that the Kelvin plates and the VEE link add to X and EMIT.
+No row needed a refit.
+
+Benches on the redrawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the ``signoff run signoff/inirung.toml -j 2`` of revision 399663b on the
+extracted core (the bias figures away from tt from ``signoff sim
+signoff/inirung.toml bias --corner tt,slow_cold,slow_hot,fast_hot,fast_cold
+--samples 0 -j 2`` at revision f5c3ff1, whose DC circuit is the same). Every
+row is met, apart from the open rows of the 10.6 GHz band and the power-down
+mode, which have no bench yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - S21 min, 3.1 to 8 GHz (dB)
+     - 13.62
+     - 12.80
+     - 12.63
+     - 14.44
+     - 14.59
+   * - S21 at 5 GHz (dB)
+     - 15.89
+     - 15.21
+     - 15.02
+     - 16.55
+     - 16.71
+   * - S11 max (dB)
+     - -11.49
+     - -10.31
+     - -10.15
+     - -12.14
+     - -12.14
+   * - K min to 30 GHz
+     - 12.7
+     - 12.6
+     - 10.8
+     - 12.8
+     - 14.6
+   * - NF max (dB)
+     - 1.68
+     - 1.68
+     - 2.47
+     - 1.76
+     - 1.19
+   * - K min, 50 pH ground
+     - 1.45
+     - 1.83
+     - 1.75
+     - 1.074
+     - 1.11
+   * - Q1 current (mA)
+     - 6.71
+     - 5.19
+     - 8.02
+     - 8.06
+     - 5.20
+   * - supply power (mW)
+     - 18.86
+     - 13.89
+     - 21.26
+     - 23.77
+     - 15.54
+
+The power and Q1 current rows hold at tt. In the same run the helper loop's
+phase margin is at least 66.4 degrees, the VCC peak impedance at most
+26.6 ohm, the tone gain at least 15.00 dB, the two-tone IIP3 at least
+-1.87 dBm and the model within 0.52 dB of it, and the ten mismatch samples
+draw at most 20.41 mW with S21 at least 13.43 dB. The lowest margin is K with
+50 pH of ground at fast_hot (1.074, against 1.18 on the former layout).
 
 Metal density
 ~~~~~~~~~~~~~
@@ -700,7 +780,7 @@ Extracted capacitance
 
 Sums of every extracted capacitor on a net, from ``signoff extract`` of the
 drawn core, in the former floorplan (revision b4cebf3) and the present one
-(revision f5c3ff1):
+(revision 399663b):
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +792,7 @@ drawn core, in the former floorplan (revision b4cebf3) and the present one
      - schematic estimate it replaced (fF)
    * - BASE
      - 58.8
-     - 61.5
+     - 62.3
      - 30
      - 15
    * - OUT
@@ -722,12 +802,12 @@ drawn core, in the former floorplan (revision b4cebf3) and the present one
      - 15
    * - X
      - 53.3
-     - 65.3
+     - 66.1
      - 40
      - none
    * - EMIT
      - 48.5
-     - 64.8
+     - 66.5
      - 40
      - 15
 
@@ -737,9 +817,11 @@ collector leaves from Metal2 to Metal1 took BASE from 84 to 57 fF and X from
 92 to 54 fF. BASE, X and EMIT stay over the plan's budget. What the budget
 protects is the S21 margin at 8 GHz and slow_hot, which the plan asked to keep
 at 1 dB or more after extraction. It reads 1.63 dB there (12.63 dB against
-11 dB) on the extracted core. X gained 12 fF from the wider collector bands
-and the Kelvin pads beside its bus, and EMIT 16 fF to VEE and VEEREF from the
-plates, their join under the spine and the TopMetal2 exit.
+11 dB) on the extracted core.
+X gained 13 fF, 3 fF of it from the collector bands and most of the rest from
+the Kelvin pads beside its bus and the VEE link over it. EMIT gained 18 fF to
+VEE and VEEREF from the plates, their join under the spine, the VEE link and
+the TopMetal2 exit.
 
 Layout failures met
 ~~~~~~~~~~~~~~~~~~~
@@ -773,7 +855,7 @@ Layout failures met
   so the layout and not the strap caused it. The plate now keeps 2 um from
   the X bus and the band stops past the third emitter: X is 65 fF and K
   1.085. A slotted plate that cleared only the collector bands gained
-  nothing (1.076).
+  nothing (1.076). The wider VEE link over the top rows then took K to 1.074.
 
 Supply power under mismatch
 ---------------------------

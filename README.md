@@ -105,6 +105,20 @@ ramp) reads 9.99 to 10.11 at tt, slow_cold and fast_hot. The core is 247.8 by
 joined in series take Q1 to 8.28 mA (row q1_current), and a Q1 base leaf cut
 from its tree fails LVS.
 
+The core was then redrawn for silicon (revision 399663b): the array takes
+the core's right edge with a 38.4 um TopMetal2 EMIT exit (0.02 nH, carried in
+xstrap), the Qref grounds return on a Kelvin port VEEREF that the amplifier
+ties to VEE at Le's ground end, every current-carrying shape is under the
+kit's current-density limit at fast_hot, and a NoMetFiller marker keeps chip
+fill off the active block. The core is now 252.6 by 180.4 um, and
+`signoff run signoff/core.toml` passes with 49 devices and 11 ports matched
+and the mirror ratio at 9.99 to 10.11 with VEEREF tied ideally and 10.32 to
+10.37 through the Kelvin line's estimated 1.5 ohm. On the extraction of that
+revision the worst S21 is 12.63 dB and the worst S11 -10.15 dB (slow_hot),
+the worst noise figure 2.47 dB (slow_hot) and K with 50 pH of ground 1.074
+(fast_hot). The figures of the table above that moved, and the estimates
+behind the layout, are in doc/design_notes.rst ("Drawn core").
+
 ![core layout](doc/core_layout.png)
 
 The corner crossings (`make crossings`, outside CI) and the design failures met
