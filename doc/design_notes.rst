@@ -1057,10 +1057,15 @@ from the clean-clone CI run of revision 246358f:
   layout, 10 in the schematic (parallel ones as one); 24 nets in the layout,
   23 in the schematic", and that Q1 base is left on a net of its own.
 
-Both layout patches were regenerated for the redrawn core and checked at
-revision f5c3ff1. mirror_series now ends strip b on VEEREF. In a scratch copy
-with it applied, ``make gds`` and ``signoff sim signoff/inirung.toml bias
---corner tt --samples 0`` read icore_ma = 8.28 on the extracted core.
+All three patches were regenerated for the redrawn core. mirror_series now
+ends strip b on VEEREF. In a scratch copy of revision f5c3ff1 with it
+applied, ``make gds`` and ``signoff sim signoff/inirung.toml bias --corner tt
+--samples 0`` read icore_ma = 8.28 on the extracted core, and ``signoff run
+signoff/inirung.toml --only faults -j 2`` at revision c875c38 read the same.
+le_unit_slip now writes xle as 0.13p instead of 0.13n, which leaves the
+0.02 nH strap as the only degeneration. In the same faults run the model's
+IIP3 fell to -4.40 (slow_hot) to -12.81 dBm (fast_cold), below the row at
+fast_cold alone, where the former slip with 0.005 nH left reached -14.3 dBm.
 layout_base_leaf fails LVS in ``signoff run signoff/core.toml`` with "npn13g2:
 11 in the layout, 10 in the schematic (parallel ones as one); 25 nets in the
 layout, 24 in the schematic", and that Q1 base is left on a net of its own.

@@ -95,7 +95,9 @@ datasheet.
 The model explains the 10 dB between the plan's first-order IIP3 estimate
 and the two-tone runs (doc/design_notes.rst, "What sets IIP3"). The planted
 model fault, Le written as 0.145p instead of 0.145n, takes the model's IIP3
-to -14.3 dBm at fast_cold in the faults check of that run (row iip3).
+to -14.3 dBm at fast_cold in the faults check of that run (row iip3). On the
+redrawn core the slip is written in the 0.13 nH xle and takes the model's
+IIP3 to -12.81 dBm at fast_cold.
 
 The same CI run signs off the core on its own (`signoff/core.toml`, SIGNOFF
 PASS): the kit's DRC finds no violation, LVS matches 49 devices and 10 ports,
