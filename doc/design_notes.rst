@@ -743,8 +743,10 @@ draw at most 20.41 mW with S21 at least 13.43 dB. The lowest margin is K with
 Metal density
 ~~~~~~~~~~~~~
 
-The core alone has Metal5 near 72 % (the MIM bottom plates) and Metal1 to
-Metal4 near 3 to 4 %, against the kit's 35 to 60 % global range (rules Mn.j,
+The kit's density deck on the core alone (``run_drc.py --density_only`` on
+the GDS of revision 399663b) reads Metal1 2.9 %, Metal2 4.2 %, Metal3 4.5 %,
+Metal4 4.0 %, Metal5 74.2 % (the MIM bottom plates), TopMetal1 69.2 % and
+TopMetal2 8.0 %, against the kit's 35 to 60 % global range (rules Mn.j,
 Mn.k) and 25 to 75 % in any 800 by 800 um window (MFil.h, MFil.k) of the
 SG13G2 Layout Rules, sections 5.17 and 5.18. Chip fill must therefore be
 generated, and it would land among BASE, X and EMIT. We draw the kit's
