@@ -1,7 +1,12 @@
 inirung core mirror ratio from a supply ramp
 .include benches/fixture.sp
-xcore vcc 0 0 iref iref vbias vrf base emit out peak en core
+xcore vcc 0 veeref iref iref vbias vrf base emit out peak en core
 xenable en vcc 0 enable_driver
+
+* KELVIN RETURN
+* The Qref grounds meet the bench ground through rkelvin, the estimated
+* resistance of the Kelvin line, or through 1 uohm for an ideal tie
+rkelvin veeref 0 {rkelvin}
 
 * SUPPLY AND REFERENCE
 * A constant 670 uA with no PTAT slope, drawn from VCC and following it up to

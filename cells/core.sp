@@ -21,7 +21,7 @@ xq2 OUT VCAS X VEE npn13G2 Nx=10
 
 * LOAD
 * 20 ohm, 12 um wide for 8.8 mA at fast_hot
-xrl PEAK VCC VEE rppd w=12u l=0.66u
+xrl PEAK VCC VEE rppd w=14u l=0.81u
 
 * OUTPUT DAMPING
 * Ground inductance moves the Q2 base with the load current, and Q2 turns that

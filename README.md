@@ -26,10 +26,10 @@ doc/datasheet.rst.
 
 | cell | file | contents |
 |---|---|---|
-| core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh), Riso, RL, decoupling with its supply damping; the drawn cell |
+| core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh) with its grounds on a Kelvin port VEEREF, Riso, RL, decoupling with its supply damping; the drawn cell |
 | ladder | cells/ladder.sp | pad and wiring capacitance, Cc, L1, Lg |
 | inductor | cells/inductor.sp | lumped spiral, Q = 10 at 5 GHz, 5 fF/nH at each end |
-| lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, core, Le = 0.15 nH (0.005 nH of it the EMIT strap inside the core) and Lpk = 2 nH |
+| lna | cells/lna.sp | top level (amplifier with HB tied to IREF); amplifier holds the ladder, the core, Le = 0.15 nH (0.02 nH of it the EMIT route inside the core) and Lpk = 2 nH, and ties the core's VEEREF to VEE at Le's ground end |
 | model | lnamodel, benches/model.py | the amplifier as a nodal circuit, one function a block, with a Volterra IIP3; its two benches take the parameters from simulations of core and ladder at the corner |
 
 The core's port HB is the base of the helper transistor Qh. The top level ties
@@ -99,7 +99,9 @@ datasheet.
 The model explains the 10 dB between the plan's first-order IIP3 estimate
 and the two-tone runs (doc/design_notes.rst, "What sets IIP3"). The planted
 model fault, Le written as 0.145p instead of 0.145n, takes the model's IIP3
-to -14.3 dBm at fast_cold in the faults check of that run (row iip3).
+to -14.3 dBm at fast_cold in the faults check of that run (row iip3). On the
+redrawn core the slip is written in the 0.13 nH xle and takes the model's
+IIP3 to -12.81 dBm at fast_cold.
 
 The same CI run signs off the core on its own (`signoff/core.toml`, SIGNOFF
 PASS): the kit's DRC finds no violation, LVS matches 49 devices and 10 ports,
@@ -108,6 +110,20 @@ ramp) reads 9.99 to 10.11 at tt, slow_cold and fast_hot. The core is 247.8 by
 180.4 um. Both planted faults are caught in that run: the Qref emitter strips
 joined in series take Q1 to 8.28 mA (row q1_current), and a Q1 base leaf cut
 from its tree fails LVS.
+
+The core was then redrawn for silicon (revision 399663b): the array takes
+the core's right edge with a 38.4 um TopMetal2 EMIT exit (0.02 nH, carried in
+xstrap), the Qref grounds return on a Kelvin port VEEREF that the amplifier
+ties to VEE at Le's ground end, every current-carrying shape is under the
+kit's current-density limit at fast_hot, and a NoMetFiller marker keeps chip
+fill off the active block. The core is now 252.6 by 180.4 um, and
+`signoff run signoff/core.toml` passes with 49 devices and 11 ports matched
+and the mirror ratio at 9.99 to 10.11 with VEEREF tied ideally and 10.32 to
+10.37 through the Kelvin line's estimated 1.5 ohm. On the extraction of that
+revision the worst S21 is 12.63 dB and the worst S11 -10.15 dB (slow_hot),
+the worst noise figure 2.47 dB (slow_hot) and K with 50 pH of ground 1.074
+(fast_hot). The figures of the table above that moved, and the estimates
+behind the layout, are in doc/design_notes.rst ("Drawn core").
 
 ![core layout](doc/core_layout.png)
 
