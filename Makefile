@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIG := signoff/inirung.toml
 CONFIGS := signoff/inirung.toml signoff/core.toml
-BENCHES := bias sparam ground supply noise loop pincap tone twotone compression powerdown wakeup model model_twotone
+BENCHES := bias sparam ground supply noise loop pincap tone twotone compression powerdown wakeup enable model model_twotone
 CORNER := tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= python3
@@ -78,7 +78,7 @@ DATASHEET_LOGS := $(foreach bench,$(EXTRACTED_BENCHES),$(foreach corner,$(CORNER
 	$(foreach ghz,$(TWOTONE_SWEEP_GHZ),build/datasheet/twotone_tt/$(ghz)ghz.log) \
 	$(foreach bench,$(SCHEMATIC_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/schematic/$(bench)/$(corner).log))
 
-MODES_BENCHES := bias powerdown wakeup
+MODES_BENCHES := bias powerdown wakeup enable
 MODES_LOGS := $(foreach bench,$(MODES_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/modes/$(bench)/$(corner).log))
 
 .PHONY: views datasheet modes

@@ -617,8 +617,8 @@ def plot_wakeup(path):
 
 
 def write_modes():
-    """The modes table from the bias, powerdown and wakeup runs at every corner,
-    and the wake-up plot."""
+    """The modes table from the bias, powerdown, wakeup and enable runs at every
+    corner, and the wake-up plot."""
     import matplotlib
     matplotlib.use("Agg")
 
@@ -628,6 +628,10 @@ def write_modes():
         ("power-down", "highest VCE of any HBT (V)", "powerdown", "vce_max_v", 1, 3),
         ("wake-up", "to 0.2 dB and 2 deg at 5 GHz (ns)", "wakeup", "time_ns", 1, 1),
         ("wake-up", "EN 200 ns into the supply ramp (ns)", "wakeup", "supply_time_ns", 1, 1),
+        ("EN input", "10 % of the active current at (V)", "enable", "en_on10_v", 1, 2),
+        ("EN input", "half the active current at (V)", "enable", "en_threshold_v", 1, 2),
+        ("EN input", "90 % of the active current at (V)", "enable", "en_on90_v", 1, 2),
+        ("EN input", "pull-down current with EN at 2.5 V (uA)", "enable", "en_current_ua", 1, 2),
     )
     configurations, cells = set(), []
     for mode, label, bench, name, scale, digits in rows:
