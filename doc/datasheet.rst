@@ -8,10 +8,12 @@ bandpass LC ladder (pad, Cc, shunt L1 and series Lg) whose last section is
 the degenerated transistor, so the real part of the base impedance, close to
 omegaT times Le, terminates the ladder near 50 ohm across the band. The load
 is a shunt-peaked rppd resistor, and the output drives a mixer input with a
-50 ohm port in parallel. The amplifier has no logic and no power-down mode.
+50 ohm port in parallel. EN switches the amplifier between active and
+power-down. The enable stage acts on bias nodes only, so nothing switches in
+the RF path.
 
-The core (both HBTs, the bias mirror, the load resistor and the decoupling)
-is drawn in KLayout from the kit's PCells. The ladder's inductors, Le and Lpk
+The core (both HBTs, the bias mirror, the enable stage and its switches, the
+load resistor and the decoupling) is drawn in KLayout from the kit's PCells. The ladder's inductors, Le and Lpk
 are lumped models with a Q of 10 at 5 GHz and lie outside the core.
 
 Ports
@@ -34,6 +36,9 @@ Ports
      - ground of the core, the ladder and the inductors
    * - IREF
      - bias reference current into the mirror
+   * - EN
+     - enable, CMOS levels of the VCC domain, high for active. A weak
+       pull-down inside holds a floating EN low, so the amplifier powers down.
 
 Operating conditions
 --------------------
@@ -63,6 +68,10 @@ Operating conditions
        under 30 ohm from 0.1 to 30 GHz with the bond wire (project row
        supply_impedance)
 
+EN is to be driven rail to rail by a CMOS gate on VCC. The input switches
+between about 1.0 and 1.3 V (the modes table below gives it at each corner),
+so the usual CMOS levels hold: low below 0.3 VCC, high above 0.7 VCC.
+
 The corners are tt (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, wcs
 resistors, capacitors and HBTs, 2.375 V, -40 and 85 C), and fast_hot and
 fast_cold (ff, bcs, 2.625 V, 85 and -40 C).
@@ -85,6 +94,37 @@ The limits are the specification's: S21 at least 11 dB, noise figure at most
 from 0.1 to 30 GHz, two-tone IIP3 at 3.4 GHz at least -10 dBm (model) and
 supply power at most 22 mW at tt. Input 1 dB compression and S22 have no
 limit.
+
+Modes
+-----
+
+In power-down the VCAS divider's main path, the helper Qh and the mirror are
+off, and the reference is expected off too, as the chip's bias generator
+would be. A keep-alive of a few uA holds VCAS near its active value and a
+bleed of about 2 uA from X through Q2 keeps every HBT's VCE near 1.3 V, so
+no junction sees more than 1.5 V at 2.625 V. The wake-up time runs from EN
+and the reference rising together (1 ns edges) until the 5 GHz output stays
+within 0.2 dB and 2 degrees of the same circuit started active.
+
+The wake-up time assumes this power-up sequence:
+
+1. VCC rises with EN low and the reference off.
+2. The amplifier stays in power-down for at least 20 us, while the keep-alive
+   charges VCAS.
+3. EN and the reference rise together.
+
+EN raised sooner after the supply comes up finds VCAS lower and wakes more
+slowly. The table also gives the time for EN raised 200 ns after the start
+of the supply ramp, which no row bounds. The figures below were made by
+``make datasheet`` (``make modes`` alone makes this part) on the extracted
+core.
+
+.. include:: datasheet_modes.rst
+
+.. figure:: datasheet_wakeup.png
+
+   Gain and phase at 5 GHz through a wake-up from power-down, against the
+   run started active, at tt, slow_cold and fast_hot, extracted core.
 
 Plots
 -----
