@@ -227,9 +227,11 @@ the ESD input, with short runs on copies of the cells, and added cases 27 to
        fast_hot). LVS and the extraction see one node.
      - serious
      - The Qref emitter strips return on a Kelvin line to the core port
-       VEEREF, which the amplifier ties to VEE where Le lands.
-     - mirror bench of the core's configuration with the estimated Kelvin
-       line resistance in series (row mirror_ratio)
+       VEEREF, which the amplifier ties to VEE where Le lands. The link
+       between the VEE halves is now about 0.09 ohm of TopMetal1.
+     - mirror bench of the core's configuration, with VEEREF tied ideally
+       and through 1.5 ohm, the Kelvin line's estimate with margin (row
+       mirror_ratio)
    * - 30
      - The EMIT exit sits 86 to 97 um inside the core. Its shortest escape,
        0.056 to 0.074 nH, is carried nowhere, and 0.07 nH takes S21 at
@@ -245,8 +247,11 @@ the ESD input, with short runs on copies of the cells, and added cases 27 to
        outside the kit's window, so the chip's fill would land among BASE, X
        and EMIT.
      - minor
-     - See the design notes, section on metal density.
-     - the drawn core
+     - A NoMetFiller marker of the kit covers the array, Cex, Q2, the load
+       and the EMIT route, so the chip's fill stays off them. The core
+       carries no fill of its own.
+     - the drawn core; densities from the kit's density deck in the design
+       notes
    * - 32
      - Retuning Lpk or RL does not buy the gain at 10.6 GHz (10.38 dB at
        slow_hot on the extraction).
