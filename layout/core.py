@@ -15,8 +15,8 @@ DEVICES = {
     "unit": ("npn13G2", {"Nx": 1}),  # xqd, xqr1-5, xqh, xqcas
     "rl": ("rppd", {"w": "14u", "l": "0.81u"}),
     "rdamp": ("rppd", {"w": "2u", "l": "0.5u"}),
-    "rtop": ("rppd", {"w": "0.5u", "l": "8.4u"}),
-    "rbot": ("rppd", {"w": "0.5u", "l": "17.2u"}),
+    "rtop": ("rppd", {"w": "0.5u", "l": "7.72u"}),
+    "rbot": ("rppd", {"w": "0.5u", "l": "16.48u"}),
     "re": ("rppd", {"w": "5.26u", "l": "0.5u"}),  # xre1a-xre5b
     "rqh": ("rppd", {"w": "0.5u", "l": "19.2u"}),
     "rpd": ("rppd", {"w": "0.5u", "l": "40u"}),
@@ -28,6 +28,20 @@ DEVICES = {
     "cex": ("cmim", {"w": "17u", "l": "17u"}),
     "cdamp": ("cmim", {"w": "5.8u", "l": "5.8u"}),
     "tap": ("ptap1", {"w": "2u", "l": "2u"}),
+    "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
+    "pd": ("nmosHV", {"w": "0.5u", "l": "40u"}),
+    "n1": ("nmosHV", {"w": "1u", "l": "0.45u"}),  # xmninv, xmnref
+    "nsmall": ("nmosHV", {"w": "0.5u", "l": "0.45u"}),  # xmnbleed, xmnqhc
+    "ncas": ("nmosHV", {"w": "10u", "l": "0.45u"}),
+    "pinv": ("pmosHV", {"w": "2u", "l": "0.45u"}),
+    "ptop": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
+    "pqh": ("pmosHV", {"w": "10u", "l": "0.45u"}),
+    # Each leg of a bent rhigh is l long, and the extraction counts about
+    # 1.18 um more for every bend, so the legs are shortened to give the
+    # schematic's length in all
+    "rkeep": ("rhigh", {"w": "0.5u", "l": "39.91u", "b": "1"}),  # 81 um
+    "rkeepb": ("rhigh", {"w": "0.5u", "l": "35.49u", "b": "3"}),  # 145.5 um
+    "rbleed": ("rhigh", {"w": "0.5u", "l": "37.015u", "b": "5"}),  # 228 um
 }
 
 # FLOORPLAN
@@ -49,6 +63,7 @@ LAYERS = {
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "TopVia2": (133, 0), "TopMetal2": (134, 0), "NoMetFiller": (160, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = {  # size, space, space in large arrays, enclosure
@@ -259,20 +274,16 @@ place("rbot", 21.25, 134.0)
 rect("Metal2", 20.8, Y_Q2 - 1.9, 24.5, 133.95)
 for x in (21.25, 23.75):
     cuts("Via1", x - 0.03, 133.52, x + 0.53, 133.92)
-rect("Metal1", 23.77, 142.53, 24.23, 143.5)
-stack(22.8, 143.0, 25.2, 145.4, "Metal1", "TopMetal1")
-rect("TopMetal1", 22.8, 143.0, 25.2, 149.5)
+cuts("Via1", 23.72, 141.8, 24.28, 142.2)
 place("unit", 20.0, 158.0)
-cuts("Via1", 21.22, 151.28, 21.78, 151.68)
-rect("Metal2", 15.5, 151.3, 21.78, 152.3)
+cuts("Via1", 21.22, 150.56, 21.78, 150.96)
+rect("Metal2", 15.5, 150.5, 21.78, 152.3)
 rect("Metal2", 15.5, 151.3, 16.5, 159.8)
 cuts("Via1", 19.15, 158.995, 20.85, 159.285)
 rect("Metal2", 15.5, 159.02, 20.925, 159.8)
 cuts("Via1", 19.1, 156.705, 20.9, 156.995)
 rect("Metal2", 15.5, 156.1, 20.975, 156.97)
-rect("Metal2", 19.075, 157.215, 27.5, 158.77)
-place("tap", 25.0, 157.0)
-stack(24.5, 156.5, 27.5, 159.5, "Metal1", "Metal5")
+rect("Metal2", 19.075, 157.215, 28.7, 158.77)
 rect("Metal5", 24.5, 156.5, 35.0, 159.5)
 rect("Metal5", -BUS["VEE"][1], 120.0, 35.0, 159.5)
 
@@ -332,8 +343,6 @@ rect("Metal2", 11.0, 13.9, 12.0, 32.8)
 place("rqh", 24.0, 14.0, 90)
 cuts("Via1", 4.32, 13.97, 4.72, 14.53)
 rect("Metal2", 4.3, 13.9, 12.0, 14.6)
-rect("Metal1", 24.13, 14.02, 24.6, 14.48)
-stack(24.5, 12.5, 27.0, 16.5, "Metal1", "TopMetal1")
 place("riso", -12.5, 21.5)
 cuts("Via1", -12.53, 22.08, -11.47, 22.48)
 rect("Metal2", -26.2, 22.1, -7.5, 22.8)
@@ -395,6 +404,162 @@ for x, pairs in ((CAP_X[0], CAP_Y[1:]), (CAP_X[1], CAP_Y[2:]), (CAP_X[2], CAP_Y[
     for y in pairs:
         rect("TopMetal1", x + 10.0, y - 3.2, x + 48.0, y + 0.6, CELL)
 
+# ENABLE STAGE AND POWER-DOWN SWITCHES
+def mos(key, x, y, pads, gate):
+    """Place an HV MOS with its gate along y and give every strip a Metal1 pad
+    with one Via1, outside the active area. pads holds the side ("top" or
+    "bottom") and the pad's distance from the active edge, one per strip.
+    Returns the pad centres, strips first and the gate last."""
+    place(key, x, y)
+    params = DEVICES[key][1]
+    width = float(params["w"][:-1]) / int(params.get("ng", "1"))
+    length = float(params["l"][:-1])
+    pitch = length + 0.38
+    centres = []
+    for strip, (side, gap) in enumerate(pads):
+        centre = x + 0.15 + pitch * strip
+        if side == "top":
+            low, high = y + width + gap, y + width + gap + 0.5
+            rect("Metal1", centre - 0.08, y + width, centre + 0.08, high)
+        else:
+            low, high = y - gap - 0.5, y - gap
+            rect("Metal1", centre - 0.08, low, centre + 0.08, y)
+        rect("Metal1", centre - 0.25, low, centre + 0.25, high)
+        cuts("Via1", centre - 0.25, low, centre + 0.25, high)
+        rect("Metal2", centre - 0.25, low, centre + 0.25, high)
+        centres.append((centre, (low + high) / 2))
+    fingers = len(pads) - 1
+    middle = x + 0.34 + length / 2 + pitch / 2 * (fingers - 1)
+    if gate == "top":
+        low, high = y + width + 0.18, y + width + 0.62
+    else:
+        low, high = y - 0.62, y - 0.18
+    rect("GatPoly", x + 0.34, low, x + 0.34 + length + pitch * (fingers - 1), high)
+    centre = (low + high) / 2
+    rect("Cont", middle - 0.08, centre - 0.08, middle + 0.08, centre + 0.08)
+    rect("Metal1", middle - 0.2, centre - 0.2, middle + 0.2, centre + 0.2)
+    cuts("Via1", middle - 0.2, centre - 0.2, middle + 0.2, centre + 0.2)
+    rect("Metal2", middle - 0.25, centre - 0.25, middle + 0.25, centre + 0.25)
+    centres.append((middle, centre))
+    return centres
+
+
+def ntap(x, y, well):
+    """ntap1 at (x, y) joined to a pMOS NWell given as x1, y1, x2, y2."""
+    place("ntap", x, y)
+    x1, y1, x2, y2 = well
+    rect("NWell", min(x1, x - 0.24), min(y1, y - 0.24), max(x2, x + 1.24), max(y2, y + 1.24))
+
+
+# Enable inverter and pull-down, with EN leaving at the top edge
+pd = mos("pd", -29.0, 162.0, [("bottom", 0.5), ("bottom", 0.5)], "top")
+stack(-33.5, 160.9, -32.0, 161.6, "Metal1", "Metal5")
+rect("Metal5", -35.0, 160.9, -32.0, 161.6)
+rect("Metal1", -33.5, 161.0, pd[0][0] + 0.25, 161.5)
+stack(-10.2, 162.65, -8.0, 166.5, "Metal1", "TopMetal2")
+ninv = mos("n1", 14.0, 163.0, [("bottom", 0.5), ("bottom", 0.5)], "top")
+pinv = mos("pinv", 14.0, 167.0, [("top", 0.5), ("top", 0.5)], "bottom")
+ntap(12.2, 167.5, (13.38, 166.38, 15.75, 169.62))
+stack(ninv[0][0] - 0.25, 161.9, ninv[0][0] + 0.25, 162.5, "Metal1", "Metal5")
+rect("Metal5", 12.0, 159.5, 35.0, 162.5)
+rect("Metal1", 14.365, 164.2, 14.765, 166.8)
+stack(12.3, 170.3, 14.4, 172.6, "Metal1", "TopMetal2")
+rect("TopMetal2", 12.3, 170.3, 14.4, 176.0)
+rect("Metal1", 12.3, 169.5, 14.4, 170.4)
+rect("Metal1", 12.3, 168.0, 13.1, 170.4)
+for centre, level in (ninv[1], pinv[1]):
+    cuts("Via2", centre - 0.25, level - 0.25, centre + 0.25, level + 0.25)
+    rect("Metal3", centre - 0.25, level - 0.25, 16.3, level + 0.25)
+rect("Metal3", 15.8, ninv[1][1] - 0.25, 16.3, pinv[1][1] + 0.25)
+
+# EN to the pull-down, the inverter and xmncas
+cuts("Via1", 14.365, 165.3, 14.765, 165.7)
+rect("Metal2", 11.28, 165.2, 29.8, 165.8)
+rect("Metal2", pd[1][0] - 0.25, pd[1][1] - 0.25, pd[1][0] + 0.25, 165.8)
+cuts("Via2", 11.28, 165.2, 11.78, 165.8)
+rect("Metal3", 11.28, 165.2, 11.78, 180.4)
+
+# ENB down the right side, past the VCC and X switches to the bias holds
+rect("Metal3", 15.8, 163.0, 35.8, 163.6)
+rect("Metal3", 35.2, 24.0, 35.8, 163.6)
+rect("Metal3", 33.3, 134.6, 35.8, 135.2)
+cuts("Via2", 33.3, 134.65, 33.8, 135.15)
+rect("Metal2", 17.3, 134.65, 33.8, 135.15)
+rect("Metal3", -22.7, 24.0, 35.8, 24.6)
+
+# VCAS divider switches
+ptop = mos("ptop", 27.0, 135.5, [("top", 0.4), ("top", 1.4), ("top", 0.4)], "bottom")
+ntap(30.1, 140.0, (26.38, 134.88, 29.58, 146.12))
+rect("Metal2", ptop[0][0] - 0.25, ptop[0][1] - 0.25, 30.7, ptop[0][1] + 0.25)
+stack(29.3, 146.9, 30.7, 149.4, "Metal1", "TopMetal1")
+rect("Metal2", 29.3, ptop[0][1] - 0.25, 30.7, 147.0)
+rect("Metal1", 30.2, 140.0, 30.7, 147.0)
+rect("Metal2", 23.72, 141.8, 24.28, ptop[1][1] + 0.25)
+rect("Metal2", 23.72, ptop[1][1] - 0.25, ptop[1][0] + 0.25, ptop[1][1] + 0.25)
+ncas = mos("ncas", 29.0, 151.5, [("bottom", 0.5), ("bottom", 0.5)], "top")
+rect("Metal2", 28.2, ncas[0][1] - 0.25, ncas[0][0] + 0.25, ncas[0][1] + 0.25)
+rect("Metal2", 28.2, ncas[0][1] - 0.25, 28.7, 158.77)
+rect("Metal1", ncas[1][0] - 0.25, ncas[1][1] - 0.25, 31.9, ncas[1][1] + 0.25)
+stack(31.2, 150.4, 31.9, 151.1, "Metal1", "Metal5")
+rect("Metal2", 29.3, ncas[2][1] - 0.25, 29.8, 165.8)
+
+# Keep-alive, lower leg from CASE to the right VEE bus
+place("rkeepb", 32.0, 125.0)
+rect("Metal1", 32.02, 123.5, 32.48, 124.85)
+rect("Metal1", 34.06, 124.57, 35.0, 124.83)
+rect("Metal1", 34.5, 124.45, 35.0, 124.95)
+cuts("Via1", 34.5, 124.45, 35.0, 124.95)
+rect("Metal2", 34.5, 124.45, 35.0, 152.5)
+rect("Metal2", 28.2, 152.0, 35.0, 152.5)
+
+# Keep-alive, upper leg from VCC to VCAS
+place("rkeep", -29.0, 152.8, 270)
+rect("Metal1", -31.0, 151.64, -29.15, 152.1)
+stack(-33.0, 149.5, -31.0, 152.1, "Metal1", "TopMetal2")
+rect("TopMetal2", -33.0, 149.5, -31.0, 176.0)
+rect("Metal1", -29.41, 152.32, -29.15, 153.4)
+rect("Metal1", -29.6, 152.9, -29.1, 153.4)
+cuts("Via1", -29.6, 152.9, -29.1, 153.4)
+rect("Metal2", -29.6, 133.5, -29.1, 153.4)
+rect("Metal2", -29.6, 133.5, -27.0, 134.1)
+
+# Bleeder on X
+bleed = mos("nsmall", 17.0, 134.0, [("bottom", 0.5), ("bottom", 0.5)], "top")
+stack(bleed[1][0] - 0.25, bleed[1][1] - 0.25, bleed[1][0] + 0.25, bleed[1][1] + 0.25, "Metal1", "Metal3")
+place("rbleed", -29.0, 158.0, 270)
+rect("Metal1", -35.0 + 1.5, 154.12, -29.15, 154.58)
+stack(-33.5, 153.9, -32.0, 154.8, "Metal1", "Metal5")
+rect("Metal5", -35.0, 153.9, -32.0, 154.8)
+rect("Metal1", -29.41, 157.52, -29.15, 159.1)
+rect("Metal1", -29.6, 158.6, -29.1, 159.1)
+cuts("Via1", -29.6, 158.6, -29.1, 159.1)
+rect("Metal2", -29.6, 158.6, 13.5, 159.1)
+rect("Metal2", 13.0, 133.0, 13.5, 159.1)
+rect("Metal2", 13.0, 133.0, bleed[0][0], 133.5)
+
+# Qh collector supply and hold
+pqh = mos("pqh", 27.5, 13.5, [("bottom", 0.5), ("bottom", 0.5)], "top")
+ntap(29.2, 16.0, (26.88, 12.88, 30.13, 24.12))
+rect("Metal1", 24.13, 12.5, pqh[0][0], 14.48)
+rect("Metal1", 24.13, 12.5, pqh[0][0] + 0.25, 13.0)
+stack(28.3, 12.0, 29.8, 13.5, "Metal1", "TopMetal1")
+rect("Metal1", 29.3, 13.4, 29.8, 16.1)
+stack(pqh[2][0] - 0.25, pqh[2][1] - 0.25, pqh[2][0] + 0.25, pqh[2][1] + 0.25, "Metal2", "Metal3")
+rect("Metal3", pqh[2][0] - 0.25, pqh[2][1] - 0.25, pqh[2][0] + 0.25, 24.6)
+qhc = mos("nsmall", 13.0, 20.0, [("bottom", 0.5), ("bottom", 0.5)], "top")
+rect("Metal2", 11.5, qhc[0][1] - 0.25, qhc[0][0] + 0.25, qhc[0][1] + 0.25)
+rect("Metal1", qhc[1][0] - 0.25, 10.0, qhc[1][0] + 0.25, qhc[1][1] + 0.25)
+rect("Metal1", qhc[1][0] - 0.25, 10.0, 15.0, 10.5)
+stack(qhc[2][0] - 0.25, qhc[2][1] - 0.25, qhc[2][0] + 0.25, qhc[2][1] + 0.25, "Metal2", "Metal3")
+rect("Metal3", qhc[2][0] - 0.25, qhc[2][1] - 0.25, qhc[2][0] + 0.25, 24.6)
+
+# IREF hold
+ref = mos("n1", -23.0, 25.5, [("top", 0.5), ("top", 0.5)], "bottom")
+rect("Metal1", -31.5, ref[0][1] - 0.25, ref[0][0] + 0.25, ref[0][1] + 0.25)
+rect("Metal2", ref[1][0] - 0.25, ref[1][1] - 0.25, ref[1][0] + 0.25, 29.5)
+stack(ref[2][0] - 0.25, ref[2][1] - 0.25, ref[2][0] + 0.25, ref[2][1] + 0.25, "Metal2", "Metal3")
+rect("Metal3", ref[2][0] - 0.25, 24.0, ref[2][0] + 0.25, ref[2][1] + 0.25)
+
 # FILL EXCLUSION
 # Chip fill is kept off the array, Cex, Q2, the load and the EMIT exit, where
 # it would add capacitance that the extraction of the core does not see.
@@ -411,6 +576,7 @@ for text, layer, x, y in (
     ("X", "Metal3", 0.0, Y_Q2), ("VCAS", "Metal2", 22.0, Y_Q2 - 1.5),
     ("QC", "Metal3", 0.0, 39.7), ("REFE", "Metal2", -8.0, YA + 3 * PITCH),
     ("VD", "Metal2", 16.0, 155.0), ("QHC", "Metal2", 11.5, 20.0),
+    ("CASE", "Metal2", 28.45, 155.0), ("EN", "Metal3", 11.53, 180.0),
 ):
     label(text, layer, x, y)
 
