@@ -36,12 +36,12 @@ DEVICES = {
     "pinv": ("pmosHV", {"w": "2u", "l": "0.45u"}),
     "ptop": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
     "pqh": ("pmosHV", {"w": "10u", "l": "0.45u"}),
-    # Each leg of a bent rhigh is l long, and the extraction counts about
-    # 1.18 um more for every bend, so the legs are shortened to give the
-    # schematic's length in all
-    "rkeep": ("rhigh", {"w": "0.5u", "l": "39.91u", "b": "1"}),  # 81 um
-    "rkeepb": ("rhigh", {"w": "0.5u", "l": "35.49u", "b": "3"}),  # 145.5 um
-    "rbleed": ("rhigh", {"w": "0.5u", "l": "37.015u", "b": "5"}),  # 228 um
+    # Each leg of a bent rhigh is l long. LVS counts 1.18 um for each bend
+    # and the kit's model 0.68 um, so the legs are sized for the mean of the
+    # two, and both stay within 0.6 % of the schematic's length.
+    "rkeep": ("rhigh", {"w": "0.5u", "l": "40.035u", "b": "1"}),  # 81 um
+    "rkeepb": ("rhigh", {"w": "0.5u", "l": "35.68u", "b": "3"}),  # 145.5 um
+    "rbleed": ("rhigh", {"w": "0.5u", "l": "37.225u", "b": "5"}),  # 228 um
 }
 
 # FLOORPLAN
