@@ -420,10 +420,10 @@ def mos(key, x, y, pads, gate):
         centre = x + 0.15 + pitch * strip
         if side == "top":
             low, high = y + width + gap, y + width + gap + 0.5
-            rect("Metal1", centre - 0.08, y + width, centre + 0.08, high)
+            rect("Metal1", centre - 0.2, y + width, centre + 0.2, high)
         else:
             low, high = y - gap - 0.5, y - gap
-            rect("Metal1", centre - 0.08, low, centre + 0.08, y)
+            rect("Metal1", centre - 0.2, low, centre + 0.2, y)
         rect("Metal1", centre - 0.25, low, centre + 0.25, high)
         cuts("Via1", centre - 0.25, low, centre + 0.25, high)
         rect("Metal2", centre - 0.25, low, centre + 0.25, high)
