@@ -592,6 +592,45 @@ at 27 C, times 1.19 at 85 C), 0.16 mA a Qref. The base currents are below
      - 33.6 and 60
      - 2 %
 
+The enable stage adds the rows below. xmptop and xmncas carry the VCAS
+divider's current, about 120 uA at tt, taken here as 0.16 mA. The other
+switches, the pull-down and the keep-alive and bleeder resistors carry a few
+uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - shape
+     - current (mA)
+     - width or cuts
+     - limit (mA)
+     - use
+   * - xmptop and xmncas drain and source leads, Metal1
+     - 0.16
+     - 0.4 um
+     - 0.4
+     - 40 %
+   * - xmptop and xmncas lead pads, Via1
+     - 0.16
+     - 1 cut
+     - 0.4
+     - 40 %
+   * - CTOP to xrtop, Via1 on the resistor head
+     - 0.16
+     - 1 cut
+     - 0.4
+     - 40 %
+   * - CTOP and CASE, Metal2
+     - 0.16
+     - 0.5 um
+     - 1.0
+     - 16 %
+   * - xmncas source to VEE, Metal1 and its Via1 to Via4 stack
+     - 0.16
+     - 0.5 um, 1 cut a level
+     - 0.5 and 0.4
+     - 32 % and 40 %
+
 The Q1 collector band stops past the third emitter, because the strip beyond
 it carries two fifths of the device current, which its own 0.44 um holds, and
 the band over the rest of the device would only add capacitance on X. The RL
@@ -903,9 +942,9 @@ only. No switch sits in the RF path, in a Q1 emitter or in a Qref emitter, so
 the mirror ratio and the RF rows do not move. Every figure in this section is
 from the schematic, simulated with ``signoff sim signoff/inirung.toml BENCH
 --corner CORNER --schematic --samples 0`` (``--samples 10`` for the mismatch
-samples) on the circuit of revision cddfe3e. The drawn core has neither the
-enable stage nor the EN and VEEREF ports yet, so the extracted runs of
-``signoff run`` cannot use it until it is drawn again.
+samples) on the circuit of revision cddfe3e, unless a figure names the
+extracted core. The enable stage is drawn in the core since revision 1276d1c
+(see "Drawn enable stage" below).
 
 Circuit
 ~~~~~~~
@@ -1193,6 +1232,188 @@ stood at each step.
   the MOS lines out of the copy of the core that it expands, since they carry
   no R, L or C. On the schematic at tt, with the first keep-alive, it then
   read the transistor IIP3 as 2.96 dBm, the model within 0.72 dB of it and S21 within 0.05 dB.
+
+Drawn enable stage
+~~~~~~~~~~~~~~~~~~
+
+The enable stage is drawn from the kit's nmosHV, pmosHV, rhigh and ntap1
+PCells. Every gate gets a poly contact beyond the active area, and every
+source and drain strip a Metal1 lead to a pad with one Via1. Each pMOS
+shares its NWell with an ntap1 on VCC, and the nMOS bulk is the substrate.
+The core keeps its 252.6 by 180.4 um outline. The places are in the core's
+own coordinates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - placed at
+     - wiring
+   * - xmpd, xmninv, xmpinv
+     - x 185 to 230 um, y 161 to 173 um, above the keep-alive resistors
+     - EN leaves on Metal3 at the top edge (x 225.7 um); the gate of xmpd
+       and the source of xmpinv climb to the VCC strap on TopMetal2
+   * - xmptop
+     - x 240.6 to 245.6 um, y 135 to 149 um, on top of xrtop
+     - sources onto the TopMetal1 VCC over RL, drain onto xrtop's head on
+       Metal2
+   * - xmncas
+     - x 242.4 to 246.1 um, y 150 to 162 um, right of Qcas
+     - drain on Metal2 to the Qcas emitter and xrkeepb, source onto the
+       right VEE Metal5
+   * - xrkeepb
+     - x 246 to 249 um, y 125 to 161 um, above the right VEE bus
+     - lower end on the bus's Metal1
+   * - xrkeep, xrbleed
+     - x 181 to 226 um, y 151 to 158 um, above the damping and RL
+     - VCC from the strap, VCAS down to the divider's Metal2 to TopMetal2
+       stack, VEE onto the MIM bottom plates
+   * - xmnbleed
+     - x 231 um, y 134 um, over the X crossing's right end
+     - drain straight down onto the crossing's Metal3 (one Via1 and one Via2)
+   * - xmpqh, xmnqhc
+     - x 227 to 244 um, y 12 to 24 um, at rqh's VCC end and beside QHC
+     - xmpqh's drain takes rqh's former VCC head
+   * - xmnref
+     - x 191 um, y 25 um, under the IREF Metal2 of Qd's base
+     - source onto the left VEE bus
+
+ENB runs on Metal3 down the right edge (x 249.4 to 250 um), between the
+right VEE bus and the VCC rail, and across the reference block at y 24 um.
+It carries no current, and it meets no RF net on its way.
+
+Bent resistors
+..............
+
+The rhigh PCell draws b + 1 legs, each l long. ``signoff extract`` counts
+1.18 um more for each bend, and the kit's ngspice model of rhigh 0.68 um. Each leg is sized for the mean of the two, so both stay within
+0.6 % of the schematic's length, inside the 1 % that LVS accepts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - schematic l (um)
+     - bends
+     - leg l (um)
+     - LVS length (um)
+     - model length (um)
+   * - xrkeep
+     - 81
+     - 1
+     - 40.035
+     - 81.25
+     - 80.75
+   * - xrkeepb
+     - 145.5
+     - 3
+     - 35.68
+     - 146.26
+     - 144.75
+   * - xrbleed
+     - 228
+     - 5
+     - 37.225
+     - 229.25
+     - 226.74
+
+Figures on the extracted core
+.............................
+
+``signoff run signoff/core.toml`` passes with the enable stage: the kit's DRC
+is clean, LVS matches the MOS and rhigh devices, the base-leaf fault is
+caught, and the mirror ratio reads 10.04, 9.98 and 10.11 with VEEREF tied
+ideally and 10.33, 10.32 and 10.38 through 1.5 ohm (tt, slow_cold and
+fast_hot). The benches below ran with ``signoff sim signoff/inirung.toml
+BENCH --corner CORNER --samples 0`` on the extracted core at revision
+1276d1c. Later revisions widened the switches' Metal1 leads and changed no
+connection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - figure
+     - extracted
+     - limit
+   * - powerdown, tt
+     - supply current
+     - 4.11 uA, 4.38 uA at 2.625 V
+     - at most 10 uA
+   * - powerdown, tt
+     - highest VCE at 2.625 V
+     - 1.320 V
+     - at most 1.5 V
+   * - wakeup, tt
+     - wake-up time
+     - 38.1 ns (41.2 ns 200 ns after supply-up)
+     - at most 100 ns
+   * - bias, tt
+     - Q1 current
+     - 6.71 mA
+     - 6.5 to 7.5 mA
+   * - bias, tt
+     - VCAS
+     - 1.904 V
+     -
+
+Power-down switch fault
+.......................
+
+The planted fault leaves xmncas out and ties the Qcas emitter to VEE, so the
+keep-alive runs through xrkeep, xrbot and Qcas without xrkeepb. From ``signoff
+sim signoff/inirung.toml powerdown --corner CORNER --samples 0`` on a copy of
+revision ac79ab3 with the patch applied and the core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply current (uA)
+     - at 2.625 V (uA)
+     - highest VCE at 2.625 V (V)
+   * - tt
+     - 6.88
+     - 7.35
+     - 2.418
+   * - slow_cold
+     - 4.21
+     - 4.85
+     - 2.464
+   * - slow_hot
+     - 6.14
+     - 6.99
+     - 2.388
+   * - fast_hot
+     - 11.56
+     - 11.56
+     - 2.369
+   * - fast_cold
+     - 8.03
+     - 8.03
+     - 2.451
+
+The current row catches it at fast_hot alone. The VCE row would catch it at
+every corner.
+
+Layout failures met
+...................
+
+- The first LVS left the drain of xmpd unconnected, because the drawing code
+  placed the strips at the pitch of a 0.45 um gate. The 40 um gate of xmpd
+  needs its own pitch (l plus 0.38 um).
+- The kit's DRC then reported V1.a and V1.b where via stacks were drawn over
+  the device pads, whose own Via1 sat beside the stack's cuts. Those stacks
+  now start at Metal2. It also reported TM1.a at a 0.04 um step between the
+  xmptop VCC stack and the RL TopMetal1, and TGO.b where the ntap1 of xmpinv
+  stood 0.18 um from the pMOS's ThickGateOx. The stack now starts at the
+  TopMetal1's edge and the ntap1 sits 1 um further out.
+- The legs first took the extraction's bend length alone (37.015 um for
+  xrbleed). The simulated netlist keeps the PCell's l and b, and by the
+  model's own formula xrbleed was then 1.1 % short, so the legs now split the difference.
+- A first version of the fault removed CASE altogether. The powerdown bench
+  probes CASE, so ngspice stopped and the row was not measured. CASE now
+  stays as xrkeepb's upper end.
 
 The model
 ---------
