@@ -1356,6 +1356,14 @@ connection.
      - VCAS
      - 1.904 V
      -
+   * - sparam, slow_hot
+     - S21, lowest from 3.1 to 8 GHz
+     - 12.62 dB (12.63 dB before)
+     - at least 11 dB
+   * - sparam, slow_hot
+     - S11, highest from 3.1 to 8 GHz
+     - -10.14 dB (-10.15 dB before)
+     - at most -8 dB
 
 Power-down switch fault
 .......................
