@@ -1344,6 +1344,10 @@ connection.
      - highest VCE at 2.625 V
      - 1.320 V
      - at most 1.5 V
+   * - powerdown, fast_hot
+     - supply current, highest VCE
+     - 6.91 uA, 1.384 V
+     - at most 10 uA, 1.5 V
    * - wakeup, tt
      - wake-up time
      - 38.1 ns (41.2 ns 200 ns after supply-up)
@@ -1364,6 +1368,10 @@ connection.
      - S11, highest from 3.1 to 8 GHz
      - -10.14 dB (-10.15 dB before)
      - at most -8 dB
+   * - ground, fast_hot
+     - Rollett K, lowest, 50 pH of ground
+     - 1.072 (1.074 before)
+     - above 1
 
 Power-down switch fault
 .......................
