@@ -1282,6 +1282,10 @@ ENB runs on Metal3 down the right edge (x 249.4 to 250 um), between the
 right VEE bus and the VCC rail, and across the reference block at y 24 um.
 It carries no current, and it meets no RF net on its way.
 
+The NoMetFiller marker keeps its area. xmnbleed and part of the ENB line lie
+under it, and the rest of the stage carries only bias nodes, where chip fill
+does no harm.
+
 Bent resistors
 ..............
 
