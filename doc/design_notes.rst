@@ -1379,7 +1379,10 @@ connection.
 
 At slow_cold, slow_hot and fast_cold the extracted powerdown bench reads
 2.51, 3.65 and 4.80 uA, and the highest VCE at 2.625 V is 1.378, 1.380 and
-1.374 V, so both power-down rows hold at every corner.
+1.374 V, so both power-down rows hold at every corner. The wakeup bench
+reads 51.9, 36.9, 29.0 and 39.1 ns at slow_cold, slow_hot, fast_hot and
+fast_cold (54.9, 50.2, 31.7 and 39.9 ns 200 ns after supply-up), against the
+100 ns row.
 
 Power-down switch fault
 .......................
