@@ -69,7 +69,7 @@ Operating conditions
        supply_impedance)
 
 EN is to be driven rail to rail by a CMOS gate on VCC. The input switches
-between about 1.0 and 1.3 V (the modes table below gives it at each corner),
+between about 1.0 and 1.2 V (the modes table below gives it at each corner),
 so the usual CMOS levels hold: low below 0.3 VCC, high above 0.7 VCC.
 
 The corners are tt (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, wcs
@@ -84,8 +84,12 @@ of each bench at each corner with no mismatch sample, once on the extracted
 core and once on the schematic (``--schematic``), and the model bench on the
 extracted core. The generated part names the revision and the run folders.
 The tree had uncommitted changes to the README and the documents only. The
-extracted figures equal those of the clean-clone CI run of revision 246358f,
-whose results table is in the README.
+extracted figures equal those of the clean-clone CI run of revision 246358f.
+These tables and the plots below describe the first release's core and were
+not made again for the redrawn core with the enable stage. The README gives
+every row of the clean-clone CI run on the redrawn core. There, S21 and S11
+moved by at most 0.05 dB at tt and at their worst corner, and K with 50 pH of
+ground fell from 1.58 to 1.45 at tt and from 1.18 to 1.07 at fast_hot.
 
 .. include:: datasheet_figures.rst
 

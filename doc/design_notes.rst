@@ -1638,15 +1638,24 @@ layout_base_leaf fails LVS in ``signoff run signoff/core.toml`` with "npn13g2:
 11 in the layout, 10 in the schematic (parallel ones as one); 25 nets in the
 layout, 24 in the schematic", and that Q1 base is left on a net of its own.
 
+The clean-clone CI run of revision d2b4d69 caught all four faults:
+mirror_series at 8.28 mA (q1_current, tt), le_unit_slip at -12.81 dBm
+(iip3, fast_cold), powerdown_switch at 11.56 uA (powerdown_current,
+fast_hot; the other corners read 4.21 to 8.03 uA) and layout_base_leaf in
+LVS of the core. powerdown_switch leaves out xmncas and returns the Qcas
+emitter to VEE, so the keep-alive sees only xrkeep. It is caught at one
+corner of the current row, while the VCE in power-down reads 2.37 to 2.46 V
+at every corner, far over the powerdown_vce row.
+
 Wake-up measurement
 -------------------
 
-The wakeup bench writes three transients of the same deck, each with a 5 GHz tone from 50 ohm switched on at t_en: a run that
-wakes from power-down with EN and the reference rising together
-(``wakeup_en.txt``), the same deck started active (``wakeup_active.txt``) and a
-run with EN and the tone raised 200 ns into the supply ramp
-(``wakeup_supply.txt``). Its post script ``python3 -m rfmeas.wakeup`` measures
-them as follows.
+The wakeup bench writes three transients of the same deck, each with a 5 GHz
+tone from 50 ohm switched on at t_en: a run that wakes from power-down with EN
+and the reference rising together (``wakeup_en.txt``), the same deck started
+active (``wakeup_active.txt``) and a run with EN and the tone raised 200 ns
+into the supply ramp (``wakeup_supply.txt``). Its post script ``python3 -m
+rfmeas.wakeup`` measures them as follows.
 
 - The tone start is the last simulator point before v(src) leaves zero
   (1e-3 of its peak). From there each run is resampled on a 1 ps grid by
