@@ -803,9 +803,10 @@ violation with the marker.
 Room for the enable stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two areas are held free for the enable stage (about eight HV MOS, W up to
-10 um and L 0.45 um, and two or three high-value resistors), in the core's
-own coordinates:
+The redrawn floorplan held two areas free for the enable stage (about eight
+HV MOS, W up to 10 um and L 0.45 um, and two or three high-value resistors),
+in the core's own coordinates. The stage now sits there (see "Drawn enable
+stage").
 
 - x 180 to 228 um, y 151 to 180 um, above the damping and RL and beside the
   VCAS divider and Qcas (x 229 to 242 um), for the VCAS and QHC switches and
