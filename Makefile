@@ -113,8 +113,8 @@ datasheet: views layout-png
 	$(PYTHON) doc/datasheet.py figures --sweep $(TWOTONE_SWEEP_GHZ)
 	$(PYTHON) doc/datasheet.py modes
 
-# The modes table and the wake-up plot alone, from bias, powerdown and wakeup
-# on the extracted core at every corner
+# The modes table and the wake-up plot alone, from bias, powerdown, wakeup and
+# enable on the extracted core at every corner
 modes: venv gds
 	rm -rf build/datasheet/modes
 	@$(MAKE) --no-print-directory -j 4 $(MODES_LOGS)
