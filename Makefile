@@ -5,8 +5,10 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIG := signoff/inirung.toml
 CONFIGS := signoff/inirung.toml signoff/core.toml
-BENCHES := bias sparam ground supply noise loop pincap tone twotone compression powerdown wakeup enable model model_twotone
+BENCHES := bias sparam ground supply noise loop pincap tone twotone compression powerdown wakeup enable modes model model_twotone
 CORNER := tt
+JOBS ?= $(shell cores=$$(nproc 2>/dev/null || echo 2); echo $$(( cores < 6 ? cores : 6 )))
+BENCH_LOGS := $(foreach bench,$(BENCHES),build/benches/$(bench).log)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -22,11 +24,24 @@ $(VENV)/.installed:
 
 venv: $(VENV)/.installed
 
-# Every bench once at one corner, printing its figures
+# Every bench once at one corner, without mismatch samples, and its figures in
+# bench order. A bench fails only when it printed no figures, because signoff
+# sim also exits 1 for the rows that are unmet or pending. All benches run
+# before the target fails.
 benches: venv gds
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -E "^$$bench $(CORNER): [a-z0-9_]+=" || exit 1; \
-	done
+	rm -rf build/benches
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j $(JOBS) $(BENCH_LOGS) || status=1; \
+	echo; \
+	failed=""; \
+	for bench in $(BENCHES); do \
+		grep -E "^$$bench $(CORNER): [a-z0-9_]+=" build/benches/$$bench.log 2>/dev/null || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "benches without figures:$$failed (logs in build/benches)"; status=1; fi; \
+	exit $$status
+
+build/benches/%.log:
+	$(call signoff_sim,$*,$(CORNER))
 
 # Both configurations run even when the first fails, so that CI reports both
 test: venv gds
@@ -78,20 +93,22 @@ DATASHEET_LOGS := $(foreach bench,$(EXTRACTED_BENCHES),$(foreach corner,$(CORNER
 	$(foreach ghz,$(TWOTONE_SWEEP_GHZ),build/datasheet/twotone_tt/$(ghz)ghz.log) \
 	$(foreach bench,$(SCHEMATIC_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/schematic/$(bench)/$(corner).log))
 
-MODES_BENCHES := bias powerdown wakeup enable
+MODES_BENCHES := bias powerdown modes wakeup enable sparam
 MODES_LOGS := $(foreach bench,$(MODES_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/modes/$(bench)/$(corner).log))
 
 .PHONY: views datasheet modes
 
 # A run counts once it printed its figures, as for the crossings. The command
 # line is kept beside the log, because the datasheet names its configuration.
+# A run without figures shows the end of its log and keeps it as LOG.part.
 # The arguments are the bench, the corner and further options of signoff sim.
 define signoff_sim
 	@mkdir -p $(@D)
 	@command="signoff sim $(CONFIG) $(1) --corner $(2) $(3) --samples 0 -j 1 --out $(@:.log=)"; \
 	echo "$$command" > $@.cmd; \
 	$$command > $@.part 2>&1; \
-	grep -Eq "^$(1) $(2): [a-z0-9_]+=" $@.part && mv $@.part $@ || { cat $@.part; exit 1; }
+	grep -Eq "^$(1) $(2): [a-z0-9_]+=" $@.part && mv $@.part $@ || \
+	{ echo "$(1) $(2) printed no figures, end of $@.part:"; tail -n 20 $@.part; exit 1; }
 endef
 
 # sparam, noise and both model benches at every corner, with
@@ -113,8 +130,8 @@ datasheet: views layout-png
 	$(PYTHON) doc/datasheet.py figures --sweep $(TWOTONE_SWEEP_GHZ)
 	$(PYTHON) doc/datasheet.py modes
 
-# The modes table and the wake-up plot alone, from bias, powerdown, wakeup and
-# enable on the extracted core at every corner
+# The modes table and the wake-up plot alone, from bias, powerdown, modes,
+# wakeup, enable and sparam on the extracted core at every corner
 modes: venv gds
 	rm -rf build/datasheet/modes
 	@$(MAKE) --no-print-directory -j 4 $(MODES_LOGS)

@@ -12,11 +12,13 @@ rport port 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save xsupply.vs i(v.xsupply.vsup) i(l.xdut.xamplifier.xle.l1) vcc iref rfout xdut.xamplifier.vbias xdut.xamplifier.emit xdut.xamplifier.xcore.x xdut.xamplifier.xcore.vcas xdut.xamplifier.xcore.qc xdut.xamplifier.xcore.refe xdut.xamplifier.xcore.vd xdut.xamplifier.xcore.case xdut.xamplifier.xcore.qhc
+save iref xsupply.vs i(v.xsupply.vsup) i(v.xsupply.xreference.vgen) i(l.xdut.xamplifier.xle.l1) vcc xdut.ibias rfout xdut.xamplifier.vbias xdut.xamplifier.emit xdut.xamplifier.xcore.x xdut.xamplifier.xcore.vcas xdut.xamplifier.xcore.qc xdut.xamplifier.xcore.refe xdut.xamplifier.xcore.vd xdut.xamplifier.xcore.case xdut.xamplifier.xcore.qhc
 tran 0.2n 400n 0 0.5n
 
 * IDLE CURRENT
-meas tran isupply avg i(v.xsupply.vsup) from=350n to=400n
+* The reference generator's own input branch is not the amplifier's
+let iamplifier = i(v.xsupply.vsup) + i(v.xsupply.xreference.vgen)
+meas tran isupply avg iamplifier from=350n to=400n
 meas tran vsupply avg v(xsupply.vs) from=350n to=400n
 meas tran iemit avg i(l.xdut.xamplifier.xle.l1) from=350n to=400n
 let power_mw = -isupply*vsupply*1e3
@@ -30,7 +32,7 @@ echo "icore_ma = $&icore_ma"
 let vce_q1 = v(xdut.xamplifier.xcore.x) - v(xdut.xamplifier.emit)
 let vce_q2 = v(rfout) - v(xdut.xamplifier.xcore.x)
 let vce_qref = v(xdut.xamplifier.xcore.qc) - v(xdut.xamplifier.xcore.refe)
-let vce_qd = v(iref) - v(xdut.xamplifier.xcore.qc)
+let vce_qd = v(xdut.ibias) - v(xdut.xamplifier.xcore.qc)
 let vce_qh = v(xdut.xamplifier.xcore.qhc) - v(xdut.xamplifier.vbias)
 let vce_qcas = v(xdut.xamplifier.xcore.vd) - v(xdut.xamplifier.xcore.case)
 meas tran q1 avg vce_q1 from=350n to=400n
@@ -40,6 +42,8 @@ meas tran qd avg vce_qd from=350n to=400n
 meas tran qh avg vce_qh from=350n to=400n
 meas tran qcas avg vce_qcas from=350n to=400n
 meas tran vcas_v avg v(xdut.xamplifier.xcore.vcas) from=350n to=400n
+meas tran pin_v avg v(iref) from=350n to=400n
+meas tran node_v avg v(xdut.ibias) from=350n to=400n
 let vce_all = vector(6)
 let vce_all[0] = q1
 let vce_all[1] = q2

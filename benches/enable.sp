@@ -13,10 +13,10 @@ rport port 0 50
 
 .control
 set num_threads=1
-save i(v.xsupply.vsup) i(ven) vcc
+save i(v.xsupply.vsup) i(v.xsupply.xreference.vgen) i(ven) vcc
 let vmax = 2.7
 dc ven 0 $&vmax 0.005
-let isupply = -i(v.xsupply.vsup)
+let isupply = -i(v.xsupply.vsup) - i(v.xsupply.xreference.vgen)
 let ien = -i(ven)
 let ilow = isupply[0]
 let ihigh = isupply[length(isupply)-1]

@@ -2,9 +2,10 @@ inirung helper loop return ratio
 .include benches/fixture.sp
 .include cells/lna.sp
 
-* The helper loop is opened between IREF and the Qh base (HB)
+* The helper loop is opened between the core's IREF node (ibias, behind its
+* reference switch) and the Qh base (HB)
 xsupply vcc iref 0 supply vdd={vdd}
-xdut rfin rfout vcc 0 iref hb en amplifier
+xdut rfin rfout vcc 0 iref ibias hb en amplifier
 xenable en vcc 0 enable_driver
 rsource rfin 0 50
 xload rfout port 0 mixer_load
@@ -14,12 +15,12 @@ rport port 0 50
 * Voltage in series and current into the Qh base, one run each. The return
 * ratio follows from both (Tian's method), so the loading on both sides of the
 * break is kept.
-vinject hb iref dc 0 ac 1
+vinject hb ibias dc 0 ac 1
 iinject 0 hb dc 0 ac 0
 
 .control
 set num_threads=1
-save hb iref i(vinject)
+save hb ibias i(vinject)
 ac dec 40 1k 100G
 let v1 = v(hb)
 let i1 = i(vinject)

@@ -1,6 +1,6 @@
 inirung core mirror ratio from a supply ramp
 .include benches/fixture.sp
-xcore vcc 0 veeref iref iref vbias vrf base emit out peak en core
+xcore vcc 0 veeref iref iref vbias vrf base emit out peak en refpin core
 xenable en vcc 0 enable_driver
 
 * KELVIN RETURN
@@ -9,11 +9,12 @@ xenable en vcc 0 enable_driver
 rkelvin veeref 0 {rkelvin}
 
 * SUPPLY AND REFERENCE
-* A constant 670 uA with no PTAT slope, drawn from VCC and following it up to
-* 1.5 V so that the ramp does not pull IREF below ground.
+* A constant 670 uA with no PTAT slope into the pin-side port REFPIN, drawn
+* from VCC and following it up to 1.5 V so that the ramp does not pull the
+* port below ground.
 vsup vcc 0 dc {vdd} pwl(0 0 100n {vdd})
 bref vcc isense i={670u*min(max(v(vcc)/1.5, 0), 1)}
-vsense isense iref 0
+vsense isense refpin 0
 
 * OUTER INDUCTORS AT DC
 * 3.14159265e9 ohm per henry as in cells/inductor.sp: Le 0.15 nH, the ladder's

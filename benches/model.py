@@ -301,7 +301,7 @@ def passives(workdir, env):
     netlist.write_text("".join(line for line in text.splitlines(keepends=True) if not MOS.search(line)))
     cells = workdir / "model_cells.spice"
     cells.write_text(f'.include "{netlist}"\n.include "{ROOT / "cells/lna.sp"}"\n')
-    devices = expand(cells, ["xa rfin rfout vcc 0 iref iref en amplifier"],
+    devices = expand(cells, ["xa rfin rfout vcc 0 iref ibias ibias en amplifier"],
                      header=env["SIGNOFF_HEADER"], workdir=workdir / "listing")
     return [device for device in devices if device.kind in "rlc"]
 

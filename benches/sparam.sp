@@ -4,7 +4,8 @@ inirung S-parameters with 50 ohm ports
 
 xsupply vcc iref 0 supply vdd={vdd}
 xdut p1 rfout vcc 0 iref en lna
-xenable en vcc 0 enable_driver
+vstep step 0 dc 1
+xenable en step vcc 0 enable_buffer
 xload rfout p2 0 mixer_load
 
 * PORTS
@@ -30,5 +31,18 @@ alter vport1 ac = 0
 alter vport2 ac = 1
 ac lin 1999 100Meg 100G
 wrdata sp_port2.txt v(p1) v(p2)
+
+* POWERED DOWN
+* EN low with the reference still on
+alter vstep dc = 0
+alter vport1 ac = 1
+alter vport2 ac = 0
+ac lin 1999 100Meg 100G
+wrdata sp_off_port1.txt v(p1) v(p2)
+
+alter vport1 ac = 0
+alter vport2 ac = 1
+ac lin 1999 100Meg 100G
+wrdata sp_off_port2.txt v(p1) v(p2)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt core VCC VEE VEEREF IREF HB VBIAS VRF BASE EMIT OUT PEAK EN
+.subckt core VCC VEE VEEREF IREF HB VBIAS VRF BASE EMIT OUT PEAK EN REFPIN
 
 * GAIN STAGE
 * Q1 is 50 emitter units in ten instances so that mismatch averages and Cmu
@@ -36,11 +36,11 @@ xcdamp ODAMP VEE cap_cmim w=5.8u l=5.8u
 * xmptop and xmncas open the divider in power-down. Their 0.35k and 0.18k on,
 * and the keep-alive's current into VCAS, are taken out of xrtop and xrbot,
 * so VCAS stays at 1.904 V at tt.
-xmptop CTOP ENB VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
+xmptop CTOP RUNB VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
 xrtop CTOP VCAS VEE rppd w=0.5u l=7.72u
 xrbot VCAS VD VEE rppd w=0.5u l=16.48u
 xqcas VD VD CASE VEE npn13G2 Nx=1
-xmncas CASE EN VEE VEE sg13_hv_nmos w=10u l=0.45u
+xmncas CASE RUN VEE VEE sg13_hv_nmos w=10u l=0.45u
 * Two 5 pF cells
 xccas1 VCAS VEE cap_cmim w=58u l=58u
 xccas2 VCAS VEE cap_cmim w=58u l=58u
@@ -51,13 +51,21 @@ xccas2 VCAS VEE cap_cmim w=58u l=58u
 * about 50 mV under its active value, which the divider makes up during the
 * dead time of a wake-up. The current is set by the 10 pF, which it charges
 * with a time constant under 3 us after a supply ramp.
-xrkeep VCC VCAS VEE rhigh w=0.5u l=81u
+xrkeep VCC VCAS VEE rhigh w=0.5u l=88u
 xrkeepb CASE VEE VEE rhigh w=0.5u l=145.5u
-* The bleeder's 680k draws about 2 uA from X through Q2, so X sits one VBE
-* under VCAS and Q1 and Q2 both see 1.2 to 1.4 V at 2.625 V. With no current
-* X drifts up towards VCAS, and Q1 would see more than 1.5 V.
-xmnbleed X ENB BLEED VEE sg13_hv_nmos w=0.5u l=0.45u
-xrbleed BLEED VEE VEE rhigh w=0.5u l=228u
+* X HOLD
+* Until Q1 conducts, X is held near VCC/2 by two 680k legs, so Q1 and Q2
+* both see about 1.3 V at 2.625 V whatever VCAS does, also while the supply
+* rises. Q2 still carries what the lower leg sinks beyond the upper one. While
+* EN is high, xmnwake shorts most of the lower leg, and its 10 uA absorbs
+* the charge that Q1's Cmu couples into X as the base rises before Q1
+* conducts.
+xmnbleed X LOWB BLEED VEE sg13_hv_nmos w=0.5u l=0.45u
+xrbleed BLEED TAP VEE rhigh w=0.5u l=44u
+xrbleedb TAP VEE VEE rhigh w=0.5u l=184u
+xmnwake TAP EN VEE VEE sg13_hv_nmos w=0.5u l=0.45u
+xmnxt XT LOWB X VEE sg13_hv_nmos w=0.5u l=0.45u
+xrxt VCC XT VEE rhigh w=0.5u l=228u
 
 * BIAS MIRROR
 * Qref is five units against the 50 of Q1, K = 10
@@ -85,8 +93,12 @@ xre5b REFE5 VEEREF VEE rppd w=5.26u l=0.5u
 * Qh supplies the base currents. The 10k in its collector drops 0.4 to 0.8 V
 * to keep its VCE under 1.5 V, because VCAS cannot carry its current. xmpqh
 * opens it in power-down, and its 0.7k on at 50 uA takes 35 mV more off Qh.
-xmpqh QHT ENB VCC VCC sg13_hv_pmos w=10u l=0.45u
+xmpqh QHT RUNB VCC VCC sg13_hv_pmos w=10u l=0.45u
 xrqh QHT QHC VEE rppd w=0.5u l=19.2u
+* Two diodes clamp QHC at 2 VBE, so that Qh sees about one VBE when its
+* current stops before RUNB has turned the feed off and the hold on
+xqhca QHC QHC QHM VEE npn13G2 Nx=1
+xqhcb QHM QHM VEE VEE npn13G2 Nx=1
 xqh QHC HB VBIAS VEE npn13G2 Nx=1
 * 21k pull-down for a 40 uA standing current in Qh
 xrpd VBIAS VEE VEE rppd w=0.5u l=40u
@@ -105,11 +117,35 @@ xmpd EN VCC VEE VEE sg13_hv_nmos w=0.5u l=40u
 xmninv ENB EN VEE VEE sg13_hv_nmos w=1u l=0.45u
 xmpinv ENB EN VCC VCC sg13_hv_pmos w=2u l=0.45u
 
+* REFERENCE SWITCH
+* Opens the reference's path in power-down, so the chip's reference drops out
+* and draws only leakage. It sits ahead of the Qh base tie, which is outside
+* the core.
+xmpref REFPIN ENB IREF VCC sg13_hv_pmos w=100u l=0.45u ng=10
+
+* REFERENCE SENSE
+* RUNB falls only while EN is high and the reference actually flows: IREF
+* sits under 0.5 V without it and at 1.44 to 1.71 V with it, and the NAND
+* trips at 1.13 to 1.27 V. Qh's collector feed, its hold and the VCAS
+* divider change on RUNB, so Qh is fed only once it conducts. EN low lifts RUNB at once, ahead of
+* IREF's fall.
+xmnsense RUNB IREF SENSE VEE sg13_hv_nmos w=0.5u l=3u
+xmnsenen SENSE EN VEE VEE sg13_hv_nmos w=1u l=0.45u
+xmpsense RUNB IREF VCC VCC sg13_hv_pmos w=1u l=2u
+xmpsenen RUNB EN VCC VCC sg13_hv_pmos w=1u l=0.45u
+xmnrun RUN RUNB VEE VEE sg13_hv_nmos w=1u l=0.45u
+xmprun RUN RUNB VCC VCC sg13_hv_pmos w=2u l=0.45u
+
+* BIAS SENSE
+* LOWB is high while VBIAS is low, so X is held until Q1 conducts
+xmnvb LOWB VBIAS VEE VEE sg13_hv_nmos w=1u l=1u
+xmpvb LOWB VBIAS VCC VCC sg13_hv_pmos w=0.5u l=20u
+
 * POWER-DOWN HOLDS
 * VBIAS falls to VEE in power-down, so QHC is pulled to VEE as well, or Qh
 * would see the whole supply. IREF is held low so that the mirror stays off
 * whatever the reference leaks. Both carry no current, so they are small.
-xmnqhc QHC ENB VEE VEE sg13_hv_nmos w=0.5u l=0.45u
+xmnqhc QHC RUNB VEE VEE sg13_hv_nmos w=0.5u l=0.45u
 xmnref IREF ENB VEE VEE sg13_hv_nmos w=1u l=0.45u
 
 * DECOUPLING

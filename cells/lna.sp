@@ -1,13 +1,14 @@
 .subckt lna RFIN RFOUT VCC VEE IREF EN
-xamplifier RFIN RFOUT VCC VEE IREF IREF EN amplifier
+xamplifier RFIN RFOUT VCC VEE IREF IBIAS IBIAS EN amplifier
 .ends lna
 
-* The top level with the Qh base brought out as HB, which lna ties to IREF.
-* The loop bench opens the helper loop there.
-.subckt amplifier RFIN RFOUT VCC VEE IREF HB EN
+* The top level with the core's IREF node (behind its reference switch) and
+* the Qh base brought out as IBIAS and HB, which lna ties together. The loop
+* bench opens the helper loop there.
+.subckt amplifier RFIN RFOUT VCC VEE IREF IBIAS HB EN
 xladder RFIN VRF BASE VEE ladder cc=3p l1=2.6n lg=0.35n
 * VEEREF, the Kelvin return of the Qref grounds, meets VEE at Le's ground end
-xcore VCC VEE VEE IREF HB VBIAS VRF BASE EMIT RFOUT PEAK EN core
+xcore VCC VEE VEE IBIAS HB VBIAS VRF BASE EMIT RFOUT PEAK EN IREF core
 
 * INDUCTORS
 * Le sets the input real part with the 0.7 pF at the base. Of its 0.15 nH,

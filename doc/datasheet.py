@@ -617,16 +617,25 @@ def plot_wakeup(path):
 
 
 def write_modes():
-    """The modes table from the bias, powerdown, wakeup and enable runs at every
-    corner, and the wake-up plot."""
+    """The modes table from the bias, powerdown, modes, wakeup, enable and
+    sparam runs at every corner, and the wake-up plot. The modes bench is read
+    at its row's 2.625 V."""
     import matplotlib
     matplotlib.use("Agg")
 
     rows = (
         ("active", "supply current (mA)", "bias", "supply_ma", 2),
         ("power-down", "supply current (uA)", "powerdown", "current_ua", 3),
+        ("power-down", "supply current, reference on (uA)", "powerdown", "current_reference_on_ua", 3),
         ("power-down", "highest VCE of any HBT (V)", "powerdown", "vce_max_v", 3),
+        ("power-down", "S21, highest from 3.1 to 10.6 GHz (dB)", "sparam", "off_s21_max_db", 1),
+        ("power-down", "S12, highest from 3.1 to 10.6 GHz (dB)", "sparam", "off_s12_max_db", 1),
+        ("power-down", "S11, lowest from 3.1 to 10.6 GHz (dB)", "sparam", "off_s11_min_db", 2),
+        ("mode changes", "highest VCE of any HBT at any instant, 2.625 V (V)", "modes", "vce_peak_v", 3),
         ("wake-up", "to 0.2 dB and 2 deg at 5 GHz (ns)", "wakeup", "time_ns", 1),
+        ("wake-up", "EN 1 us before the reference, from the reference (ns)", "wakeup",
+         "late_reference_ns", 1),
+        ("wake-up", "after 1 us of power-down (ns)", "wakeup", "short_powerdown_ns", 1),
         ("wake-up", "EN 200 ns into the supply ramp (ns)", "wakeup", "supply_time_ns", 1),
         ("EN input", "10 % of the active current at (V)", "enable", "en_on10_v", 2),
         ("EN input", "half the active current at (V)", "enable", "en_threshold_v", 2),
@@ -638,7 +647,8 @@ def write_modes():
         for corner in CORNERS:
             log = MODES / bench / f"{corner}.log"
             configurations.add(read_command(log, bench, corner, schematic=False))
-            figures[bench, corner] = read_figures(log, bench, corner)
+            label = f"{corner} vdd=2.625" if bench == "modes" else corner
+            figures[bench, corner] = read_figures(log, bench, label)
 
     cells = []
     for mode, label, bench, name, digits in rows:

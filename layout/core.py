@@ -30,18 +30,27 @@ DEVICES = {
     "tap": ("ptap1", {"w": "2u", "l": "2u"}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     "pd": ("nmosHV", {"w": "0.5u", "l": "40u"}),
-    "n1": ("nmosHV", {"w": "1u", "l": "0.45u"}),  # xmninv, xmnref
-    "nsmall": ("nmosHV", {"w": "0.5u", "l": "0.45u"}),  # xmnbleed, xmnqhc
+    "n1": ("nmosHV", {"w": "1u", "l": "0.45u"}),  # xmninv, xmnref, xmnsenen, xmnrun
+    "nsmall": ("nmosHV", {"w": "0.5u", "l": "0.45u"}),  # xmnqhc, xmnwake
+    "nhold": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": "2"}),  # xmnxt and xmnbleed
+    "nsense": ("nmosHV", {"w": "0.5u", "l": "3u"}),
+    "nvb": ("nmosHV", {"w": "4u", "l": "0.45u"}),
     "ncas": ("nmosHV", {"w": "10u", "l": "0.45u"}),
-    "pinv": ("pmosHV", {"w": "2u", "l": "0.45u"}),
+    "p1": ("pmosHV", {"w": "1u", "l": "0.45u"}),  # xmpsenen
+    "pinv": ("pmosHV", {"w": "2u", "l": "0.45u"}),  # xmpinv, xmprun
+    "psense": ("pmosHV", {"w": "1u", "l": "2u"}),
+    "pvb": ("pmosHV", {"w": "0.5u", "l": "20u"}),
     "ptop": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
     "pqh": ("pmosHV", {"w": "10u", "l": "0.45u"}),
+    "pref": ("pmosHV", {"w": "100u", "l": "0.45u", "ng": "10"}),
     # Each leg of a bent rhigh is l long. LVS counts 1.18 um for each bend
     # and the kit's model 0.68 um, so the legs are sized for the mean of the
     # two, and both stay within 0.6 % of the schematic's length.
     "rkeep": ("rhigh", {"w": "0.5u", "l": "40.035u", "b": "1"}),  # 81 um
     "rkeepb": ("rhigh", {"w": "0.5u", "l": "35.68u", "b": "3"}),  # 145.5 um
-    "rbleed": ("rhigh", {"w": "0.5u", "l": "37.225u", "b": "5"}),  # 228 um
+    "rbleed": ("rhigh", {"w": "0.5u", "l": "21.535u", "b": "1"}),  # 44 um
+    "rbleedb": ("rhigh", {"w": "0.5u", "l": "36.055u", "b": "4"}),  # 184 um, legs on the 5 nm grid
+    "rxt": ("rhigh", {"w": "0.5u", "l": "37.225u", "b": "5"}),  # 228 um
 }
 
 # FLOORPLAN
@@ -436,12 +445,22 @@ def mos(key, x, y, pads, gate):
         low, high = y - 0.62, y - 0.18
     rect("GatPoly", x + 0.34, low, x + 0.34 + length + pitch * (fingers - 1), high)
     centre = (low + high) / 2
-    rect("Cont", middle - 0.08, centre - 0.08, middle + 0.08, centre + 0.08)
-    rect("Metal1", middle - 0.2, centre - 0.2, middle + 0.2, centre + 0.2)
-    cuts("Via1", middle - 0.2, centre - 0.2, middle + 0.2, centre + 0.2)
-    rect("Metal2", middle - 0.25, centre - 0.25, middle + 0.25, centre + 0.25)
+    poly_contact(middle, centre)
     centres.append((middle, centre))
     return centres
+
+
+def poly_contact(x, y):
+    rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect("Metal1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    cuts("Via1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect("Metal2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def lift(point, low, high):
+    """Via stack on the 0.5 um pad centred on point."""
+    x, y = point
+    stack(x - 0.25, y - 0.25, x + 0.25, y + 0.25, low, high)
 
 
 def ntap(x, y, well):
@@ -473,24 +492,34 @@ for centre, level in (ninv[1], pinv[1]):
     rect("Metal3", centre - 0.25, level - 0.25, 16.3, level + 0.25)
 rect("Metal3", 15.8, ninv[1][1] - 0.25, 16.3, pinv[1][1] + 0.25)
 
-# EN to the pull-down, the inverter and xmncas
+# CONTROL LINES
+# RUNB, EN and LOWB run on Metal4 under the VCC rail, between the sense
+# stages at the bottom and the switches they drive at the top
+LINES = {"RUNB": (36.1, 36.5, 23.65, 170.0), "EN": (36.9, 37.3, 14.6, 165.8),
+         "LOWB": (37.7, 38.1, 11.2, 135.15)}
+for x1, x2, y1, y2 in LINES.values():
+    rect("Metal4", x1, y1, x2, y2)
+
+# EN to the pull-down, the inverter, xmnwake and its line
 cuts("Via1", 14.365, 165.3, 14.765, 165.7)
-rect("Metal2", 11.28, 165.2, 29.8, 165.8)
+rect("Metal2", 11.28, 165.2, LINES["EN"][1], 165.8)
+stack(LINES["EN"][0], 165.2, LINES["EN"][1], 165.8, "Metal2", "Metal4")
 rect("Metal2", pd[1][0] - 0.25, pd[1][1] - 0.25, pd[1][0] + 0.25, 165.8)
 cuts("Via2", 11.28, 165.2, 11.78, 165.8)
 rect("Metal3", 11.28, 165.2, 11.78, 180.4)
 
-# ENB down the right side, past the VCC and X switches to the bias holds
+# ENB down the right side to the reference block
 rect("Metal3", 15.8, 163.0, 35.8, 163.6)
 rect("Metal3", 35.2, 24.0, 35.8, 163.6)
-rect("Metal3", 33.3, 134.6, 35.8, 135.2)
-cuts("Via2", 33.3, 134.65, 33.8, 135.15)
-rect("Metal2", 17.3, 134.65, 33.8, 135.15)
 rect("Metal3", -22.7, 24.0, 35.8, 24.6)
 
 # VCAS divider switches
 ptop = mos("ptop", 27.0, 135.5, [("top", 0.4), ("top", 1.4), ("top", 0.4)], "bottom")
 ntap(30.1, 140.0, (26.38, 134.88, 29.58, 146.12))
+lift(ptop[3], "Metal2", "Metal3")
+rect("Metal3", ptop[3][0] - 0.25, ptop[3][1] - 0.25, ptop[3][0] + 0.25, 136.6)
+cuts("Via3", ptop[3][0] - 0.25, 136.1, ptop[3][0] + 0.25, 136.6)
+rect("Metal4", ptop[3][0] - 0.25, 136.1, LINES["RUNB"][1], 136.6)
 rect("Metal2", ptop[0][0] - 0.25, ptop[0][1] - 0.25, 30.7, ptop[0][1] + 0.25)
 stack(29.3, 146.94, 30.7, 149.4, "Metal1", "TopMetal1")
 rect("Metal2", 29.3, ptop[0][1] - 0.25, 30.7, 147.0)
@@ -502,7 +531,6 @@ rect("Metal2", 28.2, ncas[0][1] - 0.25, ncas[0][0] + 0.25, ncas[0][1] + 0.25)
 rect("Metal2", 28.2, ncas[0][1] - 0.25, 28.7, 158.77)
 rect("Metal1", ncas[1][0] - 0.25, ncas[1][1] - 0.25, 31.9, ncas[1][1] + 0.25)
 stack(31.2, 150.4, 31.9, 151.1, "Metal1", "Metal5")
-rect("Metal2", 29.3, ncas[2][1] - 0.25, 29.8, 165.8)
 
 # Keep-alive, lower leg from CASE to the right VEE bus
 place("rkeepb", 32.0, 125.0)
@@ -524,19 +552,69 @@ cuts("Via1", -29.6, 152.9, -29.1, 153.4)
 rect("Metal2", -29.6, 133.5, -29.1, 153.4)
 rect("Metal2", -29.6, 133.5, -27.0, 134.1)
 
-# Bleeder on X
-bleed = mos("nsmall", 17.0, 134.0, [("bottom", 0.5), ("bottom", 0.5)], "top")
-stack(bleed[1][0] - 0.25, bleed[1][1] - 0.25, bleed[1][0] + 0.25, bleed[1][1] + 0.25, "Metal2", "Metal3")
-place("rbleed", -29.0, 158.0, 270)
-rect("Metal1", -35.0 + 1.5, 154.12, -29.15, 154.58)
-stack(-33.5, 153.9, -32.0, 154.8, "Metal1", "Metal5")
-rect("Metal5", -35.0, 153.9, -32.0, 154.8)
+# X HOLD
+# xmnxt and xmnbleed are the two fingers of one device, XT, X and BLEED
+# from the left, with X on the middle strip over the crossing
+hold = mos("nhold", 17.0, 134.0, [("bottom", 0.5)] * 3, "top")
+lift(hold[1], "Metal2", "Metal3")
+lift(hold[3], "Metal2", "Metal4")
+rect("Metal4", hold[3][0] - 0.25, 134.65, 34.0, 135.15)
+stack(33.5, 134.65, 34.0, 135.15, "Metal1", "Metal4")
+rect("Metal1", 33.5, 134.65, LINES["LOWB"][1], 135.15)
+stack(LINES["LOWB"][0], 134.65, LINES["LOWB"][1], 135.15, "Metal1", "Metal4")
+
+# Upper leg from VCC to XT
+place("rxt", -29.0, 158.0, 270)
+rect("Metal1", -31.0, 154.12, -29.15, 154.58)
+rect("Metal1", -31.0, 151.64, -30.5, 154.58)
 rect("Metal1", -29.41, 157.52, -29.15, 159.1)
 rect("Metal1", -29.6, 158.6, -29.1, 159.1)
 cuts("Via1", -29.6, 158.6, -29.1, 159.1)
 rect("Metal2", -29.6, 158.6, 13.5, 159.1)
 rect("Metal2", 13.0, 133.0, 13.5, 159.1)
-rect("Metal2", 13.0, 133.0, bleed[0][0], 133.5)
+rect("Metal2", 13.0, 133.0, hold[0][0], 133.5)
+
+# Lower legs from BLEED through TAP to VEE, above the EN pull-down
+place("rbleedb", -29.0, 171.0, 270)
+place("rbleed", 7.8, 172.2, 90)
+rect("Metal1", -33.5, 170.52, -29.15, 170.98)
+stack(-33.5, 170.3, -32.0, 171.2, "Metal1", "Metal5")
+rect("Metal5", -35.0, 170.3, -32.0, 171.2)
+rect("Metal2", hold[2][0] - 0.25, 133.0, hold[2][0] + 0.25, 149.0)
+cuts("Via2", hold[2][0] - 0.25, 148.5, hold[2][0] + 0.25, 149.0)
+rect("Metal3", 10.0, 148.5, hold[2][0] + 0.25, 149.0)
+rect("Metal3", 10.0, 148.5, 10.5, 173.4)
+stack(10.0, 172.9, 10.5, 173.4, "Metal1", "Metal3")
+rect("Metal1", 7.95, 172.9, 10.5, 173.4)
+rect("Metal1", 7.95, 172.22, 9.5, 172.68)
+rect("Metal1", 9.0, 166.9, 9.5, 172.68)
+rect("Metal1", 8.35, 167.8, 9.5, 168.26)
+wake = mos("nsmall", 5.0, 165.0, [("top", 0.5), ("top", 0.5)], "bottom")
+rect("Metal2", wake[2][0] - 0.25, wake[2][1] - 0.25, 11.78, wake[2][1] + 0.25)
+lift(wake[0], "Metal2", "Metal5")
+rect("Metal5", 4.9, 162.0, 5.4, 166.5)
+rect("Metal5", 4.9, 162.0, 12.5, 162.6)
+rect("Metal1", 5.73, 166.0, 6.23, 167.4)
+rect("Metal1", 5.73, 166.9, 9.5, 167.4)
+
+# RUN DRIVER
+# The RUN inverter sits above xmncas, the only gate it drives
+nrun = mos("n1", 30.0, 167.5, [("bottom", 0.5), ("bottom", 0.5)], "top")
+prun = mos("pinv", 30.0, 171.0, [("top", 0.5), ("top", 1.4)], "bottom")
+ntap(33.0, 171.5, (29.38, 170.38, 31.75, 173.62))
+rect("Metal1", nrun[2][0] - 0.2, nrun[2][1] - 0.2, nrun[2][0] + 0.2, prun[2][1] + 0.2)
+stack(30.315, 169.5, 30.815, 170.0, "Metal1", "Metal4")
+rect("Metal4", 30.315, 169.5, LINES["RUNB"][1], 170.0)
+lift(ncas[2], "Metal2", "Metal4")
+rect("Metal4", 29.315, ncas[2][1] - 0.25, 29.815, prun[0][1] + 0.25)
+for drain in (nrun[0], prun[0]):
+    lift(drain, "Metal2", "Metal4")
+    rect("Metal4", 29.315, drain[1] - 0.25, drain[0] + 0.25, drain[1] + 0.25)
+lift(nrun[1], "Metal2", "Metal5")
+rect("Metal5", 30.73, 162.4, 31.23, 167.0)
+rect("Metal1", 30.73, 174.4, EDGE, 174.9)
+rect("Metal1", 33.08, 171.53, 33.92, 174.9)
+stack(EDGE - 2.4, 173.4, EDGE, 174.9, "Metal1", "TopMetal1")
 
 # Qh collector supply and hold
 pqh = mos("pqh", 27.5, 13.5, [("bottom", 0.5), ("bottom", 0.5)], "top")
@@ -546,14 +624,14 @@ rect("Metal1", 24.13, 12.5, pqh[0][0] + 0.25, 13.0)
 stack(28.3, 12.0, 29.8, 13.5, "Metal2", "TopMetal1")
 rect("Metal1", pqh[1][0], 12.5, 29.8, 13.0)
 rect("Metal1", 29.3, 12.5, 29.8, 16.1)
-stack(pqh[2][0] - 0.25, pqh[2][1] - 0.25, pqh[2][0] + 0.25, pqh[2][1] + 0.25, "Metal2", "Metal3")
-rect("Metal3", pqh[2][0] - 0.25, pqh[2][1] - 0.25, pqh[2][0] + 0.25, 24.6)
 qhc = mos("nsmall", 13.0, 20.0, [("bottom", 0.5), ("bottom", 0.5)], "top")
 rect("Metal2", 11.5, qhc[0][1] - 0.25, qhc[0][0] + 0.25, qhc[0][1] + 0.25)
 rect("Metal1", qhc[1][0] - 0.25, 10.0, qhc[1][0] + 0.25, qhc[1][1] + 0.25)
 rect("Metal1", qhc[1][0] - 0.25, 10.0, 15.0, 10.5)
-stack(qhc[2][0] - 0.25, qhc[2][1] - 0.25, qhc[2][0] + 0.25, qhc[2][1] + 0.25, "Metal2", "Metal3")
-rect("Metal3", qhc[2][0] - 0.25, qhc[2][1] - 0.25, qhc[2][0] + 0.25, 24.6)
+lift(qhc[2], "Metal2", "Metal3")
+rect("Metal2", qhc[2][0] - 0.25, qhc[2][1] - 0.25, qhc[2][0] + 0.25, 24.15)
+rect("Metal2", qhc[2][0] - 0.25, 23.65, LINES["RUNB"][1], 24.15)
+stack(LINES["RUNB"][0], 23.65, LINES["RUNB"][1], 24.15, "Metal2", "Metal4")
 
 # IREF hold
 ref = mos("n1", -23.0, 25.5, [("top", 0.5), ("top", 0.5)], "bottom")
@@ -561,6 +639,86 @@ rect("Metal1", -31.5, ref[0][1] - 0.25, ref[0][0] + 0.25, ref[0][1] + 0.25)
 rect("Metal2", ref[1][0] - 0.25, ref[1][1] - 0.25, ref[1][0] + 0.25, 29.5)
 stack(ref[2][0] - 0.25, ref[2][1] - 0.25, ref[2][0] + 0.25, ref[2][1] + 0.25, "Metal2", "Metal3")
 rect("Metal3", ref[2][0] - 0.25, 24.0, ref[2][0] + 0.25, ref[2][1] + 0.25)
+
+# REFERENCE SWITCH
+# xmpref carries the whole reference, up to 0.8 mA at fast_hot. Every strip
+# has its own Metal2 finger. The IREF strips climb to a Metal3 and Metal4
+# plate over the upper half of the device, the REFPIN strips to one over
+# the lower half.
+REF_X, REF_Y = -22.8, 10.0
+place("pref", REF_X, REF_Y)
+for strip in range(11):
+    centre = REF_X + 0.15 + 0.83 * strip
+    rect("Metal1", centre - 0.15, REF_Y, centre + 0.15, REF_Y + 10.0)
+    rect("Metal2", centre - 0.15, REF_Y, centre + 0.15, REF_Y + 9.8)
+    cuts("Via1", centre - 0.15, REF_Y, centre + 0.15, REF_Y + 9.8)
+    low, high = (REF_Y + 5.3, REF_Y + 9.8) if strip % 2 == 0 else (REF_Y, REF_Y + 4.7)
+    cuts("Via2", centre - 0.15, low, centre + 0.15, high)
+stack(REF_X, REF_Y + 5.3, REF_X + 8.6, REF_Y + 9.8, "Metal3", "Metal4")
+stack(REF_X, REF_Y, REF_X + 8.6, REF_Y + 4.7, "Metal3", "Metal4")
+rect("GatPoly", REF_X + 0.34, REF_Y + 10.18, REF_X + 8.26, REF_Y + 10.62)
+poly_contact(REF_X + 4.3, REF_Y + 10.4)
+lift((REF_X + 4.3, REF_Y + 10.4), "Metal2", "Metal3")
+rect("Metal3", REF_X + 4.05, REF_Y + 10.15, REF_X + 4.55, 24.6)
+ntap(-25.0, 14.5, (REF_X - 0.62, REF_Y - 0.62, REF_X + 9.22, REF_Y + 10.62))
+stack(-24.95, 14.6, -24.2, 15.4, "Metal1", "Metal3")
+rect("Metal3", -24.95, 1.1, -24.2, 15.4)
+
+# IREF up to the Qd stack and over to the sense gates, REFPIN down to the edge
+rect("Metal4", -27.5, REF_Y + 5.3, -20.5, 32.8)
+rect("Metal4", REF_X + 8.6, REF_Y + 9.3, -7.41, REF_Y + 9.8)
+rect("Metal4", -21.5, 0.0, -17.5, REF_Y)
+
+# VCC under the sense stages, from the rvccd stack
+rect("Metal3", -24.95, 1.1, 23.6, 1.9)
+
+# REFERENCE SENSE
+nsense = mos("nsense", -9.0, 12.8, [("bottom", 0.5), ("bottom", 0.5)], "top")
+nsenen = mos("n1", -3.5, 12.8, [("bottom", 0.5), ("bottom", 0.5)], "top")
+psense = mos("psense", -9.0, 16.0, [("top", 1.4), ("top", 0.5)], "bottom")
+psenen = mos("p1", -4.0, 16.0, [("top", 0.5), ("top", 1.4)], "bottom")
+ntap(-1.2, 16.0, (-9.62, 15.38, -2.25, 17.62))
+rect("Metal2", psense[2][0] - 0.25, nsense[2][1] - 0.25, nsense[2][0] + 0.25, psense[2][1] + 0.25)
+lift(psense[2], "Metal2", "Metal4")
+rect("Metal4", psense[2][0] - 0.25, psense[2][1] - 0.25, psense[2][0] + 0.25, REF_Y + 9.8)
+rect("Metal2", psenen[2][0] - 0.25, nsenen[2][1] - 0.25, nsenen[2][0] + 0.25, psenen[2][1] + 0.25)
+stack(psenen[2][0] - 0.25, 14.55, psenen[2][0] + 0.25, 15.05, "Metal2", "Metal4")
+rect("Metal4", psenen[2][0] - 0.25, 14.6, LINES["EN"][1], 15.0)
+rect("Metal2", nsense[1][0] - 0.25, 11.8, nsenen[0][0] + 0.25, 12.3)
+lift(nsenen[1], "Metal2", "Metal5")
+rect("Metal5", nsenen[1][0] - 0.25, 11.4, nsenen[1][0] + 0.25, 12.3)
+lift(nsense[0], "Metal2", "Metal3")
+lift(psense[0], "Metal2", "Metal3")
+rect("Metal3", -9.1, 11.8, -8.6, 21.15)
+rect("Metal2", -9.1, 18.4, psenen[1][0] + 0.25, 18.9)
+rect("Metal3", -9.1, 20.65, qhc[2][0] + 0.25, 21.15)
+rect("Metal2", psense[1][0] - 0.25, 17.5, -0.7, 18.0)
+rect("Metal1", -1.12, 16.03, -0.7, 18.0)
+stack(-1.2, 17.5, -0.7, 18.0, "Metal1", "Metal3")
+rect("Metal3", -1.2, 1.1, -0.7, 18.0)
+
+# BIAS SENSE
+pvb = mos("pvb", -12.0, 4.6, [("top", 0.5), ("top", 0.5)], "bottom")
+nvb = mos("nvb", 10.5, 2.3, [("top", 0.5), ("top", 0.5)], "bottom")
+ntap(-14.6, 4.4, (-12.62, 3.98, 9.3, 5.72))
+# A second tap over the middle of the 20 um gate keeps all of its active
+# area within the 20 um of LU.a
+ntap(-1.45, 6.2, (-12.62, 3.98, 9.3, 5.72))
+stack(-1.37, 6.4, -0.7, 7.0, "Metal1", "Metal3")
+rect("Metal1", -14.52, 5.6, pvb[0][0] + 0.25, 6.1)
+rect("Metal1", -14.52, 1.1, -13.68, 6.1)
+stack(-14.52, 1.1, -13.68, 1.9, "Metal1", "Metal3")
+rect("Metal2", -26.2, 2.4, -25.4, 7.8)
+rect("Metal2", -26.2, 2.4, nvb[2][0] + 0.25, 2.9)
+rect("Metal2", pvb[2][0] - 0.25, 2.4, pvb[2][0] + 0.25, pvb[2][1] + 0.25)
+rect("Metal2", nvb[2][0] - 0.25, nvb[2][1] - 0.25, nvb[2][0] + 0.25, 2.9)
+rect("Metal2", pvb[1][0] - 0.25, pvb[1][1] - 0.25, pvb[1][0] + 0.25, nvb[0][1] + 0.25)
+rect("Metal2", pvb[1][0] - 0.25, nvb[0][1] - 0.25, nvb[0][0] + 0.25, nvb[0][1] + 0.25)
+lift(pvb[1], "Metal2", "Metal4")
+rect("Metal4", pvb[1][0] - 0.25, pvb[1][1] - 0.25, pvb[1][0] + 0.25, 11.6)
+rect("Metal4", pvb[1][0] - 0.25, 11.2, LINES["LOWB"][1], 11.6)
+lift(nvb[1], "Metal2", "Metal5")
+rect("Metal5", nvb[1][0] - 0.25, nvb[1][1] - 0.25, nvb[1][0] + 0.25, 9.7)
 
 # FILL EXCLUSION
 # Chip fill is kept off the array, Cex, Q2, the load and the EMIT exit, where
@@ -579,6 +737,7 @@ for text, layer, x, y in (
     ("QC", "Metal3", 0.0, 39.7), ("REFE", "Metal2", -8.0, YA + 3 * PITCH),
     ("VD", "Metal2", 16.0, 155.0), ("QHC", "Metal2", 11.5, 20.0),
     ("CASE", "Metal2", 28.45, 155.0), ("EN", "Metal3", 11.53, 180.0),
+    ("REFPIN", "Metal4", -19.5, 0.5),
 ):
     label(text, layer, x, y)
 

@@ -2,9 +2,11 @@ import sys
 
 from . import network as rfnet
 from . import noise as rfnoise
+from .band import band_mask
 from .entry import post_main
 
 SPARAM_RANGE = rfnet.WIDE_STABILITY_BAND
+OFF_BAND = (3.1e9, 10.6e9)
 
 
 def sparam_figures(directory):
@@ -23,6 +25,22 @@ def sparam_figures(directory):
     return figures, lambda folder: network.write_touchstone(filename="sparam", dir=folder)
 
 
+def off_state_figures(directory):
+    """The active figures, and the isolation of a second pair of runs with
+    the amplifier powered down."""
+    figures, write = sparam_figures(directory)
+    network = rfnet.read_sparameters(
+        directory / "sp_off_port1.txt", directory / "sp_off_port2.txt",
+        start=SPARAM_RANGE[0], stop=SPARAM_RANGE[1])
+    band = band_mask(network.f, *OFF_BAND)
+    figures.update({
+        "off_s21_max_db": float(rfnet.s_db(network, 2, 1)[band].max()),
+        "off_s12_max_db": float(rfnet.s_db(network, 1, 2)[band].max()),
+        "off_s11_min_db": float(rfnet.s_db(network, 1, 1)[band].min()),
+    })
+    return figures, write
+
+
 def noise_figures(directory):
     frequency, inoise = rfnoise.read_inoise(directory / "noise.txt")
     nf_db = rfnoise.noise_figure_db(inoise)
@@ -33,7 +51,8 @@ def noise_figures(directory):
 
 
 def main(argv=None):
-    return post_main("rfmeas.post", {"sparam": sparam_figures, "noise": noise_figures}, argv)
+    benches = {"sparam": sparam_figures, "sparam_off": off_state_figures, "noise": noise_figures}
+    return post_main("rfmeas.post", benches, argv)
 
 
 if __name__ == "__main__":

@@ -10,11 +10,14 @@ from .spice import read_table
 
 TONE_HZ = 5e9
 VECTORS = ("time", "v(en)", "v(src)", "v(port)")  # EN pin, source EMF, port voltage
+REFERENCE_EDGE = "v(xsupply.refon)"  # the bias generator's enable, in place of EN
 
 # RUNS
 WAKE_FILE = "wakeup_en.txt"  # from power-down, EN and the reference rising
 ACTIVE_FILE = "wakeup_active.txt"  # the same deck started active, the reference
 SUPPLY_FILE = "wakeup_supply.txt"  # EN raised 200 ns into the supply ramp
+LATE_FILE = "wakeup_late.txt"  # EN 1 us before the reference, dated from the reference
+SHORT_FILE = "wakeup_short.txt"  # EN back high after 1 us of power-down
 
 # WINDOWS
 # Each window holds five periods of the tone and is dated by its end, so a
@@ -53,8 +56,9 @@ class Response:
 
 
 # READER
-def read_run(path):
-    data = read_table(path, list(VECTORS), min_rows=4)
+def read_run(path, edge="v(en)"):
+    """One run's columns. edge names the column whose rise dates the wake-up."""
+    data = read_table(path, [VECTORS[0], edge, *VECTORS[2:]], min_rows=4)
     return Run(Path(path).name, *data.T)
 
 
@@ -187,6 +191,9 @@ def wakeup_figures(directory):
     return {
         "time_ns": wakeup_time(read_run(directory / WAKE_FILE), reference) * 1e9,
         "supply_time_ns": wakeup_time(read_run(directory / SUPPLY_FILE), reference) * 1e9,
+        "late_reference_ns": wakeup_time(
+            read_run(directory / LATE_FILE, edge=REFERENCE_EDGE), reference) * 1e9,
+        "short_powerdown_ns": wakeup_time(read_run(directory / SHORT_FILE), reference) * 1e9,
         "active_gain_db": float(20 * np.log10(2 * np.abs(reference.gain[-1]))),
     }
 

@@ -380,6 +380,29 @@ def test_shunt_resistor(tmp_path):
     np.testing.assert_allclose(touchstone.s, network.s, atol=1e-9)
 
 
+def test_off_state_isolation_of_a_pad(tmp_path):
+    run = simulate(tmp_path, "shunt_sparam.cir")
+    simulate(tmp_path / "pad", "pad_sparam.cir", temp=27, dtemp=pad_dtemp(27), input="p1", output="p2")
+    for port in (1, 2):
+        shutil.copyfile(tmp_path / "pad" / f"sp_port{port}.txt", run / f"sp_off_port{port}.txt")
+
+    result = run_post("sparam_off", run)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["s21_min_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    assert figures["off_s21_max_db"] == pytest.approx(20 * math.log10(abs(PAD_S21)), abs=1e-4)
+    assert figures["off_s12_max_db"] == pytest.approx(20 * math.log10(abs(PAD_S21)), abs=1e-4)
+    assert figures["off_s11_min_db"] == pytest.approx(20 * math.log10(abs(PAD_S11)), abs=1e-4)
+
+
+def test_off_state_needs_its_runs(tmp_path):
+    run = simulate(tmp_path, "shunt_sparam.cir")
+    result = run_post("sparam_off", run)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sp_off_port1.txt" in result.stderr
+
+
 def test_active_stage_against_admittance(tmp_path):
     inner, outer, feedback, gm = 1 / 100, 1 / 200, 1 / 1000, 0.1
     admittance = np.array([[inner + feedback, -feedback],

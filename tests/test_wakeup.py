@@ -48,7 +48,7 @@ def steps(gain_db=(), phase_deg=()):
     return deviation
 
 
-def write_run(path, deviation=None, active=False, seed=1, tone=True, stop=STOP):
+def write_run(path, deviation=None, active=False, seed=1, tone=True, stop=STOP, edge="v(en)"):
     time = time_grid(seed)
     time = time[time <= stop]
     if active:
@@ -63,17 +63,19 @@ def write_run(path, deviation=None, active=False, seed=1, tone=True, stop=STOP):
     if not tone:
         port = np.full_like(time, 0.05)
 
-    lines = [" ".join(wakeup.VECTORS)]
+    lines = [" ".join((wakeup.VECTORS[0], edge, *wakeup.VECTORS[2:]))]
     for row in zip(time, en, source, port):
         lines.append(" ".join(f"{value: .15e}" for value in row) + " ")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def folder(tmp_path, wake=None, supply=None, reference=None):
+def folder(tmp_path, wake=None, supply=None, reference=None, late=None, short=None):
     write_run(tmp_path / wakeup.ACTIVE_FILE, reference, active=True, seed=2)
     write_run(tmp_path / wakeup.WAKE_FILE, wake, seed=3)
     write_run(tmp_path / wakeup.SUPPLY_FILE, supply, seed=4)
+    write_run(tmp_path / wakeup.LATE_FILE, late, seed=5, edge=wakeup.REFERENCE_EDGE)
+    write_run(tmp_path / wakeup.SHORT_FILE, short, seed=6)
     return tmp_path
 
 
@@ -215,13 +217,17 @@ def run_module(directory, *arguments):
 
 def test_post_script(tmp_path):
     folder(tmp_path, wake=steps(gain_db=[(-1.0, 47e-9)]),
-           supply=steps(phase_deg=[(4.0, 61e-9)], gain_db=[(-0.5, 42e-9)]))
+           supply=steps(phase_deg=[(4.0, 61e-9)], gain_db=[(-0.5, 42e-9)]),
+           late=steps(gain_db=[(0.6, 55e-9)]), short=steps(phase_deg=[(-3.0, 33e-9)]))
     result = run_module(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = postrun.parse_figures(result.stdout)
-    assert set(figures) == {"time_ns", "supply_time_ns", "active_gain_db"}
+    assert set(figures) == {"time_ns", "supply_time_ns", "late_reference_ns", "short_powerdown_ns",
+                            "active_gain_db"}
     assert 47 - 20.5 < figures["time_ns"] <= 47 - 20.5 + 1.01
     assert 61 - 20.5 < figures["supply_time_ns"] <= 61 - 20.5 + 1.01
+    assert 55 - 20.5 < figures["late_reference_ns"] <= 55 - 20.5 + 1.01
+    assert 33 - 20.5 < figures["short_powerdown_ns"] <= 33 - 20.5 + 1.01
     assert figures["active_gain_db"] == pytest.approx(20 * np.log10(2 * abs(GAIN)), abs=1e-3)
 
 
@@ -239,6 +245,15 @@ def test_post_script_fails_on_a_broken_file(tmp_path, case):
     assert result.returncode != 0
     assert result.stdout == ""
     assert wakeup.SUPPLY_FILE in result.stderr
+
+
+def test_late_run_is_dated_from_the_reference_edge(tmp_path):
+    folder(tmp_path)
+    write_run(tmp_path / wakeup.LATE_FILE, seed=5)
+    result = run_module(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert wakeup.LATE_FILE in result.stderr
 
 
 def test_post_script_fails_on_a_missing_file(tmp_path):
