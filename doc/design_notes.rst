@@ -1691,7 +1691,8 @@ supply across Qh for a few ns, and EN high with the reference absent left Qh
 at 2.625 V. The circuit below orders the states by the currents that actually
 flow. The figures in this section come from ``signoff sim
 signoff/inirung.toml BENCH --corner CORNER --schematic --samples 0`` on the
-working tree of this change, unless a figure names the extracted core.
+circuit as committed with this section, unless a figure names the extracted
+core.
 
 Bench reference
 ~~~~~~~~~~~~~~~
@@ -1707,8 +1708,8 @@ current source with 1 Mohm across it could not show. A DC sweep of the mirror
 alone holds the output within 1 % of its input down to 0.5 V across it at
 slow_cold.
 
-The figures that moved at tt, with the new reference, the switch and the
-sense together, against the first release's schematic:
+The figures that moved at tt, with the new reference, the switch, the senses
+and the clamp together, against the first release's schematic:
 
 .. list-table::
    :header-rows: 1
@@ -1718,10 +1719,13 @@ sense together, against the first release's schematic:
      - now
    * - supply power
      - 18.87 mW
-     - 18.82 mW
+     - 18.93 mW
    * - Q1 current
      - 6.71 mA
      - 6.69 mA
+   * - VCE of Qh at 2.625 V
+     - 1.31 V
+     - 0.74 V
    * - S21, lowest from 3.1 to 8 GHz
      - 13.96 dB
      - 13.95 dB
@@ -1730,17 +1734,18 @@ sense together, against the first release's schematic:
      - 16.08 dB
    * - helper loop phase margin
      - 76.5 deg
-     - 78.0 deg
+     - 78.2 deg
    * - wake-up time
      - 38.1 ns
-     - 46.0 ns
+     - 46.1 ns
    * - wake-up time at slow_cold
      - 51.9 ns
      - 60.3 ns
 
 The noise figure (1.56 dB highest, 1.19 dB at 4 GHz), S11 and K did not move.
-The wake-up is slower because Qh's collector is now fed only once the
-reference flows, and because the reference switch's gate (100 um) loads ENB.
+The wake-up is slower because Qh's collector is fed only once the reference
+flows, and because the reference switch's gate (100 um) loads ENB. The clamp
+draws about 0.1 mW more.
 
 Reference switch
 ~~~~~~~~~~~~~~~~
@@ -1753,28 +1758,38 @@ for the switch and the generator's output device. The bias bench reads the
 pin at 1.775 V there, so the switch takes 68 mV at 520 uA and the output
 device keeps 0.60 V. At slow_hot the switch takes 0.17 V at 800 uA, with the
 pin at 1.663 V. With EN low and the reference on, the powerdown bench reads
-the same supply current as with the reference off (4.17 uA at tt), so the
-output device has dropped out.
+the same supply current as with the reference off to 1 nA at every corner,
+so the output device has dropped out.
 
 State order
 ~~~~~~~~~~~
 
-Two senses decide what may change:
+Two senses decide what may change, and a clamp covers the moment before they
+act:
 
-- RUNB (a NAND of EN and IREF, whose IREF trip lies at 1.13 to 1.27 V in a
-  DC sweep of the stage alone over the MOS corners, 2.375 to 2.625 V and
-  -40 to 85 C) falls only while EN is high and the reference
-  flows. Qh's collector feed (xmpqh) and the VCAS divider's main path
-  (xmptop, and xmncas through the inverter output RUN) follow it, and so
-  does the hold on QHC (xmnqhc). Qh's base is then already driven when its
-  collector is fed, so it saturates instead of seeing the supply. EN low
-  lifts RUNB at once through xmpsenen, before IREF has fallen.
-- LOWB (an inverter on VBIAS) is high while VBIAS is low, that is until Q1
+- RUNB, a NAND of EN and IREF, falls only while EN is high and the reference
+  flows. Its IREF trip lies at 1.13 to 1.27 V in a DC sweep of the stage
+  alone over the MOS corners, 2.375 to 2.625 V and -40 to 85 C, between the
+  0.5 V that IREF reaches without a reference and the 1.44 to 1.71 V it holds
+  with one. Qh's collector feed (xmpqh), the hold on QHC (xmnqhc) and the
+  VCAS divider's main path (xmptop, and xmncas through the inverter output
+  RUN) follow it. Qh's base is then already driven when its collector is
+  fed, so it saturates instead of seeing the supply. EN low lifts RUNB at
+  once through xmpsenen, before IREF has fallen.
+- LOWB, an inverter on VBIAS, is high while VBIAS is low, that is until Q1
   conducts and after it has stopped. It holds X: xrxt and xmnxt from VCC and
   xmnbleed, xrbleed and xrbleedb to VEE (680 kohm each side) keep X near
   VCC/2, and while EN is high xmnwake shorts most of the lower leg, so that
   about 10 uA absorbs the charge that Q1's Cmu couples into X while the base
-  rises before Q1 conducts.
+  rises before Q1 conducts. xmnvb is 1/1 um so that LOWB trips with VBIAS
+  still 0.1 to 0.2 V under its active value.
+- Two diodes (xqhca, xqhcb) clamp QHC at 2 VBE. When the reference stops
+  while EN is high, Qh stops within about 1 ns, because Qd and the Qref keep
+  sinking while VRF holds VBIAS. QHC would then reach VCC through 10 kohm in
+  under 1 ns, long before RUNB rises. With the clamp, Qh sees about one VBE
+  (0.74 to 0.88 V) until RUNB has turned the feed off and the hold on. The
+  clamp needs no window between the rows: while the loop runs, VBIAS is one
+  VBE under Qh's base, and once VBIAS has gone, QHC is held at VEE.
 
 .. list-table::
    :header-rows: 1
@@ -1800,7 +1815,7 @@ Two senses decide what may change:
      - RUN RUNB VEE, RUN RUNB VCC
      - RUN for xmncas
    * - xmnvb, xmpvb
-     - nMOS 4/0.45 um, pMOS 0.5/20 um
+     - nMOS 1/1 um, pMOS 0.5/20 um
      - LOWB VBIAS VEE, LOWB VBIAS VCC
      - LOWB, high while Q1 is off
    * - xmnxt, xrxt
@@ -1815,26 +1830,37 @@ Two senses decide what may change:
      - nMOS 0.5/0.45 um
      - TAP EN VEE
      - the stronger lower leg while EN is high
+   * - xqhca, xqhcb
+     - npn13G2, Nx = 1, each as a diode
+     - QHC to QHM, QHM to VEE
+     - clamp QHC at 2 VBE
 
 The gates of xmptop (RUNB), xmncas (RUN), xmpqh and xmnqhc (RUNB) and
-xmnbleed (LOWB) changed. ENB now drives xmpref and xmnref alone.
+xmnbleed (LOWB) changed. ENB now drives xmpref and xmnref alone. xrkeep grew
+from 81 to 88 um, which puts VCAS 30 mV lower in power-down.
 
 Modes bench
 ~~~~~~~~~~~
 
 The bench ``modes`` runs one transient at the row's 2.625 V through the
-sequences: a 2 us supply ramp with EN low and the reference off, the
-reference on through 20 us of power-down, a wake-up, 1 us of power-down
-during which the reference leaves, 20 us of EN high with the reference
-absent, the reference back, EN low with the reference off 1 us later, and EN
-and the reference rising together. It prints the highest VCE of any HBT at
-any instant, and its log gives each device's peak with its moment.
+sequences:
 
-Every edge of the EN and reference sources is a breakpoint, where the step
-restarts small, and the truncation bound then holds it short while any node
-moves. The largest step is 20 ns, which only the dwells reach. Runs with a
-0.5 ns largest step read the same highest VCE within 0.1 mV, and every
-device's peak within 1 mV, at tt and at slow_hot (schematic). The bench takes 5 to 8 CPU-seconds a corner on the schematic.
+- a 2 us supply ramp with EN low and the reference off, then 20 us,
+- the reference on through 20 us of power-down,
+- a wake-up, then 1 us of power-down during which the reference leaves,
+- 20 us of EN high with the reference absent, then the reference back,
+- EN low with the reference off 1 us later, EN and the reference rising
+  together, EN and the reference falling together, and rising together again,
+- the reference removed while EN stays high.
+
+It prints the highest VCE of any HBT at any instant, and its log gives each
+device's peak with its moment. Every edge of the EN and reference sources is
+a breakpoint, where the step restarts small, and the truncation bound then
+keeps it short while any node moves. The largest step is 20 ns, which only
+the dwells reach. Runs with a 0.5 ns largest step read the same highest VCE
+within 0.1 mV, and every device's peak within 1 mV, at tt and at slow_hot
+(schematic, before the last two cases were added). The bench takes about
+8 CPU-seconds a corner on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1843,73 +1869,77 @@ device's peak within 1 mV, at tt and at slow_hot (schematic). The bench takes 5 
      - highest VCE at 2.625 V, schematic
      - device and moment
    * - tt
-     - 1.406 V
+     - 1.407 V
      - Q2, 24 ns after EN falls at 45 us
    * - slow_cold
-     - 1.444 V
-     - Q2, 17 ns after EN falls at 45 us
+     - 1.450 V
+     - Q2, 49 ns after the wake-up at 66 us
    * - slow_hot
-     - 1.474 V
-     - Q2, 35 ns after EN falls at 45 us
+     - 1.475 V
+     - Q2, 35 ns after EN falls at 70 us
    * - fast_hot
-     - 1.462 V
-     - Q1, 289 ns after EN falls at 45 us
+     - 1.456 V
+     - Q1, 263 ns after EN and the reference fall at 85 us
    * - fast_cold
-     - 1.411 V
-     - Q2, 12 ns after EN falls at 45 us
+     - 1.435 V
+     - Q2, 2 ns after the wake-up at 66 us
 
-The tightest moment is the entry into power-down. Q1's current decays with
-VBIAS (15 pF behind 21 kohm), so RL's drop leaves OUT while X still sits low
-(Q2), or X drifts up before LOWB turns the hold on (Q1 at fast_hot).
+The tightest moments are the entry into power-down and the wake-up. Q1's
+current decays with VBIAS (15 pF behind 21 kohm), so RL's drop leaves OUT
+while X still sits low (Q2), or X drifts up before LOWB turns the hold on
+(Q1 at fast_hot). Qh stays under 0.89 V and the mirror devices under
+1.04 V at every instant.
+
+Supply rise time
+~~~~~~~~~~~~~~~~
+
+The X hold has about 0.8 pF of X behind 340 kohm, so it cannot follow a fast
+supply. With the rise time given through ``--at tramp=...`` on the modes
+bench (schematic, before the last two cases were added), 1 us passed at
+slow_cold, slow_hot and fast_hot (1.444, 1.474 and 1.462 V, none of it from
+the ramp), 500 ns failed at slow_cold and slow_hot (1.610 and 1.536 V) and
+200 ns failed at all three (up to 2.05 V). The bench ramps in 2 us, and the
+datasheet asks for a VCC rise time of at least 2 us. The other benches still
+ramp in 100 ns, because they read settled states.
 
 Attempts and failures
 ~~~~~~~~~~~~~~~~~~~~~
 
 Each line is one attempt, with what the modes bench read.
 
-1. Every switch on RUNB, the X bleed too, with the sense's own inverter
-   driving the switch gates. At a wake-up at tt X rose from 1.31 to 1.53 V
-   while the base rose from 0 to 0.75 V, before Q1 conducted: Q1's Cmu
-   couples the base's rise into X, and a 2 uA bleed cannot hold it. The
-   100 ns supply ramp put Q2 at 2.17 V, because VCAS charges through the
-   2.7 uA keep-alive and X follows it. The reference dropping out while
-   active put Qh at 1.73 V, because RUNB rose through its weak pull-up only
-   10 ns after Qh stopped.
+1. Every switch on RUNB, the X bleed too, with an IREF inverter alone as the
+   sense. At a wake-up at tt X rose from 1.31 to 1.53 V while the base rose
+   from 0 to 0.75 V, before Q1 conducted: Q1's Cmu couples the base's rise
+   into X, and a 2 uA bleed cannot hold it. The 100 ns supply ramp put Q2 at
+   2.17 V, because VCAS charges through the 2.7 uA keep-alive and X follows
+   it. Entering power-down put Qh at 1.76 V 28 ns after EN fell, because the
+   sense only rose once IREF had fallen.
 2. The X hold moved to LOWB, with the upper leg to VCC and xmnwake. The
-   wake-up then read at most 1.40 V on Q1. With a 10 us supply ramp the ramp
-   read at most 1.32 V.
+   wake-up then read at most 1.40 V on Q1, and a 10 us supply ramp at most
+   1.32 V.
 3. The divider moved to LOWB and its complement as well, so that it would
    open only once Q1 has stopped. Entering power-down then read Q1 at 1.71
    to 1.88 V, because X follows the full VCAS while Q1's current decays. The
    divider went back to RUNB.
 4. The sense became a NAND with EN. Entering power-down with the reference
-   on then reads Qh at 1.31 V (tt), where the IREF sense alone read 1.76 V.
-5. At fast_hot the wake-up stopped with 'timestep too small' on Qd. itl4 =
+   on then read Qh at 1.31 V (tt). The reference removed while EN was high
+   still put Qh at 1.73 to 1.89 V, and EN and the reference falling together
+   at up to 1.62 V (slow_hot).
+5. Qh's collector was fed from VCAS instead of VCC, so that QHC could not
+   rise above VCAS. The reference drop then read Qh at 1.30 V at most, but a
+   wake-up drew VRF's charge out of VCAS through Qh and put Q2 at 1.64 to
+   1.67 V at the cold corners.
+6. The 2 VBE clamp on QHC, with the feed back on VCC. Qh read 0.88 V at
+   most in every case, and the highest VCE of any HBT was 1.484 V (Q1 at
+   fast_hot, 142 ns after the reference drop).
+7. xrkeep from 81 to 88 um lowered X in power-down at fast_hot from 1.439 to
+   1.409 V, but moved the reference-drop peak only to 1.479 V.
+8. xmnvb from 4/0.45 to 1/1 um raised LOWB's trip, so the hold takes X
+   earlier, and the reference-drop peak at fast_hot fell to 1.420 V.
+9. At fast_hot the wake-up stopped with 'timestep too small' on Qd. itl4 =
    50, maxord 2, trapezoidal integration, rshunt, gmin 1e-11, reltol 1e-3
    and vntol 1e-5 did not help. abstol 1e-11 or chgtol 1e-16 did, and the
    bench carries both.
-6. The supply ramp was shortened to find its limit. At the highest VCE, 1 us
-   passed at slow_cold, slow_hot and fast_hot (1.444, 1.474 and 1.462 V,
-   not from the ramp), 500 ns failed at slow_cold and slow_hot (1.610 and
-   1.536 V) and 200 ns failed everywhere (up to 2.05 V). X's hold (about
-   0.8 pF behind 340 kohm) cannot follow faster. The bench ramps in 2 us,
-   and the datasheet asks for a VCC rise time of at least 2 us.
-
-Not met: the reference removed while EN is high
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With EN high, a reference that stops puts Qh at 1.73 V (tt), 1.80 V
-(slow_cold), 1.89 V (slow_hot) and 1.81 V (fast_cold) within 7 to 13 ns, and
-EN and the reference falling at the same instant put it at 1.35 to 1.62 V
-(slow_hot highest). These runs were of an earlier revision of the modes
-bench, which held both cases. Qh stops within about 1 ns of the reference,
-because Qd and the Qref keep sinking while VBIAS is held by VRF, and QHC then
-rises to VCC through 10 kohm in under 1 ns. Qh's active VCE is already
-1.42 V at fast_hot, so QHC may rise only 60 to 80 mV before the row is
-crossed, which no sense can beat without a capacitor of several pF on QHC.
-The datasheet therefore asks for EN to fall at least 1 us before the
-reference is removed, and the modes bench runs that order. The case stays
-on signoff/pending as reference_removed_while_enabled.
 
 Absolute maximum input power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1917,8 +1947,8 @@ Absolute maximum input power
 A tone at RFIN adds its swing to the VCE of Q1 (through Cmu, in power-down)
 and of Q2 (through the output swing, active). A scratch transient of the
 amplifier at slow_hot and 2.625 V (schematic, 5 GHz tone from 50 ohm, EN
-low with the reference on, or active) read these peaks. It is no bench and
-ran at that corner only.
+low with the reference on, or active) read these peaks before the clamp and
+the last two sizes changed. It is no bench and ran at that corner only.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 DEVICES = {
     "q1": ("npn13G2", {"Nx": 5}),  # xq1a-j and the dummies
     "q2": ("npn13G2", {"Nx": 10}),
-    "unit": ("npn13G2", {"Nx": 1}),  # xqd, xqr1-5, xqh, xqcas
+    "unit": ("npn13G2", {"Nx": 1}),  # xqd, xqr1-5, xqh, xqhca, xqhcb, xqcas
     "rl": ("rppd", {"w": "14u", "l": "0.81u"}),
     "rdamp": ("rppd", {"w": "2u", "l": "0.5u"}),
     "rtop": ("rppd", {"w": "0.5u", "l": "7.72u"}),
@@ -34,7 +34,7 @@ DEVICES = {
     "nsmall": ("nmosHV", {"w": "0.5u", "l": "0.45u"}),  # xmnqhc, xmnwake
     "nhold": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": "2"}),  # xmnxt and xmnbleed
     "nsense": ("nmosHV", {"w": "0.5u", "l": "3u"}),
-    "nvb": ("nmosHV", {"w": "4u", "l": "0.45u"}),
+    "nvb": ("nmosHV", {"w": "1u", "l": "1u"}),
     "ncas": ("nmosHV", {"w": "10u", "l": "0.45u"}),
     "p1": ("pmosHV", {"w": "1u", "l": "0.45u"}),  # xmpsenen
     "pinv": ("pmosHV", {"w": "2u", "l": "0.45u"}),  # xmpinv, xmprun
@@ -46,7 +46,7 @@ DEVICES = {
     # Each leg of a bent rhigh is l long. LVS counts 1.18 um for each bend
     # and the kit's model 0.68 um, so the legs are sized for the mean of the
     # two, and both stay within 0.6 % of the schematic's length.
-    "rkeep": ("rhigh", {"w": "0.5u", "l": "40.035u", "b": "1"}),  # 81 um
+    "rkeep": ("rhigh", {"w": "0.5u", "l": "43.535u", "b": "1"}),  # 88 um
     "rkeepb": ("rhigh", {"w": "0.5u", "l": "35.68u", "b": "3"}),  # 145.5 um
     "rbleed": ("rhigh", {"w": "0.5u", "l": "21.535u", "b": "1"}),  # 44 um
     "rbleedb": ("rhigh", {"w": "0.5u", "l": "36.055u", "b": "4"}),  # 184 um, legs on the 5 nm grid
@@ -347,8 +347,22 @@ rect("Metal2", -8.5, 30.215, 6.925, 31.77)
 cuts("Via1", 5.1, 29.705, 6.9, 29.995)
 rect("Metal2", 0.0, 29.2, 6.975, 29.97)
 cuts("Via1", 5.15, 31.995, 6.85, 32.285)
-rect("Metal2", 5.075, 32.02, 12.0, 32.8)
+rect("Metal2", 5.075, 32.02, 16.925, 32.8)
 rect("Metal2", 11.0, 13.9, 12.0, 32.8)
+
+# QHC clamp, xqhca on the QHC line and xqhcb from QHM to VEE
+place("unit", 16.0, 31.0)
+cuts("Via1", 15.15, 31.995, 16.85, 32.285)
+cuts("Via1", 15.1, 29.705, 16.9, 29.995)
+rect("Metal2", 11.0, 29.2, 16.975, 29.97)
+rect("Metal2", 15.075, 30.215, 21.0, 31.77)
+place("unit", 24.0, 31.0)
+rect("Metal1", 20.5, 29.49, 24.0, 29.98)
+rect("Metal1", 20.5, 32.01, 24.0, 32.51)
+rect("Metal1", 20.5, 29.49, 21.0, 32.51)
+cuts("Via1", 20.5, 30.215, 21.0, 31.77)
+rect("Metal2", 23.075, 30.215, 33.0, 31.77)
+stack(31.2, 30.215, 33.0, 31.77, "Metal2", "Metal5")
 place("rqh", 24.0, 14.0, 90)
 cuts("Via1", 4.32, 13.97, 4.72, 14.53)
 rect("Metal2", 4.3, 13.9, 12.0, 14.6)
@@ -712,7 +726,7 @@ rect("Metal2", -26.2, 2.4, -25.4, 7.8)
 rect("Metal2", -26.2, 2.4, nvb[2][0] + 0.25, 2.9)
 rect("Metal2", pvb[2][0] - 0.25, 2.4, pvb[2][0] + 0.25, pvb[2][1] + 0.25)
 rect("Metal2", nvb[2][0] - 0.25, nvb[2][1] - 0.25, nvb[2][0] + 0.25, 2.9)
-rect("Metal2", pvb[1][0] - 0.25, pvb[1][1] - 0.25, pvb[1][0] + 0.25, nvb[0][1] + 0.25)
+rect("Metal2", pvb[1][0] - 0.25, nvb[0][1] - 0.25, pvb[1][0] + 0.25, pvb[1][1] + 0.25)
 rect("Metal2", pvb[1][0] - 0.25, nvb[0][1] - 0.25, nvb[0][0] + 0.25, nvb[0][1] + 0.25)
 lift(pvb[1], "Metal2", "Metal4")
 rect("Metal4", pvb[1][0] - 0.25, pvb[1][1] - 0.25, pvb[1][0] + 0.25, 11.6)
