@@ -7,6 +7,9 @@ CONFIG := signoff/inirung.toml
 CONFIGS := signoff/inirung.toml signoff/core.toml
 BENCHES := bias sparam ground supply noise loop pincap tone twotone compression powerdown wakeup enable modes model model_twotone
 CORNER := tt
+# A bench whose rows all name an at point (modes) prints only lines such as
+# "modes tt vdd=2.625: ..."
+AT_POINTS := ( [a-z_]+=[^ :]+)*
 JOBS ?= $(shell cores=$$(nproc 2>/dev/null || echo 2); echo $$(( cores < 6 ? cores : 6 )))
 BENCH_LOGS := $(foreach bench,$(BENCHES),build/benches/$(bench).log)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -35,7 +38,7 @@ benches: venv gds
 	echo; \
 	failed=""; \
 	for bench in $(BENCHES); do \
-		grep -E "^$$bench $(CORNER): [a-z0-9_]+=" build/benches/$$bench.log 2>/dev/null || failed="$$failed $$bench"; \
+		grep -E "^$$bench $(CORNER)$(AT_POINTS): [a-z0-9_]+=" build/benches/$$bench.log 2>/dev/null || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "benches without figures:$$failed (logs in build/benches)"; status=1; fi; \
 	exit $$status
@@ -68,7 +71,7 @@ build/crossings/%.log:
 	@corner=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
 	signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
 		--out build/crossings/$*.run > $@.part 2>&1; \
-	grep -Eq "^$$bench $$corner: [a-z0-9_]+=" $@.part && mv $@.part $@
+	grep -Eq "^$$bench $$corner$(AT_POINTS): [a-z0-9_]+=" $@.part && mv $@.part $@
 
 # Core layout from the kit's PCells, and its picture for the notes
 .PHONY: gds layout-png
@@ -107,7 +110,7 @@ define signoff_sim
 	@command="signoff sim $(CONFIG) $(1) --corner $(2) $(3) --samples 0 -j 1 --out $(@:.log=)"; \
 	echo "$$command" > $@.cmd; \
 	$$command > $@.part 2>&1; \
-	grep -Eq "^$(1) $(2): [a-z0-9_]+=" $@.part && mv $@.part $@ || \
+	grep -Eq "^$(1) $(2)$(AT_POINTS): [a-z0-9_]+=" $@.part && mv $@.part $@ || \
 	{ echo "$(1) $(2) printed no figures, end of $@.part:"; tail -n 20 $@.part; exit 1; }
 endef
 

@@ -35,7 +35,8 @@ Ports
    * - VEE
      - ground of the core, the ladder and the inductors
    * - IREF
-     - bias reference current into the mirror
+     - bias reference current into the mirror, through a switch that opens
+       in power-down
    * - EN
      - enable, CMOS levels of the VCC domain, high for active. A weak
        pull-down inside holds a floating EN low, so the amplifier powers down.
@@ -55,7 +56,11 @@ Operating conditions
      - -40 to 85 C
    * - reference current
      - 670 uA at 27 C, proportional to absolute temperature (520 uA at
-       -40 C, 799 uA at 85 C), drawn from the same supply
+       -40 C, 799 uA at 85 C), from the drain of an HV pMOS mirror on the
+       same VCC that keeps at least 0.5 V across it. The IREF pin sits at
+       1.60 to 1.79 V at the five corners.
+   * - supply rise time
+     - at least 2 us from 0 V to the final VCC
    * - source
      - 50 ohm
    * - output load
@@ -102,26 +107,31 @@ limit.
 Modes
 -----
 
-In power-down the VCAS divider's main path, the helper Qh and the mirror are
-off, and the reference is expected off too, as the chip's bias generator
-would be. A keep-alive of a few uA holds VCAS near its active value and a
-bleed of about 2 uA from X through Q2 keeps every HBT's VCE near 1.3 V, so
-no junction sees more than 1.5 V at 2.625 V. The wake-up time runs from EN
-and the reference rising together (1 ns edges) until the 5 GHz output stays
-within 0.2 dB and 2 degrees of the same circuit started active.
+EN alone switches the amplifier. In power-down the reference's path is
+open, so the chip's bias generator may stay on for other blocks: its output
+device then carries only leakage. The VCAS divider's main path, the helper
+Qh and the mirror are off, a keep-alive of a few uA holds VCAS near its
+active value, and X is held near VCC/2, so no HBT sees more than 1.5 V at
+2.625 V. The amplifier moves from one state to the next only as the currents
+allow: Qh's collector is fed once the reference flows, and X is held until
+Q1 conducts and again once it has stopped.
 
-The wake-up time assumes this power-up sequence:
+Every order of VCC, EN and the reference is allowed, with two conditions:
 
-1. VCC rises with EN low and the reference off.
-2. The amplifier stays in power-down for at least 20 us, while the keep-alive
-   charges VCAS.
-3. EN and the reference rise together.
+- VCC rises in 2 us or more. A faster rise leaves X behind the supply and
+  puts more than 1.5 V across Q2 (1.61 V at slow_cold with 500 ns, schematic).
+- For the wake-up time below, the amplifier has been in power-down for at
+  least 20 us, while the keep-alive charges VCAS. EN raised sooner after the
+  supply comes up finds VCAS lower and wakes more slowly. The table gives the
+  time for EN raised 200 ns into a 100 ns supply ramp, which no row bounds.
 
-EN raised sooner after the supply comes up finds VCAS lower and wakes more
-slowly. The table also gives the time for EN raised 200 ns after the start
-of the supply ramp, which no row bounds. The figures below were made by
-``make datasheet`` (``make modes`` alone makes this part) on the extracted
-core.
+The reference may rise before, with or after EN, and may stay on, leave or
+return in power-down and while EN is high. The wake-up time runs from the
+later of EN and the reference (1 ns edges) until the 5 GHz output stays
+within 0.2 dB and 2 degrees of the same circuit started active. The modes
+bench runs these sequences at 2.625 V, and the table gives its highest VCE.
+The figures below were made by ``make datasheet`` (``make modes`` alone makes
+this part) on the extracted core.
 
 .. include:: datasheet_modes.rst
 
@@ -129,6 +139,29 @@ core.
 
    Gain and phase at 5 GHz through a wake-up from power-down, against the
    run started active, at tt, slow_cold and fast_hot, extracted core.
+
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - rating
+     - value
+   * - VCC
+     - 2.625 V, rising in 2 us or more
+   * - input power at RFIN, active
+     - -18 dBm
+   * - input power at RFIN, power-down
+     - -16 dBm
+
+The input levels keep every HBT's VCE, RF swing included, at or under 1.5 V
+at 2.625 V. They come from a transient at slow_hot on the schematic with a
+5 GHz tone (design notes, section "Absolute maximum input power"), on the
+circuit before the last sizes of the power-down stage, and were not run at
+the other corners. A 0 dBm tone puts 1.93 V across Q1 in power-down and
+2.69 V across Q2 while active.
 
 Plots
 -----

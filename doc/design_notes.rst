@@ -1304,23 +1304,40 @@ The rhigh PCell draws b + 1 legs, each l long. ``signoff extract`` counts
      - LVS length (um)
      - model length (um)
    * - xrkeep
-     - 81
+     - 88
      - 1
-     - 40.035
-     - 81.25
-     - 80.75
+     - 43.535
+     - 88.25
+     - 87.75
    * - xrkeepb
      - 145.5
      - 3
      - 35.68
      - 146.26
      - 144.75
-   * - xrbleed
+   * - xrxt
      - 228
      - 5
      - 37.225
      - 229.25
      - 226.74
+   * - xrbleed
+     - 44
+     - 1
+     - 21.535
+     - 44.25
+     - 43.75
+   * - xrbleedb
+     - 184
+     - 4
+     - 36.055
+     - 185.0
+     - 183.0
+
+xrkeep was 81 um and xrbleed a single 228 um resistor until the power-down
+sequences were reworked (section "Power-down through every sequence"). xrxt
+took the former xrbleed's place and shape. xrbleedb's legs are 36.055 um, the
+nearest 5 nm step to 36.056 um.
 
 Figures on the extracted core
 .............................
@@ -1974,3 +1991,105 @@ the last two sizes changed. It is no bench and ran at that corner only.
 
 Held to 1.5 V at every instant, the input may reach about -16 dBm in
 power-down and -18 dBm active, and the datasheet gives those levels.
+
+Drawn switch, senses and clamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The new devices are drawn from the same PCells and lead style as the first
+enable stage. Places are in the layout script's own coordinates (core x =
+x + 214.2 um), as in the section "Drawn enable stage", whose table still
+gives the devices that did not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - placed at
+     - wiring
+   * - xmpref
+     - x -22.8 to -14.2, y 10 to 20, with its ntap at (-25.0, 14.5)
+     - REFPIN on a 4 um Metal4 column from the bottom edge (label at
+       (-19.5, 0.5)), then a Metal4 plate with 180 Via3 onto Metal3 and 55
+       Via2 to the ten drain fingers (24 Via1 each); the sources join a
+       Metal3 plate (66 Via2, 162 Via3) and a 7 um Metal4 column to the IREF
+       stack
+   * - xmnsense, xmnsenen
+     - (-9.0, 12.8) and (-3.5, 12.8)
+     - RUNB, EN and the IREF gate on Metal2 to Metal4
+   * - xmpsense, xmpsenen
+     - (-9.0, 16.0) and (-4.0, 16.0), one NWell with its ntap at (-1.2, 16.0)
+     - as above
+   * - xmpvb, xmnvb
+     - (-12.0, 4.6) and (10.5, 2.3), ntaps at (-14.6, 4.4) and (-1.45, 6.2)
+     - xmpvb's 20 um gate needs the second ntap for the kit's latch-up rule
+       LU.a
+   * - xqhca, xqhcb
+     - (16, 31) and (24, 31), right of Qh in its row
+     - QHC on Metal2 to Qh's lengthened collector band, QHM on Metal2 and
+       Metal1, xqhcb's emitter on a Metal2 to Metal5 stack onto VEE
+   * - xmnxt and xmnbleed
+     - (17.0, 134.0), where xmnbleed was
+     - one two-finger nMOS with strips XT, X and BLEED, X shared on the
+       crossing; LVS sees two 0.5/0.45 um devices
+   * - xrxt
+     - x -29 to 8.2, y 154 to 158, the former xrbleed's place
+     - its former VEE end now goes to VCC
+   * - xrbleedb, xrbleed
+     - x -29 to 8.6, y 167.8 to 171, and x -14.2 to 7.8, y 172.2 to 173.4
+     -
+   * - xmnwake
+     - (5.0, 165.0)
+     -
+   * - xmnrun, xmprun
+     - (30.0, 167.5) and (30.0, 171.0), ntap at (33.0, 171.5)
+     - beside xmncas, the only gate that RUN drives
+
+RUNB, EN and LOWB run on Metal4 at x 36.1 to 38.1, under the VCC rail,
+between the sense stages at the bottom and the switches at the top. ENB keeps
+its Metal3 route and now feeds only xmnref and xmpref. Nothing was added over
+the X buses or the RF block, and the core keeps its 252.6 by 180.4 um
+outline. The kit's DRC deck finds no violation, and LVS matches 76 devices
+and 13 ports.
+
+The current-density rows of the new shapes, at fast_hot (0.80 mA of
+reference current and under 0.1 mA in the clamp), against the limits of the
+section "Current density":
+
+.. list-table::
+   :header-rows: 1
+
+   * - shape
+     - current (mA)
+     - width or cuts
+     - limit (mA)
+     - use
+   * - REFPIN column and IREF column, Metal4
+     - 0.80
+     - 4 um and 7 um
+     - 8 and 14
+     - 10 % and 6 %
+   * - REFPIN plate to Metal3, Via3
+     - 0.80
+     - 180 cuts
+     - 72
+     - 1 %
+   * - Metal3 plates to the fingers, Via2
+     - 0.80
+     - 55 and 66 cuts
+     - 22 and 26
+     - 4 % and 3 %
+   * - one xmpref finger lead, Metal2
+     - 0.16
+     - 0.3 um
+     - 0.6
+     - 27 %
+   * - one xmpref finger lead, Via1
+     - 0.16
+     - 24 cuts
+     - 9.6
+     - 2 %
+   * - clamp leads, Metal1 and Metal2
+     - 0.1
+     - 0.5 um
+     - 0.5 and 1.0
+     - 20 % and 10 %

@@ -9,7 +9,9 @@ the drawn core, with runs on scratch copies of the cells, and added cases 15
 to 26. A fourth review read the drawn core of the first release (its script,
 GDS and extraction) and the plan for the power-down mode, the wider band and
 the ESD input, with short runs on copies of the cells, and added cases 27 to
-36.
+36. A fifth review ran the power-down sequences on the extracted core and
+added cases 37 to 42. The same round read the redrawn core's ground and wiring
+(its findings 29 to 31), which the next change takes up.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +295,59 @@ the ESD input, with short runs on copies of the cells, and added cases 27 to
      - An .ac of the ladder with Cc's far side open. Not built yet; it comes
        with the ESD pair.
      - row input_capacitance; pending with the ESD pair
+   * - 37
+     - EN low does not power the amplifier down while the chip's reference
+       is on. xmnref sinks only about 0.33 mA, so Q1 runs at 0.95 to 2.2 mA,
+       the supply draws 1.6 to 3.0 mA and S21 at 5 GHz is +5.7 to +10.3 dB.
+       A floating EN does the same.
+     - serious
+     - The reference's path opens in power-down (xmpref on a pin-side port
+       REFPIN), and the bench's reference is an HV pMOS mirror from VCC, so
+       its output device drops out and its current falls to leakage.
+     - powerdown's second case at every corner (row powerdown_reference_on);
+       fault reference_path
+   * - 38
+     - Every wake-up puts 2.63 V across Qh for 1.3 to 2.8 ns, because its
+       collector is fed before it conducts, and X floats up before Q1
+       conducts (Q1 at 1.57 to 1.62 V). A 1 us power-down takes Qh to 2.44 V.
+     - serious
+     - Qh's feed, its hold and the VCAS divider follow RUNB, a NAND of EN and
+       the reference actually flowing. X is held near VCC/2 until Q1
+       conducts (LOWB, an inverter on VBIAS), with 10 uA in the hold while EN
+       is high against the charge that Cmu couples into X.
+     - modes at every corner, 2.625 V (row mode_vce)
+   * - 39
+     - EN high with the reference absent leaves Qh at 2.625 V and Q1 at 1.51
+       to 1.75 V for as long as the reference stays away.
+     - serious
+     - As 38: without the reference RUNB stays high, so the divider, Qh's
+       feed and the X hold stay as in power-down.
+     - modes, whose sequence holds EN high with the reference absent for
+       20 us (row mode_vce)
+   * - 40
+     - A switch behind the core's IREF port cannot cut Qh off, because the
+       top level ties HB to the IREF pin. Slow_cold leaves 0.67 V for the
+       switch and the reference's output device.
+     - serious
+     - The switch sits ahead of the tie, on the new port REFPIN: 68 mV at
+       slow_cold, which leaves the output device 0.60 V. The loop and mirror
+       benches drive the new port.
+     - powerdown_reference_on; loop and mirror_ratio; fault reference_path
+   * - 41
+     - No fixed clamp on QHC meets both VCE rows at -40 C, and a reference
+       that stops while EN is high puts Qh at 1.73 to 1.89 V before any sense
+       can act.
+     - serious
+     - The states switch on RUNB, as 38. A 2 VBE clamp on QHC covers the
+       1 to 10 ns before RUNB acts, which needs no window between the rows:
+       VBIAS is then still one VBE under Qh's base, and once it has gone QHC
+       is held at VEE.
+     - modes, whose sequence also removes the reference while EN is high
+       and lowers EN and the reference together (row mode_vce); vce_min
+   * - 42
+     - The power-down fault is caught at one corner, by 1.56 uA, through a
+       side effect of the keep-alive.
+     - minor
+     - Kept, and a clearer slip planted beside it: the divider's upper switch
+       left out with CTOP on VCC.
+     - faults powerdown_switch and divider_top

@@ -6,11 +6,14 @@ npn13G2 cascode with inductive emitter degeneration. The input is a doubly
 terminated bandpass LC ladder whose last section is the degenerated transistor
 itself, so the real part of the base impedance, close to omegaT times Le,
 terminates the ladder near 50 ohm across the band. The output drives a mixer
-input (100 fF) with a 50 ohm port in parallel. EN switches the amplifier
-between active and a power-down mode of a few uA, from which it wakes to
-within 0.2 dB and 2 degrees of its gain in well under 100 ns. The enable stage
-is a circuit of the core that acts on bias nodes only, so the amplifier has
-no logic, and no logic bench, reset test or digital flow applies.
+input (100 fF) with a 50 ohm port in parallel. EN alone switches the
+amplifier between active and a power-down mode of a few uA, whether the
+chip's bias reference stays on or not, and it wakes to within 0.2 dB and
+2 degrees of its gain in well under 100 ns. Its states change in the order
+that the currents allow, so no HBT sees more than 1.5 V at any instant of any
+order of supply, EN and reference. The enable stage is a circuit of the core
+that acts on bias nodes only, so the amplifier has no logic, and no logic
+bench, reset test or digital flow applies.
 
 A Python model (lnamodel) gives S21, S11, S22, the noise figure and IIP3
 against frequency, with its parameters from block simulations at the same
@@ -24,21 +27,24 @@ doc/datasheet.rst.
  RFIN ──┬───||───┬──────────────────┬─────────── BASE ──┬── Q1 ─── Q2 (cascode, VCAS) ──┬── RFOUT
        ═╪═       L1 (shunt)                             Cex                              Lpk
                  │                                  EMIT                                 │
-               VRF ── Riso ── VBIAS ── bias mirror ── IREF   Le ── VEE          PEAK ── RL ── VCC
-                                          │ VEEREF (Kelvin) ── VEE at Le
- EN ── enable stage ── power-down switches: VCAS divider, Qh collector, IREF node; VCAS keep-alive, X bleed
+               VRF ── Riso ── VBIAS ── bias mirror ── IREF ── xmpref ── REFPIN ── IREF pin
+                                          │ VEEREF (Kelvin) ── VEE at Le     Le ── VEE   PEAK ── RL ── VCC
+ EN ──┬── ENB: reference switch xmpref, IREF hold
+      └── NAND with IREF ── RUNB: VCAS divider, Qh collector feed and hold (QHC clamped at 2 VBE)
+ VBIAS ── inverter ── LOWB: X held near VCC/2 until Q1 conducts; VCAS keep-alive always on
 ```
 
 | cell | file | contents |
 |---|---|---|
-| core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh) with its grounds on a Kelvin port VEEREF, Riso, RL, decoupling with its supply damping, and the enable stage with its switches, VCAS keep-alive and X bleed (HV MOS and rhigh); the drawn cell |
+| core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh) with its grounds on a Kelvin port VEEREF, Riso, RL, decoupling with its supply damping, and the enable stage: the reference switch on the pin-side port REFPIN, the reference and bias senses, the power-down switches, the VCAS keep-alive, the X hold and the QHC clamp (HV MOS, rhigh and two npn13G2 diodes); the drawn cell |
 | ladder | cells/ladder.sp | pad and wiring capacitance, Cc, L1, Lg |
 | inductor | cells/inductor.sp | lumped spiral, Q = 10 at 5 GHz, 5 fF/nH at each end |
-| lna | cells/lna.sp | top level (amplifier with HB tied to IREF, and EN); amplifier holds the ladder, the core, Le = 0.15 nH (0.02 nH of it the EMIT route inside the core) and Lpk = 2 nH, and ties the core's VEEREF to VEE at Le's ground end |
+| lna | cells/lna.sp | top level (amplifier with HB tied to the core's IREF node, and EN); amplifier holds the ladder, the core, Le = 0.15 nH (0.02 nH of it the EMIT route inside the core) and Lpk = 2 nH, ties the core's VEEREF to VEE at Le's ground end, and brings the pin IREF to the core's REFPIN |
 | model | lnamodel, benches/model.py | the amplifier as a nodal circuit, one function a block, with a Volterra IIP3; its two benches take the parameters from simulations of core and ladder at the corner |
 
 The core's port HB is the base of the helper transistor Qh. The top level ties
-it to IREF, and the loop bench opens the helper loop there.
+it to the core's IREF node, behind the reference switch, and the loop bench
+opens the helper loop there. The pin IREF enters the core at REFPIN.
 
 | port | function |
 |---|---|
@@ -46,7 +52,7 @@ it to IREF, and the loop bench opens the helper loop there.
 | RFOUT | RF output, DC coupled to the mixer |
 | VCC | 2.375 to 2.625 V |
 | VEE | ground (never named GND, because ngspice grounds every node called gnd) |
-| IREF | PTAT reference current, 670 uA at 27 C |
+| IREF | PTAT reference current, 670 uA at 27 C, from the chip's bias generator (an HV pMOS mirror on VCC); it may stay on in power-down |
 | EN | enable, CMOS levels of the VCC domain, high for active; low or floating powers the amplifier down (design notes, section "Power-down mode") |
 
 ## Results
@@ -149,8 +155,10 @@ make modes       # only the modes table and the wake-up plot of the datasheet
 ```
 
 The Python environment (.venv, with numpy, scipy, scikit-rf, matplotlib and
-pytest) is created on first use. `.ci/run` calls `make test` and prints
-signoff/pending. The GDS is built, never committed.
+pytest) is created on first use. `make` runs the benches in parallel and
+fails only where a bench prints no figure, because `signoff sim` also exits 1
+for rows that are unmet or pending. `.ci/run` calls `make`, then `make test`,
+and prints signoff/pending. The GDS is built, never committed.
 
 ## Layout of the repository
 
