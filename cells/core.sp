@@ -46,10 +46,11 @@ xccas1 VCAS VEE cap_cmim w=58u l=58u
 xccas2 VCAS VEE cap_cmim w=58u l=58u
 
 * KEEP-ALIVE
-* With xmncas off, xrkeep (240k) and xrkeepb (430k) run about 2.7 uA through
+* With xmncas off, xrkeep (260k) and xrkeepb (430k) run about 2.6 uA through
 * xrbot and xqcas. VCAS then follows VBE as the main divider does and sits
-* about 50 mV under its active value, which the divider makes up during the
-* dead time of a wake-up. The current is set by the 10 pF, which it charges
+* about 75 mV under its active value, which the divider makes up during the
+* dead time of a wake-up. 88 um rather than 81 um keeps X under 1.41 V in
+* power-down at fast_hot. The current is set by the 10 pF, which it charges
 * with a time constant under 3 us after a supply ramp.
 xrkeep VCC VCAS VEE rhigh w=0.5u l=88u
 xrkeepb CASE VEE VEE rhigh w=0.5u l=145.5u
@@ -127,8 +128,8 @@ xmpref REFPIN ENB IREF VCC sg13_hv_pmos w=100u l=0.45u ng=10
 * RUNB falls only while EN is high and the reference actually flows: IREF
 * sits under 0.5 V without it and at 1.44 to 1.71 V with it, and the NAND
 * trips at 1.13 to 1.27 V. Qh's collector feed, its hold and the VCAS
-* divider change on RUNB, so Qh is fed only once it conducts. EN low lifts RUNB at once, ahead of
-* IREF's fall.
+* divider change on RUNB, so Qh is fed only once it conducts. EN low lifts
+* RUNB at once, ahead of IREF's fall.
 xmnsense RUNB IREF SENSE VEE sg13_hv_nmos w=0.5u l=3u
 xmnsenen SENSE EN VEE VEE sg13_hv_nmos w=1u l=0.45u
 xmpsense RUNB IREF VCC VCC sg13_hv_pmos w=1u l=2u

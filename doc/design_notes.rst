@@ -945,7 +945,10 @@ from the schematic, simulated with ``signoff sim signoff/inirung.toml BENCH
 --corner CORNER --schematic --samples 0`` (``--samples 10`` for the mismatch
 samples) on the circuit of revision cddfe3e, unless a figure names the
 extracted core. The enable stage is drawn in the core since revision 1276d1c
-(see "Drawn enable stage" below).
+(see "Drawn enable stage" below). The section "Power-down through every sequence"
+further down reworks the switches' gates, the X bleed and Qh's collector, and
+the benches' reference, so the tables of this section describe the first
+power-down circuit.
 
 Circuit
 ~~~~~~~
@@ -2093,3 +2096,46 @@ section "Current density":
      - 0.5 um
      - 0.5 and 1.0
      - 20 % and 10 %
+
+Planted faults of the power-down stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each fault was applied to a copy of the tree with this section, its GDS
+rebuilt, and ``signoff sim signoff/inirung.toml powerdown --corner CORNER
+--samples 0`` run on the extracted core at every corner. The rows are 10 uA
+(powerdown_current and powerdown_reference_on) and 1.5 V at 2.625 V
+(powerdown_vce).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reference_path, current with the reference on (uA)
+     - divider_top, highest VCE at 2.625 V (V)
+     - powerdown_switch, current (uA)
+   * - tt
+     - 1953
+     - 1.984
+     - 7.77
+   * - slow_cold
+     - 870
+     - 1.890
+     - 4.84
+   * - slow_hot
+     - 4642
+     - 2.070
+     - 6.84
+   * - fast_hot
+     - 2998
+     - 2.063
+     - 12.84
+   * - fast_cold
+     - 527
+     - 1.885
+     - 9.18
+
+reference_path is caught at every corner by at least 517 uA, and divider_top
+by at least 0.385 V. powerdown_switch is still caught at fast_hot alone, by
+2.84 uA, through the side effect that the design review describes (the
+keep-alive's lower leg shorted). The reference_path patch joins REFPIN to
+IREF through a 20 ohm rppd strap, because LVS refuses two ports on one net.
