@@ -135,6 +135,29 @@ this part) on the extracted core.
 
 .. include:: datasheet_modes.rst
 
+At the crossings of the corner ranges, ``signoff sim crossings/inirung.toml
+wakeup --corner CORNER --samples 0`` on the extracted core, run by hand on
+the circuit of this datasheet's modes table, gives:
+
+.. list-table:: Wake-up at the crossings
+   :header-rows: 1
+
+   * - crossing
+     - from power-down (ns)
+     - EN 1 us before the reference (ns)
+     - after 1 us of power-down (ns)
+     - EN 200 ns into the supply ramp (ns)
+   * - ff, bcs, 2.375 V, 85 C (fast_hot_low)
+     - 36.3
+     - 36.4
+     - 34.5
+     - 50.6
+   * - ss, wcs, 2.625 V, -40 C (slow_cold_high)
+     - 63.7
+     - 63.9
+     - 57.5
+     - 72.3
+
 .. figure:: datasheet_wakeup.png
 
    Gain and phase at 5 GHz through a wake-up from power-down, against the
