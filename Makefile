@@ -75,9 +75,14 @@ build/crossings/%.log:
 
 # Core layout from the kit's PCells, and its picture for the notes
 .PHONY: gds layout-png
+# The kit's PCell library writes preprocessed copies of some of its modules
+# under fixed names in the temporary folder, so builds that run side by side
+# (the planted faults) each get a folder of their own.
 gds:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py
+	scratch=$$(mktemp -d) && status=0; \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$scratch $(PYTHON_EXE) layout/core.py || status=$$?; \
+	rm -rf $$scratch; exit $$status
 
 layout-png: gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core_png.py

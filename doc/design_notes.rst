@@ -2139,3 +2139,14 @@ by at least 0.385 V. powerdown_switch is still caught at fast_hot alone, by
 2.84 uA, through the side effect that the design review describes (the
 keep-alive's lower leg shorted). The reference_path patch joins REFPIN to
 IREF through a 20 ohm rppd strap, because LVS refuses two ports on one net.
+
+Planted-fault builds side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone run with five planted faults failed three of their
+builds with "module 'sg13g2_pycell_lib.ihp.via_stack_code' has no attribute
+'via_stack'". The kit's PCell library preprocesses some of its modules into
+files of fixed name in the temporary folder and removes them after loading,
+so builds that load it at the same moment read each other's half-written or
+removed copies. ``make gds`` now gives the layout script a temporary folder
+of its own. Five builds started together then all passed.
