@@ -2097,6 +2097,64 @@ section "Current density":
      - 0.5 and 1.0
      - 20 % and 10 %
 
+Figures on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of revision 17245d2 against that of revision d2b4d69,
+both ``signoff run signoff/inirung.toml`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, corner
+     - d2b4d69
+     - 17245d2
+   * - S21, lowest from 3.1 to 8 GHz, tt and slow_hot
+     - 13.62 and 12.62 dB
+     - 13.61 and 12.59 dB
+   * - S11, highest from 3.1 to 8 GHz, slow_hot
+     - -10.14 dB
+     - -10.07 dB
+   * - noise figure, highest, slow_hot
+     - 2.47 dB
+     - 2.48 dB
+   * - power gain at 5 GHz (tone), slow_hot
+     - 15.01 dB
+     - 14.97 dB
+   * - supply power, tt and ten mismatch samples
+     - 18.87 and 19.84 mW
+     - 18.93 and 20.25 mW
+   * - Q1 current, tt
+     - 6.71 mA
+     - 6.69 mA
+   * - helper loop phase margin, tt and fast_cold
+     - 67.7 and 66.4 deg
+     - 68.6 and 67.6 deg
+   * - VCE, highest at 2.625 V
+     - 1.42 V (Qh, fast_hot)
+     - 1.37 V (Q2, slow_cold)
+   * - two-tone IIP3, fast_cold
+     - -1.87 dBm
+     - -1.84 dBm
+   * - K with 50 pH of ground, fast_hot
+     - 1.07
+     - 1.07
+   * - power-down current, tt and fast_hot
+     - 4.11 and 6.91 uA
+     - 4.09 and 6.84 uA
+   * - VCE in power-down at 2.625 V, fast_hot
+     - 1.38 V
+     - 1.41 V
+   * - wake-up, tt and slow_cold
+     - 38.1 and 51.9 ns
+     - 47.3 and 62.1 ns
+
+The mismatch samples differ in draw as well as in circuit, because the
+extraction renumbers the devices. The mode sequences read 1.408, 1.452,
+1.476, 1.454 and 1.435 V at tt, slow_cold, slow_hot, fast_hot and fast_cold,
+within 2 mV of the schematic, and the power-down current with the reference
+on equals the one with it off within 1 nA.
+
 Planted faults of the power-down stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -63,72 +63,96 @@ ladder and the inductors as schematic. signoff labels the figures
 "schematic" because the ladder has no layout, and its notes name the ladder
 as the only block simulated from the schematic. Every figure below comes from
 the `signoff run signoff/inirung.toml` that `.ci/run` made through `make test`
-on a clean clone of revision d2b4d69, with HOME empty. The model figures come
+on a clean clone of revision 17245d2, with HOME empty. The model figures come
 from the `model` and `model_twotone` benches of the same run, on the extracted
 core. Its verdict is SIGNOFF OPEN: every row is met at every corner except
 the four rows of the band to 10.6 GHz, which have no bench yet and stand in
-signoff/pending with the ESD pair. `.ci/run` took 1084 s (18 minutes) on that
-clean clone, with nothing else running on the 8-core machine.
+signoff/pending with the ESD pair. `.ci/run` took 1459 s (24 minutes) on that
+clean clone, with nothing else running on the 8-core machine, `make` running
+beside `make test`.
 
 | figure | bench | extracted, tt | extracted, worst corner | limit |
 |---|---|---|---|---|
-| S21, lowest from 3.1 to 8 GHz | sparam | 13.62 dB | 12.62 dB (slow_hot) | at least 11 dB |
+| S21, lowest from 3.1 to 8 GHz | sparam | 13.61 dB | 12.59 dB (slow_hot) | at least 11 dB |
 | S21 at 5 GHz | sparam | 15.89 dB | | |
-| S11, highest from 3.1 to 8 GHz | sparam | -11.49 dB | -10.14 dB (slow_hot) | at most -8 dB |
+| S11, highest from 3.1 to 8 GHz | sparam | -11.47 dB | -10.07 dB (slow_hot) | at most -8 dB |
 | Rollett K, lowest from 0.1 to 30 GHz | sparam | 12.7 | 10.8 (slow_hot) | above 1 |
 | abs(Delta), highest from 0.1 to 30 GHz | sparam | 0.734 | 0.746 (fast_hot) | below 1 |
-| Rollett K, lowest from 0.1 to 100 GHz | sparam | 3.56 | 3.45 (slow_hot) | above 1 (stretch) |
+| Rollett K, lowest from 0.1 to 100 GHz | sparam | 3.56 | 3.45 (fast_hot) | above 1 (stretch) |
 | K with 50 pH of ground inductance | ground | 1.45 | 1.07 (fast_hot) | above 1 (project row) |
 | abs(Delta) with 50 pH of ground inductance | ground | 0.734 | 0.746 (fast_hot) | below 1 (project row) |
-| peak VCC impedance, 0.1 to 30 GHz | supply | 25.7 ohm | 26.5 ohm (fast_hot) | at most 30 ohm (project row) |
-| noise figure, highest from 3.1 to 8 GHz | noise | 1.68 dB | 2.47 dB (slow_hot) | at most 5 dB |
+| peak VCC impedance, 0.1 to 30 GHz | supply | 25.5 ohm | 26.3 ohm (fast_cold) | at most 30 ohm (project row) |
+| noise figure, highest from 3.1 to 8 GHz | noise | 1.68 dB | 2.48 dB (slow_hot) | at most 5 dB |
 | noise figure at 4 GHz | noise | 1.22 dB | 1.63 dB (slow_hot) | at most 3.5 dB (stretch) |
-| power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 15.88 dB | 15.01 dB (slow_hot) | at least 11 dB |
-| two-tone IIP3 at 3.4 GHz, transistors | twotone | 2.68 dBm | -1.87 dBm (fast_cold) | at least -10 dBm (project row) |
-| IIP3 at 3.4 GHz, model | model | 3.17 dBm | -1.67 dBm (fast_cold) | at least -10 dBm |
-| IIP3, model less transistor two-tone | model_twotone | 0.50 dB | 0.52 dB (slow_hot) | within 1.5 dB (project row) |
+| power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 15.88 dB | 14.97 dB (slow_hot) | at least 11 dB |
+| two-tone IIP3 at 3.4 GHz, transistors | twotone | 2.72 dBm | -1.84 dBm (fast_cold) | at least -10 dBm (project row) |
+| IIP3 at 3.4 GHz, model | model | 3.18 dBm | -1.66 dBm (fast_cold) | at least -10 dBm |
+| IIP3, model less transistor two-tone | model_twotone | 0.45 dB | 0.53 dB (slow_hot) | within 1.5 dB (project row) |
 | S21 at 5 GHz, model against transistors | model | 0.05 dB | 0.06 dB (slow_hot) | at most 1 dB |
-| supply power, active | bias | 18.87 mW | | at most 22 mW |
-| supply power, ten mismatch samples | bias | 19.84 mW | | at most 22 mW |
-| S21, ten mismatch samples | sparam | 13.26 dB | | at least 11 dB |
-| Q1 current | bias | 6.71 mA | | 6.5 to 7.5 mA (project row) |
+| supply power, active | bias | 18.93 mW | | at most 22 mW |
+| supply power, ten mismatch samples | bias | 20.25 mW | | at most 22 mW |
+| S21, ten mismatch samples | sparam | 13.42 dB | | at least 11 dB |
+| Q1 current | bias | 6.69 mA | | 6.5 to 7.5 mA (project row) |
 | VCAS | bias | 1.90 V | | |
-| VCE, highest at 2.625 V | bias | 1.31 V | 1.42 V (fast_hot) | at most 1.5 V |
-| VCE, lowest at 2.375 V and -40 C | bias | 0.79 V | 0.79 V (fast_hot) | at least 0.6 V |
-| helper loop phase margin | loop | 67.7 deg | 66.4 deg (fast_cold) | at least 45 deg |
+| VCE, highest at 2.625 V | bias | 1.31 V | 1.37 V (slow_cold) | at most 1.5 V |
+| VCE, lowest at 2.375 V and -40 C | bias | 0.79 V | 0.78 V (slow_cold) | at least 0.6 V |
+| helper loop phase margin | loop | 68.6 deg | 67.6 deg (fast_cold) | at least 45 deg |
 | input pin capacitance | pincap | 29 fF | 29 fF | at most 300 fF |
-| supply current in power-down | powerdown | 4.11 uA | 6.91 uA (fast_hot) | at most 10 uA |
-| VCE in power-down, highest at 2.625 V | powerdown | 1.32 V | 1.38 V (fast_hot) | at most 1.5 V |
-| wake-up to 0.2 dB and 2 deg at 5 GHz | wakeup | 38.1 ns | 51.9 ns (slow_cold) | at most 100 ns |
-| wake-up with EN 200 ns into the supply ramp | wakeup | 41.2 ns | 54.9 ns (slow_cold) | |
+| supply current in power-down, reference off | powerdown | 4.09 uA | 6.84 uA (fast_hot) | at most 10 uA |
+| supply current in power-down, reference on | powerdown | 4.09 uA | 6.84 uA (fast_hot) | at most 10 uA |
+| VCE in power-down, highest at 2.625 V | powerdown | 1.36 V | 1.41 V (fast_hot) | at most 1.5 V |
+| VCE at any instant of the mode sequences, 2.625 V | modes | 1.41 V | 1.48 V (slow_hot) | at most 1.5 V |
+| wake-up to 0.2 dB and 2 deg at 5 GHz | wakeup | 47.3 ns | 62.1 ns (slow_cold) | at most 100 ns |
+| wake-up with EN 1 us before the reference, from the reference | wakeup | 47.5 ns | 62.3 ns (slow_cold) | |
+| wake-up after 1 us of power-down | wakeup | 44.1 ns | 56.3 ns (slow_cold) | |
+| wake-up with EN 200 ns into the supply ramp | wakeup | 60.1 ns | 78.2 ns (slow_hot) | |
+| S21 in power-down, highest from 3.1 to 10.6 GHz | sparam | -45.9 dB | -45.0 dB (fast_hot) | |
 
-The first release's schematic
-figures and the input compression are in the datasheet, from revision
-246358f; the power-down figures on the schematic are in the design notes.
+The first release's schematic figures and the input compression are in the
+datasheet, from revision 246358f. The power-down figures on the schematic,
+the attempts that led to the present enable stage, and the figures that
+moved with it are in the design notes.
+
+The modes bench runs one transient at 2.625 V through a 2 us supply ramp
+with EN low, the reference coming and going in power-down, wake-ups with EN
+and the reference in either order or together, 1 us of power-down, 20 us of
+EN high without the reference, and the reference removed while EN is high.
+The highest VCE is Q2's (1.476 V at slow_hot, 35 ns after EN falls) or Q1's
+(1.454 V at fast_hot), and Qh stays under 0.89 V.
 
 The core and its power-down mode are signed off on their own in the same CI
 run (`signoff/core.toml`, SIGNOFF PASS): the kit's DRC finds no violation,
-LVS matches the HBTs, the HV MOS and the rhigh resistors, and the mirror
-ratio reads 10.04, 9.98 and 10.11 at tt, slow_cold and fast_hot with VEEREF
-tied ideally, and 10.33 to 10.38 through 1.5 ohm, the Kelvin line's estimate
-with margin. The core is 252.6 by 180.4 um.
+LVS matches the HBTs, the HV MOS and the rhigh resistors (76 devices and 13
+ports), and the mirror ratio reads 10.04, 9.98 and 10.11 at tt, slow_cold
+and fast_hot with VEEREF tied ideally, and 10.33 to 10.37 through 1.5 ohm,
+the Kelvin line's estimate with margin. The core is 252.6 by 180.4 um.
 
-Four planted faults are caught in that run:
+Six planted faults are caught in that run:
 
 - mirror_series, the Qref emitter strips joined in series (layout and
-  schematic), takes Q1 to 8.28 mA at tt (row q1_current).
+  schematic), takes Q1 to 8.26 mA at tt (row q1_current).
 - le_unit_slip, Le written as 0.13p instead of 0.13n, takes the model's IIP3
-  to -12.81 dBm at fast_cold (row iip3).
-- powerdown_switch, the VCAS divider's power-down switch left out with the
-  divider straight to VEE (layout and schematic), takes the power-down current
-  to 11.56 uA at fast_hot (row powerdown_current).
+  to -12.80 dBm at fast_cold (row iip3).
+- powerdown_switch, the VCAS divider's lower power-down switch left out with
+  the divider straight to VEE (layout and schematic), takes the power-down
+  current to 12.83 uA at fast_hot (row powerdown_current), the only corner
+  that catches it.
+- divider_top, the divider's upper switch left out with CTOP on VCC (layout
+  and schematic), puts 1.88 to 2.07 V across Q1 in power-down at every corner
+  (row powerdown_vce).
+- reference_path, the reference switch left out with REFPIN strapped to IREF
+  (layout and schematic), lets 0.53 to 4.6 mA flow in power-down with the
+  reference on, at every corner (row powerdown_reference_on).
 - layout_base_leaf, a Q1 base leaf cut from its tree, fails LVS of the core.
 
 The redrawn core puts the array at the core's right edge with a 38.4 um
 TopMetal2 EMIT exit (0.02 nH, carried in xstrap), returns the Qref grounds on
 the Kelvin port VEEREF, holds every current-carrying shape under the kit's
 current-density limit at fast_hot, and keeps chip fill off the active block
-with the kit's NoMetFiller marker (doc/design_notes.rst, "Drawn core").
+with the kit's NoMetFiller marker (doc/design_notes.rst, "Drawn core"). The
+reference switch, the senses and the clamp are drawn beside the reference
+block and the X crossing (doc/design_notes.rst, "Drawn switch, senses and
+clamp").
 
 ![core layout](doc/core_layout.png)
 
