@@ -46,6 +46,8 @@ save vcc rfout xdut.ibias xdut.xamplifier.vbias xdut.xamplifier.emit xdut.xampli
 tran 1n 105u 0 20n
 
 * EVERY HBT AT EVERY INSTANT
+* The QHC clamp diodes (collector on base) see one VBE each, and the array's
+* dummies are tied off, so neither is read.
 let vce_q1 = v(xdut.xamplifier.xcore.x) - v(xdut.xamplifier.emit)
 let vce_q2 = v(rfout) - v(xdut.xamplifier.xcore.x)
 let vce_qref = v(xdut.xamplifier.xcore.qc) - v(xdut.xamplifier.xcore.refe)

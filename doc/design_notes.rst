@@ -1879,7 +1879,9 @@ a breakpoint, where the step restarts small, and the truncation bound then
 keeps it short while any node moves. The largest step is 20 ns, which only
 the dwells reach. Runs with a 0.5 ns largest step read the same highest VCE
 within 0.1 mV, and every device's peak within 1 mV, at tt and at slow_hot
-(schematic, before the last two cases were added). The bench takes about
+(schematic, before the last two cases were added), and within 0.2 mV on the
+CI run's extracted slow_hot deck of revision 17245d2 (110 CPU-seconds against
+about 9). The bench takes about
 8 CPU-seconds a corner on the schematic.
 
 .. list-table::
@@ -2149,8 +2151,8 @@ both ``signoff run signoff/inirung.toml`` on the extracted core:
      - 38.1 and 51.9 ns
      - 47.3 and 62.1 ns
 
-The mismatch samples differ in draw as well as in circuit, because the
-extraction renumbers the devices. The mode sequences read 1.408, 1.452,
+The mismatch samples may differ in draw as well as in circuit, because the
+new devices renumber the extraction. The mode sequences read 1.408, 1.452,
 1.476, 1.454 and 1.435 V at tt, slow_cold, slow_hot, fast_hot and fast_cold,
 within 2 mV of the schematic, and the power-down current with the reference
 on equals the one with it off within 1 nA.
