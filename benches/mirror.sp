@@ -1,6 +1,6 @@
 inirung core mirror ratio from a supply ramp
 .include benches/fixture.sp
-xcore vcc 0 veeref iref iref vbias vrf base emit out peak en refpin core
+xcore vcc 0 veeref 0 iref iref vbias vrf base emit out peak en refpin core
 xenable en vcc 0 enable_driver
 
 * KELVIN RETURN

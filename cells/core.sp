@@ -1,4 +1,4 @@
-.subckt core VCC VEE VEEREF IREF HB VBIAS VRF BASE EMIT OUT PEAK EN REFPIN
+.subckt core VCC VEE VEEREF VEECAP IREF HB VBIAS VRF BASE EMIT OUT PEAK EN REFPIN
 
 * GAIN STAGE
 * Q1 is 50 emitter units in ten instances so that mismatch averages and Cmu
@@ -42,8 +42,8 @@ xrbot VCAS VD VEE rppd w=0.5u l=16.48u
 xqcas VD VD CASE VEE npn13G2 Nx=1
 xmncas CASE RUN VEE VEE sg13_hv_nmos w=10u l=0.45u
 * Two 5 pF cells
-xccas1 VCAS VEE cap_cmim w=58u l=58u
-xccas2 VCAS VEE cap_cmim w=58u l=58u
+xccas1 VCAS VEECAP cap_cmim w=58u l=58u
+xccas2 VCAS VEECAP cap_cmim w=58u l=58u
 
 * KEEP-ALIVE
 * With xmncas off, xrkeep (260k) and xrkeepb (430k) run about 2.6 uA through
@@ -108,7 +108,7 @@ xrpd VBIAS VEE VEE rppd w=0.5u l=40u
 xriso VBIAS VRF VEE rppd w=1u l=0.5u
 xrisok VBIAS REFB VEE rppd w=0.5u l=3.6u
 * 2 pF dominant pole of the helper loop
-xccomp IREF VEE cap_cmim w=36.5u l=36.5u
+xccomp IREF VEECAP cap_cmim w=36.5u l=36.5u
 
 * ENABLE
 * A floating EN reads low through xmpd, a 40 um long nMOS that sinks about
@@ -150,14 +150,20 @@ xmnqhc QHC RUNB VEE VEE sg13_hv_nmos w=0.5u l=0.45u
 xmnref IREF ENB VEE VEE sg13_hv_nmos w=1u l=0.45u
 
 * DECOUPLING
+* The cells in the columns left of the array return on their own VEECAP line,
+* 0.04 nH from Le's ground. Two 2 pF cells right of Q2 and the load sit on the
+* core's own VEE, a few pH from Le's ground, and hold the Q2 base and the load
+* supply above 20 GHz.
+xcvcas VCAS VEE cap_cmim w=44u l=30.5u
+xcvccn VCC VEE cap_cmim w=44u l=30.5u
 * Three 5 pF cells on VRF and on VCC
-xcrf1 VRF VEE cap_cmim w=58u l=58u
-xcrf2 VRF VEE cap_cmim w=58u l=58u
-xcrf3 VRF VEE cap_cmim w=58u l=58u
+xcrf1 VRF VEECAP cap_cmim w=58u l=58u
+xcrf2 VRF VEECAP cap_cmim w=58u l=58u
+xcrf3 VRF VEECAP cap_cmim w=58u l=58u
 * 25 ohm in series with one VCC cell damps the supply bond wire against the
 * 15 pF, which rang at 1.3 GHz with 60 ohm and a Q of 7
 xrvccd VCC VCCD VEE rppd w=8u l=0.5u
-xcvcc1 VCCD VEE cap_cmim w=58u l=58u
-xcvcc2 VCC VEE cap_cmim w=58u l=58u
-xcvcc3 VCC VEE cap_cmim w=58u l=58u
+xcvcc1 VCCD VEECAP cap_cmim w=58u l=58u
+xcvcc2 VCC VEECAP cap_cmim w=58u l=58u
+xcvcc3 VCC VEECAP cap_cmim w=58u l=58u
 .ends core

@@ -8,7 +8,14 @@ xamplifier RFIN RFOUT VCC VEE IREF IBIAS IBIAS EN amplifier
 .subckt amplifier RFIN RFOUT VCC VEE IREF IBIAS HB EN
 xladder RFIN VRF BASE VEE ladder cc=3p l1=2.6n lg=0.35n
 * VEEREF, the Kelvin return of the Qref grounds, meets VEE at Le's ground end
-xcore VCC VEE VEE IBIAS HB VBIAS VRF BASE EMIT RFOUT PEAK EN IREF core
+xcore VCC VEECORE VEE VEECAP IBIAS HB VBIAS VRF BASE EMIT RFOUT PEAK EN IREF core
+
+* CORE GROUND
+* The core's VEE, with the VCAS and VCC cells beside Q2, and the VEECAP line of
+* the capacitor columns reach Le's ground apart. Extraction sees neither
+* inductance, so both are carried here.
+xvee VEECORE VEE VEE inductor l=5p
+xveecap VEECAP VEE VEE inductor l=45p
 
 * INDUCTORS
 * Le sets the input real part with the 0.7 pF at the base. Of its 0.15 nH,

@@ -27,6 +27,7 @@ DEVICES = {
     "ccomp": ("cmim", {"w": "36.5u", "l": "36.5u"}),
     "cex": ("cmim", {"w": "17u", "l": "17u"}),
     "cdamp": ("cmim", {"w": "5.8u", "l": "5.8u"}),
+    "cnear": ("cmim", {"w": "44u", "l": "30.5u"}),  # xcvcas and xcvccn
     "tap": ("ptap1", {"w": "2u", "l": "2u"}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     "pd": ("nmosHV", {"w": "0.5u", "l": "40u"}),
@@ -56,13 +57,16 @@ DEVICES = {
 # FLOORPLAN
 PITCH = 6.95  # clears Act.b between rows and EXTB.c at the Qref strips
 YA = 62.85  # bottom dummy row
-X0 = 214.2  # EMIT spine
+# The columns stand 1.4 um further left than the VEE bus needs, so the VCC
+# column's plate, which is VEECAP, clears the VEE shapes at local x = -35
+X0 = 215.6  # EMIT spine
 # Keep Q2's pSD apart from the top dummies. Merged with one column's pSD, it
 # made the deck report nSDB.c on every npn13G2 of the other column.
 Y_Q2 = YA + 9 * PITCH + 7.5
 CAP_X = (0.6, 60.8, 121.0)  # VRF, VCAS and VCC columns, left of the array
 CAP_Y = (0.6, 61.2, 121.8)
 EDGE = 38.4  # right edge of the core, where Le lands
+NEAR_X = 41.0  # near decoupling, right of the edge above the VEEREF exit
 # Metal5 plate of the Qref grounds in each column, 2 um clear of the X bus,
 # whose capacitance lowers K with ground inductance
 KELVIN = (-18.0, -6.2)
@@ -224,8 +228,11 @@ for t, slots in COLUMNS:
     stack(BUS["BASE"][0], YA - 9.0, BUS["BASE"][1], q1[-1] - 1.03, "Metal3", "Metal4", t)
     rect("Metal3", BUS["QC"][0], TURN["QC"][0], BUS["QC"][1], qref[-1] + 1.8, t)
     rect("Metal3", BUS["REFB"][0], TURN["REFB"][0], BUS["REFB"][1], qref[-1] - 1.03, t)
-    stack(BUS["VEE"][0], 36.0, BUS["VEE"][1], slots[-1][1] + 1.9, "Metal1", "Metal5", t)
-    rect("Metal5", -35.0, 36.0, BUS["VEE"][1], slots[-1][1] + 1.9, t)
+    # The left bus leaves Metal5 to the VEECAP landing over the top rows
+    vee_top = slots[-1][1] + 1.9 if t is RIGHT else 106.0
+    stack(BUS["VEE"][0], 36.0, BUS["VEE"][1], slots[-1][1] + 1.9, "Metal1", "Metal4", t)
+    stack(BUS["VEE"][0], 36.0, BUS["VEE"][1], vee_top, "Metal4", "Metal5", t)
+    rect("Metal5", -35.0, 36.0, BUS["VEE"][1], vee_top, t)
     rect("Metal5", KELVIN[0], 59.7, KELVIN[1], qref[-1] + 3.2, t)
     stack(KELVIN[0] + 0.2, 59.7, KELVIN[1] - 0.2, 65.5, "Metal3", "Metal5", t)
 
@@ -393,12 +400,39 @@ stack(21.0, 1.02, 23.6, 8.98, "Metal1", "TopMetal1")
 rect("TopMetal1", 21.0, 1.02, 23.6, 16.5)
 rect("TopMetal1", 21.0, 12.0, EDGE, 16.5)
 
-# VEE LINK
-# TopMetal1 over the top rows joins the two VEE buses in under 0.1 ohm. Its
-# Metal5 pads reach in over the QC and REFB buses to hold enough TopVia1 cuts.
-rect("TopMetal1", -33.5, 108.0, 34.3, 128.5)
-stack(-33.5, 108.0, -27.0, YA + 9 * PITCH + 1.9, "Metal5", "TopMetal1")
-stack(27.0, 108.0, 34.3, YA + 8.5 * PITCH + 1.9, "Metal5", "TopMetal1")
+# VEECAP LINK
+# The capacitor columns return to the right edge on their own TopMetal2 band
+# over the top rows. The band is slotted over the X buses, where TopMetal1
+# used to add 4.7 fF to X.
+stack(-34.9, 108.0, -27.0, 128.3, "Metal5", "TopMetal2")
+rect("Metal5", -36.2, 108.0, -34.9, 128.3)
+link = (-34.9, -22.1, -19.6, 19.6, 22.1, EDGE - 2.0)
+for x1, x2 in zip(link[::2], link[1::2]):
+    rect("TopMetal2", x1, 108.0, x2, 128.3)
+for x1, x2 in zip(link[1::2], link[2::2]):
+    rect("TopMetal2", x1, 108.0, x2, 110.0)
+    rect("TopMetal2", x1, 126.3, x2, 128.3)
+rect("TopMetal2", 22.1, 108.0, NEAR_X + 9.0, 128.3)
+
+# VEE AT THE TOP LEFT
+# The damping cap, the EN pull-down and the bleed leg reach the left bus here
+rect("Metal4", -35.0, 120.0, BUS["VEE"][1], 132.5)
+cuts("Via4", -35.0, 130.5, -33.6, 132.5)
+rect("Metal5", -35.0, 130.5, -33.6, 171.2)
+
+# NEAR DECOUPLING
+# VCAS and VCC cells right of the edge, on a Metal5 plate that leaves as VEE
+# on the lower face of the extension, right of the VEECAP exit and under the
+# VCAS cell, over Le's ground
+place("cnear", NEAR_X, 114.0)
+place("cnear", NEAR_X, 146.3)
+rect("Metal5", 35.0, 106.6, NEAR_X + 44.6, 170.0)
+stack(NEAR_X + 11.5, 107.4, NEAR_X + 27.0, 112.0, "Metal5", "TopMetal2")
+rect("TopMetal1", EDGE - 1.4, 147.0, NEAR_X + 1.0, 176.0)
+rect("Metal2", 24.5, 130.4, 27.2, 133.9)
+stack(24.6, 130.4, 27.2, 133.9, "Metal2", "TopMetal2")
+rect("TopMetal2", 24.6, 130.4, NEAR_X + 9.0, 133.9)
+cuts("TopVia2", NEAR_X + 1.0, 130.4, NEAR_X + 9.0, 133.9)
 
 # VEE BELOW THE ARRAY
 stack(BUS["VEE"][0], 6.0, BUS["VEE"][1], 36.0, "Metal1", "Metal5")
@@ -741,7 +775,8 @@ rect("NoMetFiller", -35.0, 38.0, EDGE, 153.0)
 
 # LABELS
 for text, layer, x, y in (
-    ("VCC", "TopMetal1", EDGE - 1.2, 100.0), ("VEE", "Metal2", -32.5, 50.0),
+    ("VCC", "TopMetal1", EDGE - 1.2, 100.0), ("VEE", "TopMetal2", NEAR_X + 19.0, 109.7),
+    ("VEECAP", "TopMetal2", EDGE + 2.0, 108.5),
     ("IREF", "TopMetal1", -25.5, 31.0), ("HB", "Metal2", 1.0, 29.6),
     ("VBIAS", "Metal2", -8.0, 25.0), ("VRF", "TopMetal1", -20.0, 16.7),
     ("BASE", "TopMetal1", 0.0, 52.0), ("EMIT", "TopMetal2", EDGE - 1.0, y_emit),
