@@ -14,7 +14,7 @@ xcore VCC VEECORE VEE VEECAP IBIAS HB VBIAS VRF BASE EMIT RFOUT PEAK EN IREF cor
 * The core's VEE, with the VCAS and VCC cells beside Q2, and the VEECAP line of
 * the capacitor columns reach Le's ground apart. Extraction sees neither
 * inductance, so both are carried here.
-xvee VEECORE VEE VEE inductor l=5p
+xvee VEECORE VEE VEE inductor l=1.5p
 xveecap VEECAP VEE VEE inductor l=45p
 
 * INDUCTORS
