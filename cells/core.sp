@@ -151,9 +151,9 @@ xmnref IREF ENB VEE VEE sg13_hv_nmos w=1u l=0.45u
 
 * DECOUPLING
 * The cells in the columns left of the array return on their own VEECAP line,
-* 0.04 nH from Le's ground. Two 2 pF cells right of Q2 and the load sit on the
-* core's own VEE, a few pH from Le's ground, and hold the Q2 base and the load
-* supply above 20 GHz.
+* about 45 pH from Le's ground. Two 2 pF cells right of Q2 and the load sit on
+* the core's VEE, 3 pH (VCAS) and 16 pH (VCC) from its exit, and hold the Q2
+* base and the load supply above 20 GHz.
 xcvcas VCAS VEE cap_cmim w=44u l=30.5u
 xcvccn VCC VEE cap_cmim w=44u l=30.5u
 * Three 5 pF cells on VRF and on VCC

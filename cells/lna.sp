@@ -12,8 +12,12 @@ xcore VCC VEECORE VEE VEECAP IBIAS HB VBIAS VRF BASE EMIT RFOUT PEAK EN IREF cor
 
 * CORE GROUND
 * The core's VEE, with the VCAS and VCC cells beside Q2, and the VEECAP line of
-* the capacitor columns reach Le's ground apart. Extraction sees neither
-* inductance, so both are carried here.
+* the capacitor columns reach Le's ground apart, and extraction sees neither
+* inductance. xvee is the VEE exit stack that every VEE current shares. K with
+* ground inductance falls by about 0.045 for each further pH here, so Le's
+* ground end must land on that exit. xveecap is the TopMetal2 band over the
+* array and the column plates, 47 pH to the VCC column and 51 pH to the VCAS
+* column less the mutual of its own route.
 xvee VEECORE VEE VEE inductor l=1.5p
 xveecap VEECAP VEE VEE inductor l=45p
 
