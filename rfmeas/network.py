@@ -9,6 +9,7 @@ PORT_VECTORS = ("v(p1)", "v(p2)")
 
 BAND = (3.1e9, 8e9)
 STABILITY_BAND = (0.1e9, 30e9)
+EDGE_STABILITY_BAND = (0.1e9, 40e9)
 WIDE_STABILITY_BAND = (0.1e9, 100e9)
 
 

@@ -19,6 +19,7 @@ def sparam_figures(directory):
         "k_min": rfnet.k_min(network),
         "delta_max": rfnet.delta_max(network),
         "k_min_100g": rfnet.k_min(network, *rfnet.WIDE_STABILITY_BAND),
+        "k_min_40g": rfnet.k_min(network, *rfnet.EDGE_STABILITY_BAND),
         "s21_5g_db": rfnet.s21_db_at(network, 5e9),
         "s22_max_db": rfnet.s22_max_db(network),
     }

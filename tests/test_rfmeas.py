@@ -334,6 +334,18 @@ def test_wide_stability_sees_above_30_ghz():
         UNSTABLE_K, abs=1e-9)
 
 
+def test_edge_stability_band_ends_at_40_ghz():
+    # the pad at 35 GHz is seen from 40 GHz on, the unstable point at 60 GHz only to 100 GHz
+    network = two_port([0.1e9, 30e9, 35e9, 60e9, 100e9],
+                       [AMPLIFIER_MATRIX, AMPLIFIER_MATRIX, PAD_MATRIX, UNSTABLE_MATRIX,
+                        AMPLIFIER_MATRIX])
+    assert rfmeas.k_min(network) == pytest.approx(AMPLIFIER_K, abs=1e-9)
+    assert rfmeas.k_min(network, *rfmeas.network.EDGE_STABILITY_BAND) == pytest.approx(
+        PAD_K, abs=1e-9)
+    assert rfmeas.k_min(network, *rfmeas.network.WIDE_STABILITY_BAND) == pytest.approx(
+        UNSTABLE_K, abs=1e-9)
+
+
 def test_band_outside_grid_is_refused():
     network = two_port([1e9, 2e9], [PAD_MATRIX, AMPLIFIER_MATRIX])
     with pytest.raises(ValueError, match="does not cover"):
@@ -367,12 +379,13 @@ def test_shunt_resistor(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert list(figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max",
-                             "k_min_100g", "s21_5g_db", "s22_max_db"]
+                             "k_min_100g", "k_min_40g", "s21_5g_db", "s22_max_db"]
     half_db = 20 * math.log10(0.5)
     for name in ["s21_min_db", "s11_max_db", "s21_5g_db", "s22_max_db"]:
         assert figures[name] == pytest.approx(half_db, abs=1e-4)
     assert figures["k_min"] == pytest.approx(1.0, abs=1e-5)
     assert figures["k_min_100g"] == pytest.approx(1.0, abs=1e-5)
+    assert figures["k_min_40g"] == pytest.approx(1.0, abs=1e-5)
     assert figures["delta_max"] == pytest.approx(0.0, abs=1e-6)
 
     touchstone = skrf.Network(str(run / "sparam.s2p"))
