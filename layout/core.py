@@ -169,6 +169,9 @@ def q1_slot(y, t):
     # Past the third emitter the strip carries two fifths of the current, which
     # its own 0.44 um holds, and the band stops to keep capacitance off X
     rect("Metal1", BUS["X"][0], y + 1.02, Q1_X + 4.05, y + 2.2, t)
+    # The band covers the whole third contact. Ending in its middle, it left
+    # the strip 80 to 84 % of its limit.
+    rect("Metal1", Q1_X + 4.0, y + 1.02, Q1_X + 4.6, y + 2.2, t)
     stack(BUS["X"][0], y + 1.02, BUS["X"][1], y + 2.2, "Metal1", "Metal3", t)
 
 
@@ -256,17 +259,44 @@ stack(-4.0, y_emit - 4.0, 4.0, y_emit + 4.0, "Metal5", "TopMetal2")
 rect("TopMetal2", -4.0, y_emit - 5.0, EDGE, y_emit + 5.0)
 place("cex", -8.5, YA - 21.8)
 
+# BASE leaves the Cex top plate on TopMetal2, over the VCC rail, at the right edge
+rect("TopMetal2", 2.2, 42.5, EDGE, 46.5)
+cuts("TopVia2", 2.2, 42.5, 8.19, 46.5)
+
 # CASCODE AND OUTPUT
 place("q2", -8.325, Y_Q2)
-for metal in ("Metal3", "Metal4"):
-    rect(metal, BUS["X"][0], Y_Q2 - 0.785, -BUS["X"][0], Y_Q2 + 0.77)
-cuts("Via3", BUS["X"][1] + 0.1, Y_Q2 - 0.785, -BUS["X"][1] - 0.1, Y_Q2 + 0.77)
+# X crosses on Metal3, widened away from OUT as far as the middle emitters,
+# where Metal3 alone carries up to the whole column's current. Metal4 stays
+# under the widening and outside Q2. With Metal4 over the whole row, Metal3
+# took 94 % of its limit at the first Via2.
+CROSS_LOW = Y_Q2 + 0.77 - 3.3
+rect("Metal3", BUS["X"][0], Y_Q2 - 0.785, -BUS["X"][0], Y_Q2 + 0.77)
+rect("Metal3", BUS["X"][0], CROSS_LOW, -3.0, Y_Q2 + 0.77)
+rect("Metal3", 4.0, CROSS_LOW, -BUS["X"][0], Y_Q2 + 0.77)
+for side in (-1, 1):
+    rect("Metal4", -side * BUS["X"][0], CROSS_LOW, side * 15.0, CROSS_LOW + 1.555)
+    cuts("Via3", -side * (BUS["X"][1] + 0.1), CROSS_LOW, side * 15.0, CROSS_LOW + 1.555)
 cuts("Via2", -9.25, Y_Q2 - 0.785, 9.25, Y_Q2 + 0.77)
 cuts("Via1", -9.2, Y_Q2 + 1.165, 9.2, Y_Q2 + 1.46)
-rect("Metal2", -9.25, Y_Q2 + 1.21, 9.25, Y_Q2 + 3.5)
-stack(-9.25, Y_Q2 + 1.9, 9.25, Y_Q2 + 3.5, "Metal2", "Metal5")
-rect("TopMetal1", -9.25, Y_Q2 + 1.9, 9.25, Y_Q2 + 9.0)
-cuts("TopVia1", -9.25, Y_Q2 + 1.9, 9.25, Y_Q2 + 3.5)
+# OUT
+# The collector strip's Metal2 carries the current in from both ends to a
+# central stack 1.8 um clear of the crossing. Every fF of OUT to VEE or VCC
+# costs about 0.027 of K with 50 pH of ground at fast_hot, so the stack, its
+# TopMetal1 and the route to the top edge are held to the current they carry.
+OUT_STACK = (Y_Q2 + 2.6, Y_Q2 + 4.2)
+OUT_X = (0.5, 2.5)
+rect("Metal2", -9.25, Y_Q2 + 1.21, 9.25, OUT_STACK[1])
+stack(-4.0, OUT_STACK[0], 4.0, OUT_STACK[1], "Metal2", "Metal5")
+rect("TopMetal1", -4.0, OUT_STACK[0] - 0.42, 4.0, OUT_STACK[1] + 0.42)
+cuts("TopVia1", -4.0, OUT_STACK[0], 4.0, OUT_STACK[1])
+rect("TopMetal2", -3.5, OUT_STACK[1] - 1.78, OUT_X[1], OUT_STACK[1] + 0.42)
+cuts("TopVia2", -3.5, OUT_STACK[1] - 1.78, OUT_X[1], OUT_STACK[1] + 0.42)
+
+# Up over RL on TopMetal2 and under the VCC strap on TopMetal1
+rect("TopMetal2", OUT_X[0], OUT_STACK[1], OUT_X[1], 164.0)
+cuts("TopVia2", OUT_X[0], 160.1, OUT_X[1], 164.0)
+rect("TopMetal1", OUT_X[0], 160.1, OUT_X[1], 164.0)
+rect("TopMetal1", OUT_X[0] + 0.18, 160.1, OUT_X[1] - 0.18, 180.4)
 for side in (-1, 1):
     rect("Metal1", side * 9.2, Y_Q2 - 1.26, side * 15.0, Y_Q2 - 1.02)
     rect("Metal1", side * 13.0, Y_Q2 - 1.9, side * 15.0, Y_Q2 - 1.02)
@@ -300,7 +330,17 @@ rect("Metal5", -BUS["VEE"][1], 120.0, 35.0, 159.5)
 place("rl", -7.0, 146.0)
 stack(-6.98, 146.94, 6.98, 149.5, "Metal1", "TopMetal1")
 rect("TopMetal1", -6.98, 146.94, EDGE, 149.5)
-stack(-6.98, 143.8, 6.98, 145.87, "Metal1", "Metal2")
+stack(-6.98, 143.8, 6.98, 145.87, "Metal1", "Metal3")
+
+# PEAK climbs to TopMetal1 in the gap between OUT and the RL head, left of
+# OUT's crossing, and runs up beside the damping cap to the top edge. Under
+# the crossing the head stops at Metal3, which took OUT to PEAK from 0.81 to
+# 0.51 fF.
+PEAK_X = (-14.9, -12.0)
+stack(PEAK_X[0], 143.8, OUT_X[0] - 1.0, 145.87, "Metal3", "Metal5")
+rect("TopMetal1", PEAK_X[0], 143.58, OUT_X[0] - 1.0, 145.25)
+cuts("TopVia1", PEAK_X[0], 143.8, OUT_X[0] - 1.0, 145.25)
+rect("TopMetal1", PEAK_X[0], 143.58, PEAK_X[1], 180.4)
 
 # OUTPUT DAMPING
 place("rdamp", -20.0, 136.5)
@@ -744,9 +784,9 @@ for text, layer, x, y in (
     ("VCC", "TopMetal1", EDGE - 1.2, 100.0), ("VEE", "Metal2", -32.5, 50.0),
     ("IREF", "TopMetal1", -25.5, 31.0), ("HB", "Metal2", 1.0, 29.6),
     ("VBIAS", "Metal2", -8.0, 25.0), ("VRF", "TopMetal1", -20.0, 16.7),
-    ("BASE", "TopMetal1", 0.0, 52.0), ("EMIT", "TopMetal2", EDGE - 1.0, y_emit),
+    ("BASE", "TopMetal2", EDGE - 1.0, 44.5), ("EMIT", "TopMetal2", EDGE - 1.0, y_emit),
     ("VEEREF", "TopMetal2", EDGE - 1.0, y_emit + 9.35),
-    ("OUT", "TopMetal1", 0.0, Y_Q2 + 5.0), ("PEAK", "Metal1", 0.0, 144.5),
+    ("OUT", "TopMetal1", (OUT_X[0] + OUT_X[1]) / 2, 180.0), ("PEAK", "TopMetal1", -13.45, 180.0),
     ("X", "Metal3", 0.0, Y_Q2), ("VCAS", "Metal2", 22.0, Y_Q2 - 1.5),
     ("QC", "Metal3", 0.0, 39.7), ("REFE", "Metal2", -8.0, YA + 3 * PITCH),
     ("VD", "Metal2", 16.0, 155.0), ("QHC", "Metal2", 11.5, 20.0),
