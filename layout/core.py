@@ -338,6 +338,9 @@ stack(-6.98, 143.8, 6.98, 145.87, "Metal1", "Metal3")
 # 0.51 fF.
 PEAK_X = (-14.9, -12.0)
 stack(PEAK_X[0], 143.8, OUT_X[0] - 1.0, 145.87, "Metal3", "Metal5")
+# Metal2 beside the head keeps Metal3 under 70 % where the head ends
+rect("Metal2", PEAK_X[0], 143.8, -6.98, 145.87)
+cuts("Via2", PEAK_X[0], 143.8, -7.2, 145.87)
 rect("TopMetal1", PEAK_X[0], 143.58, OUT_X[0] - 1.0, 145.25)
 cuts("TopVia1", PEAK_X[0], 143.8, OUT_X[0] - 1.0, 145.25)
 rect("TopMetal1", PEAK_X[0], 143.58, PEAK_X[1], 180.4)
