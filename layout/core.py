@@ -259,9 +259,11 @@ stack(-4.0, y_emit - 4.0, 4.0, y_emit + 4.0, "Metal5", "TopMetal2")
 rect("TopMetal2", -4.0, y_emit - 5.0, EDGE, y_emit + 5.0)
 place("cex", -8.5, YA - 21.8)
 
-# BASE leaves the Cex top plate on TopMetal2, over the VCC rail, at the right edge
-rect("TopMetal2", 2.2, 42.5, EDGE, 46.5)
-cuts("TopVia2", 2.2, 42.5, 8.19, 46.5)
+# BASE leaves the right tree pad on TopMetal2, over the VCC rail, at the
+# right edge. Its 2.5 fF to VEE costs about 0.004 of K at fast_hot.
+rect("TopMetal2", 4.0, YA - 9.0, 12.4, YA - 5.11)
+cuts("TopVia2", 4.0, YA - 9.0, 12.4, YA - 5.11)
+rect("TopMetal2", 4.0, YA - 8.0, EDGE, YA - 6.0)
 
 # CASCODE AND OUTPUT
 place("q2", -8.325, Y_Q2)
@@ -328,8 +330,11 @@ rect("Metal5", -BUS["VEE"][1], 120.0, 35.0, 159.5)
 
 # LOAD
 place("rl", -7.0, 146.0)
-stack(-6.98, 146.94, 6.98, 149.5, "Metal1", "TopMetal1")
-rect("TopMetal1", -6.98, 146.94, EDGE, 149.5)
+# The VCC head reaches TopMetal1 right of OUT's crossing only, on a stack drawn
+# on past the resistor as far as the BLEED line
+stack(-6.98, 146.94, 9.4, 149.5, "Metal1", "Metal5")
+rect("TopMetal1", OUT_X[1] + 1.64, 146.94, EDGE, 149.5)
+cuts("TopVia1", OUT_X[1] + 1.64, 146.94, 9.4, 149.5)
 stack(-6.98, 143.8, 6.98, 145.87, "Metal1", "Metal3")
 
 # PEAK climbs to TopMetal1 in the gap between OUT and the RL head, left of
@@ -787,7 +792,7 @@ for text, layer, x, y in (
     ("VCC", "TopMetal1", EDGE - 1.2, 100.0), ("VEE", "Metal2", -32.5, 50.0),
     ("IREF", "TopMetal1", -25.5, 31.0), ("HB", "Metal2", 1.0, 29.6),
     ("VBIAS", "Metal2", -8.0, 25.0), ("VRF", "TopMetal1", -20.0, 16.7),
-    ("BASE", "TopMetal2", EDGE - 1.0, 44.5), ("EMIT", "TopMetal2", EDGE - 1.0, y_emit),
+    ("BASE", "TopMetal2", EDGE - 1.0, YA - 7.0), ("EMIT", "TopMetal2", EDGE - 1.0, y_emit),
     ("VEEREF", "TopMetal2", EDGE - 1.0, y_emit + 9.35),
     ("OUT", "TopMetal1", (OUT_X[0] + OUT_X[1]) / 2, 180.0), ("PEAK", "TopMetal1", -13.45, 180.0),
     ("X", "Metal3", 0.0, Y_Q2), ("VCAS", "Metal2", 22.0, Y_Q2 - 1.5),
