@@ -282,10 +282,10 @@ cuts("Via2", -9.25, Y_Q2 - 0.785, 9.25, Y_Q2 + 0.77)
 cuts("Via1", -9.2, Y_Q2 + 1.165, 9.2, Y_Q2 + 1.46)
 # OUT
 # The collector strip's Metal2 carries the current in from both ends to a
-# central stack 1.8 um clear of the crossing. Every fF of OUT to VEE or VCC
-# costs about 0.027 of K with 50 pH of ground at fast_hot, so the stack, its
-# TopMetal1 and the route to the top edge are held to the current they carry.
-OUT_STACK = (Y_Q2 + 2.6, Y_Q2 + 4.2)
+# central stack 8 um wide. Every fF from OUT to VEE or VCC costs about 0.027
+# of K with 50 pH of ground at fast_hot, so the stack, its TopMetal1 and the
+# route to the top edge are no larger than their current needs.
+OUT_STACK = (Y_Q2 + 1.9, Y_Q2 + 3.5)
 OUT_X = (0.5, 2.5)
 rect("Metal2", -9.25, Y_Q2 + 1.21, 9.25, OUT_STACK[1])
 stack(-4.0, OUT_STACK[0], 4.0, OUT_STACK[1], "Metal2", "Metal5")
