@@ -299,6 +299,8 @@ rect("TopMetal2", OUT_X[0], OUT_STACK[1], OUT_X[1], 164.0)
 cuts("TopVia2", OUT_X[0], 160.1, OUT_X[1], 164.0)
 rect("TopMetal1", OUT_X[0], 160.1, OUT_X[1], 164.0)
 rect("TopMetal1", OUT_X[0] + 0.18, 160.1, OUT_X[1] - 0.18, 180.4)
+
+# Q2 base to VCAS
 for side in (-1, 1):
     rect("Metal1", side * 9.2, Y_Q2 - 1.26, side * 15.0, Y_Q2 - 1.02)
     rect("Metal1", side * 13.0, Y_Q2 - 1.9, side * 15.0, Y_Q2 - 1.02)
