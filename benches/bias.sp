@@ -3,7 +3,9 @@ inirung bias from a supply ramp
 .include cells/lna.sp
 
 xsupply vcc iref 0 supply vdd={vdd} tramp=100n
-xdut rfin rfout vcc 0 iref en lna
+* wires = 2 takes the core's wiring at the kit's highest resistance
+.param wires = 1
+xdut rfin rfout vcc 0 iref en lna wires={wires}
 xenable en vcc 0 enable_driver
 rsource rfin 0 50
 xload rfout port 0 mixer_load

@@ -3,10 +3,16 @@ inirung core mirror ratio from a supply ramp
 xcore vcc 0 veeref iref iref vbias vrf base emit out peak en refpin core
 xenable en vcc 0 enable_driver
 
-* KELVIN RETURN
-* The Qref grounds meet the bench ground through rkelvin, the estimated
-* resistance of the Kelvin line, or through 1 uohm for an ideal tie
-rkelvin veeref 0 {rkelvin}
+* WIRING
+* The drawn Kelvin return and EMIT route as in cells/lna.sp: wires = 1 takes
+* the typical estimates, 2 the kit's highest metal and via resistance, and 0
+* ties VEEREF and EMIT ideally. The route's estimate less the 0.063 ohm that
+* Le's strap already carries, with the route's own temperature coefficient.
+.param wires = 1
+.param kelvin = {wires == 2 ? 1.68 : 0.89}
+.param route = {wires == 2 ? 0.269 : 0.171}
+rkelvin veeref 0 r={wires == 0 ? 1e-6 : kelvin} tc1=3.5e-3
+rroute emit le r={wires == 0 ? 1e-6 : route - 0.063} tc1={wires == 0 ? 0 : 3.6e-3*route/(route - 0.063)}
 
 * SUPPLY AND REFERENCE
 * A constant 670 uA with no PTAT slope into the pin-side port REFPIN, drawn
@@ -17,21 +23,22 @@ bref vcc isense i={670u*min(max(v(vcc)/1.5, 0), 1)}
 vsense isense refpin 0
 
 * OUTER INDUCTORS AT DC
-* 3.14159265e9 ohm per henry as in cells/inductor.sp: Le 0.15 nH, the ladder's
-* L1 and Lg 2.95 nH from VRF to BASE, Lpk 2 nH from OUT to PEAK
-rle emit 0 0.471
+* 3.14159265e9 ohm per henry as in cells/inductor.sp: Le 0.15 nH with its
+* strap, the ladder's L1 and Lg 2.95 nH from VRF to BASE, Lpk 2 nH from OUT
+* to PEAK
+rle le 0 0.471
 rladder vrf base 9.27
 rpeak out peak 6.28
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(emit) i(vsense) v(vcc)
+save v(le) i(vsense) v(vcc)
 tran 0.5n 400n 0 1n
 
-meas tran vemit avg v(emit) from=350n to=400n
+meas tran vle avg v(le) from=350n to=400n
 meas tran iref avg i(vsense) from=350n to=400n
-let icore_ma = vemit/0.471*1e3
+let icore_ma = vle/0.471*1e3
 let iref_ma = iref*1e3
 let ratio = icore_ma/iref_ma
 echo "icore_ma = $&icore_ma"

@@ -81,16 +81,16 @@ xqr2 QC REFB REFE2 VEE npn13G2 Nx=1
 xqr3 QC REFB REFE3 VEE npn13G2 Nx=1
 xqr4 QC REFB REFE4 VEE npn13G2 Nx=1
 xqr5 QC REFB REFE5 VEE npn13G2 Nx=1
-xre1a REFE VEEREF VEE rppd w=5.26u l=0.5u
-xre1b REFE VEEREF VEE rppd w=5.26u l=0.5u
-xre2a REFE2 VEEREF VEE rppd w=5.26u l=0.5u
-xre2b REFE2 VEEREF VEE rppd w=5.26u l=0.5u
-xre3a REFE3 VEEREF VEE rppd w=5.26u l=0.5u
-xre3b REFE3 VEEREF VEE rppd w=5.26u l=0.5u
-xre4a REFE4 VEEREF VEE rppd w=5.26u l=0.5u
-xre4b REFE4 VEEREF VEE rppd w=5.26u l=0.5u
-xre5a REFE5 VEEREF VEE rppd w=5.26u l=0.5u
-xre5b REFE5 VEEREF VEE rppd w=5.26u l=0.5u
+xre1a REFE VEEREF VEE rppd w=5.26u l=0.59u
+xre1b REFE VEEREF VEE rppd w=5.26u l=0.59u
+xre2a REFE2 VEEREF VEE rppd w=5.26u l=0.59u
+xre2b REFE2 VEEREF VEE rppd w=5.26u l=0.59u
+xre3a REFE3 VEEREF VEE rppd w=5.26u l=0.59u
+xre3b REFE3 VEEREF VEE rppd w=5.26u l=0.59u
+xre4a REFE4 VEEREF VEE rppd w=5.26u l=0.59u
+xre4b REFE4 VEEREF VEE rppd w=5.26u l=0.59u
+xre5a REFE5 VEEREF VEE rppd w=5.26u l=0.59u
+xre5b REFE5 VEEREF VEE rppd w=5.26u l=0.59u
 * Qh supplies the base currents. The 10k in its collector drops 0.4 to 0.8 V
 * to keep its VCE under 1.5 V, because VCAS cannot carry its current. xmpqh
 * opens it in power-down, and its 0.7k on at 50 uA takes 35 mV more off Qh.

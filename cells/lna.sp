@@ -1,20 +1,32 @@
-.subckt lna RFIN RFOUT VCC VEE IREF EN
-xamplifier RFIN RFOUT VCC VEE IREF IBIAS IBIAS EN amplifier
+.subckt lna RFIN RFOUT VCC VEE IREF EN wires=1
+xamplifier RFIN RFOUT VCC VEE IREF IBIAS IBIAS EN amplifier wires={wires}
 .ends lna
 
 * The top level with the core's IREF node (behind its reference switch) and
 * the Qh base brought out as IBIAS and HB, which lna ties together. The loop
-* bench opens the helper loop there.
-.subckt amplifier RFIN RFOUT VCC VEE IREF IBIAS HB EN
+* bench opens the helper loop there. wires = 1 takes the core's wiring
+* estimates at typical metal and via resistance, 2 at the kit's highest.
+.subckt amplifier RFIN RFOUT VCC VEE IREF IBIAS HB EN wires=1
 xladder RFIN VRF BASE VEE ladder cc=3p l1=2.6n lg=0.35n
-* VEEREF, the Kelvin return of the Qref grounds, meets VEE at Le's ground end
-xcore VCC VEE VEE IBIAS HB VBIAS VRF BASE EMIT RFOUT PEAK EN IREF core
+xcore VCC VEE VEEREF IBIAS HB VBIAS VRF BASE EMIT RFOUT PEAK EN IREF core
+
+* CORE WIRING
+* The extraction carries no resistance, so the two that set the mirror ratio
+* are the hand estimates from the drawing. VEEREF, the Kelvin return of the
+* Qref grounds, meets VEE at Le's ground end through the plates, the exit and
+* a fifth of each Qref's own wiring. The EMIT route (spine, via stack and
+* exit bar) is 0.171 ohm, or 0.269 ohm at the kit's highest, of which xstrap
+* already carries 0.063 ohm. Metal and vias take the metal's 3.5e-3 per K.
+.param kelvin = {wires == 2 ? 1.68 : 0.89}
+.param route = {wires == 2 ? 0.269 : 0.171}
+rkelvin VEEREF VEE r={kelvin} tc1=3.5e-3
+rroute EMIT STRAP r={route - 0.063} tc1={3.6e-3*route/(route - 0.063)}
 
 * INDUCTORS
 * Le sets the input real part with the 0.7 pF at the base. Of its 0.15 nH,
 * 0.02 nH is the EMIT route inside the drawn core (spine and TopMetal2 exit),
 * which extraction does not see, so it is carried here as its own part.
-xstrap EMIT LE VEE inductor l=0.02n
+xstrap STRAP LE VEE inductor l=0.02n
 xle LE VEE VEE inductor l=0.13n
 * Lpk peaks the load at the top of the band
 xlpk RFOUT PEAK VEE inductor l=2n

@@ -17,7 +17,7 @@ DEVICES = {
     "rdamp": ("rppd", {"w": "2u", "l": "0.5u"}),
     "rtop": ("rppd", {"w": "0.5u", "l": "7.72u"}),
     "rbot": ("rppd", {"w": "0.5u", "l": "16.48u"}),
-    "re": ("rppd", {"w": "5.26u", "l": "0.5u"}),  # xre1a-xre5b
+    "re": ("rppd", {"w": "5.26u", "l": "0.59u"}),  # xre1a-xre5b
     "rqh": ("rppd", {"w": "0.5u", "l": "19.2u"}),
     "rpd": ("rppd", {"w": "0.5u", "l": "40u"}),
     "riso": ("rppd", {"w": "1u", "l": "0.5u"}),
@@ -141,7 +141,7 @@ def label(text, layer, x, y, t=LEFT):
 # pitch higher with D R Q Q R Q Q R D, so both Qref sets centre on the EMIT exit.
 Q1_X = -13.75
 QR_X = -6.35
-STRIP_A, STRIP_B = -11.2, -13.5
+STRIP_A, STRIP_B = -11.2, -13.59
 BUS = {"X": (-21.6, -20.1), "BASE": (-26.1, -24.6),
        "QC": (-29.3, -28.7), "REFB": (-30.5, -29.9), "VEE": (-34.0, -31.0)}
 TURN = {"QC": (39.4, 40.0), "REFB": (38.2, 38.8)}
@@ -175,17 +175,18 @@ def q1_slot(y, t):
 def emitter_strips(y, t):
     """Two rppd strips beside a Qref, its emitter on their inner bars, VEE on the outer."""
     bars = {}
+    length = float(DEVICES["re"][1]["l"][:-1])
     for strip, x in (("a", STRIP_A), ("b", STRIP_B)):
         place("re", x, y - 2.43, 90, t)
         bars[strip + "_inner"] = (x + 0.13, x + 0.43)
-        bars[strip + "_outer"] = (x - 0.93, x - 0.63)
+        bars[strip + "_outer"] = (x - length - 0.43, x - length - 0.13)
     for bar in ("a_inner", "b_inner"):
         low, high = bars[bar]
         cuts("Via1", low - 0.05, y - 0.65, high + 0.05, y + 0.65, t)
     for bar in ("a_outer", "b_outer"):
         low, high = bars[bar]
-        for level in (y + 2.1, y - 2.55):
-            cuts("Via1", low - 0.05, level, high + 0.05, level + 0.5, t)
+        cuts("Via1", low - 0.05, y + 2.02, high + 0.05, y + 2.86, t)
+        cuts("Via1", low - 0.05, y - 2.55, high + 0.05, y - 2.05, t)
 
 
 def qref_slot(y, t):
@@ -199,7 +200,7 @@ def qref_slot(y, t):
     bus("QC", QR_X + 0.925, y + 1.02, y + 1.8, t)
     cuts("Via1", QR_X - 0.9, y - 1.285, QR_X + 0.9, y - 0.995, t)
     bus("REFB", QR_X + 0.975, y - 1.8, y - 1.03, t)
-    for low, high in ((y + 2.1, y + 3.0), (y - 2.95, y - 2.05)):
+    for low, high in ((y + 2.02, y + 3.0), (y - 2.95, y - 2.05)):
         rect("Metal2", KELVIN[0] + 0.2, low, -11.5, high, t)
         stack(KELVIN[0] + 0.2, low, -15.0, high, "Metal2", "Metal5", t)
 
@@ -240,8 +241,11 @@ for t, slots in COLUMNS:
 for metal in ("Metal3", "Metal4"):
     rect(metal, KELVIN[0] + 0.2, 59.7, -KELVIN[0] - 0.2, 65.5)
 y_emit = YA + 4.5 * PITCH
-stack(10.0, y_emit + 7.1, 16.0, y_emit + 11.6, "Metal5", "TopMetal2")
-rect("TopMetal2", 10.0, y_emit + 7.1, EDGE, y_emit + 11.6)
+# The exit's TopMetal1 stops short of the X bus, whose capacitance lowers K
+stack(-KELVIN[1], y_emit + 7.1, -KELVIN[0], y_emit + 11.6, "Metal5", "TopMetal1")
+rect("TopMetal1", -KELVIN[1], y_emit + 7.1, 18.6, y_emit + 11.6)
+cuts("TopVia2", -KELVIN[1], y_emit + 7.1, 18.6, y_emit + 11.6)
+rect("TopMetal2", -KELVIN[1], y_emit + 7.1, EDGE, y_emit + 11.6)
 
 # REFERENCE LINES UNDER CEX
 for name, (low, high) in TURN.items():
@@ -252,7 +256,10 @@ spine_low = YA + PITCH - 0.785
 spine_high = YA + 8 * PITCH + 0.77
 stack(-2.0, spine_low, 2.0, spine_high, "Metal3", "Metal5")
 rect("Metal5", -2.0, YA - 4.3, 2.0, spine_low)
-stack(-4.0, y_emit - 4.0, 4.0, y_emit + 4.0, "Metal5", "TopMetal2")
+# TopMetal1 under the exit bar as far as the X bus, with TopVia2 cuts along it
+stack(-4.0, y_emit - 4.0, 4.0, y_emit + 4.0, "Metal5", "TopMetal1")
+rect("TopMetal1", -4.0, y_emit - 5.0, 18.6, y_emit + 5.0)
+cuts("TopVia2", -4.0, y_emit - 5.0, 18.6, y_emit + 5.0)
 rect("TopMetal2", -4.0, y_emit - 5.0, EDGE, y_emit + 5.0)
 place("cex", -8.5, YA - 21.8)
 
