@@ -10,7 +10,7 @@ xenable en vcc 0 enable_driver
 * Le's strap already carries, with the route's own temperature coefficient.
 .param wires = 1
 .param kelvin = {wires == 2 ? 1.68 : 0.89}
-.param route = {wires == 2 ? 0.269 : 0.171}
+.param route = {wires == 2 ? 0.256 : 0.159}
 rkelvin veeref 0 r={wires == 0 ? 1e-6 : kelvin} tc1=3.5e-3
 rroute emit le r={wires == 0 ? 1e-6 : route - 0.063} tc1={wires == 0 ? 0 : 3.6e-3*route/(route - 0.063)}
 

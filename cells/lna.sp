@@ -15,10 +15,11 @@ xcore VCC VEE VEEREF IBIAS HB VBIAS VRF BASE EMIT RFOUT PEAK EN IREF core
 * are the hand estimates from the drawing. VEEREF, the Kelvin return of the
 * Qref grounds, meets VEE at Le's ground end through the plates, the exit and
 * a fifth of each Qref's own wiring. The EMIT route (spine, via stack and
-* exit bar) is 0.171 ohm, or 0.269 ohm at the kit's highest, of which xstrap
-* already carries 0.063 ohm. Metal and vias take the metal's 3.5e-3 per K.
+* exit bar) is 0.159 ohm, or 0.256 ohm at the kit's highest, of which xstrap
+* already carries 0.063 ohm. Both take their metals' temperature coefficient
+* for the vias too, 3.5e-3 per K on the Kelvin return and 3.6e-3 on the route.
 .param kelvin = {wires == 2 ? 1.68 : 0.89}
-.param route = {wires == 2 ? 0.269 : 0.171}
+.param route = {wires == 2 ? 0.256 : 0.159}
 rkelvin VEEREF VEE r={kelvin} tc1=3.5e-3
 rroute EMIT STRAP r={route - 0.063} tc1={3.6e-3*route/(route - 0.063)}
 

@@ -256,10 +256,15 @@ spine_low = YA + PITCH - 0.785
 spine_high = YA + 8 * PITCH + 0.77
 stack(-2.0, spine_low, 2.0, spine_high, "Metal3", "Metal5")
 rect("Metal5", -2.0, YA - 4.3, 2.0, spine_low)
-# TopMetal1 under the exit bar as far as the X bus, with TopVia2 cuts along it
+# The exit climbs along 20 um of the spine, and its TopMetal1 stays off the
+# Kelvin plates. Under the bar over a plate, it added 6.8 fF from EMIT to
+# VEEREF and took K with ground inductance down by 0.03.
 stack(-4.0, y_emit - 4.0, 4.0, y_emit + 4.0, "Metal5", "TopMetal1")
-rect("TopMetal1", -4.0, y_emit - 5.0, 18.6, y_emit + 5.0)
-cuts("TopVia2", -4.0, y_emit - 5.0, 18.6, y_emit + 5.0)
+cuts("TopVia1", -2.0, y_emit - 10.0, 2.0, y_emit - 4.42)
+cuts("TopVia1", -2.0, y_emit + 4.42, 2.0, y_emit + 10.0)
+for metal in ("TopMetal1", "TopMetal2"):
+    rect(metal, -4.0, y_emit - 10.0, 4.0, y_emit + 10.0)
+cuts("TopVia2", -4.0, y_emit - 10.0, 4.0, y_emit + 10.0)
 rect("TopMetal2", -4.0, y_emit - 5.0, EDGE, y_emit + 5.0)
 place("cex", -8.5, YA - 21.8)
 
