@@ -7,7 +7,7 @@ xenable en vcc 0 enable_driver
 * The drawn Kelvin return and EMIT route as in cells/lna.sp: wires = 1 takes
 * the typical estimates, 2 the kit's highest metal and via resistance, and 0
 * ties VEEREF and EMIT ideally. The route's estimate less the 0.063 ohm that
-* Le's strap already carries, with the route's own temperature coefficient.
+* Le's strap already carries goes in series with Le.
 .param wires = 1
 .param kelvin = {wires == 2 ? 1.68 : 0.89}
 .param route = {wires == 2 ? 0.256 : 0.159}

@@ -71,11 +71,13 @@ xrxt VCC XT VEE rhigh w=0.5u l=228u
 * BIAS MIRROR
 * Qref is five units against the 50 of Q1, K = 10
 xqd IREF IREF QC VEE npn13G2 Nx=1
-* Each Qref has its own emitter and its own 19 ohm, two 38 ohm strips in
-* parallel beside it, so no emitter wiring is shared and none enters the mirror
-* ratio. 3.8 ohm in all against the 4.7 ohm of K times the Le series
-* resistance keeps the ratio near 10. Separate emitters also keep the five
-* units apart in the extraction, so their mismatch averages.
+* Each Qref has its own emitter and its own 21 ohm, two 42.5 ohm strips in
+* parallel beside it, so no emitter wiring is shared. Their 4.25 ohm in all
+* and the Kelvin return's 0.9 ohm, against K times Le's series resistance and
+* the EMIT route (5.7 ohm), hold the ratio at 10.1 with every wiring estimate,
+* which keeps both the ratio row and the Q1 current row clear of their limits.
+* Separate emitters also keep the five units apart in the extraction, so their
+* mismatch averages.
 xqr1 QC REFB REFE VEE npn13G2 Nx=1
 xqr2 QC REFB REFE2 VEE npn13G2 Nx=1
 xqr3 QC REFB REFE3 VEE npn13G2 Nx=1
