@@ -71,26 +71,28 @@ xrxt VCC XT VEE rhigh w=0.5u l=228u
 * BIAS MIRROR
 * Qref is five units against the 50 of Q1, K = 10
 xqd IREF IREF QC VEE npn13G2 Nx=1
-* Each Qref has its own emitter and its own 19 ohm, two 38 ohm strips in
-* parallel beside it, so no emitter wiring is shared and none enters the mirror
-* ratio. 3.8 ohm in all against the 4.7 ohm of K times the Le series
-* resistance keeps the ratio near 10. Separate emitters also keep the five
-* units apart in the extraction, so their mismatch averages.
+* Each Qref has its own emitter and its own 21 ohm, two 42.5 ohm strips in
+* parallel beside it, so no emitter wiring is shared. Their 4.25 ohm in all
+* and the Kelvin return's 0.9 ohm, against K times Le's series resistance and
+* the EMIT route (5.7 ohm), hold the ratio at 10.1 with every wiring estimate,
+* which keeps both the ratio row and the Q1 current row clear of their limits.
+* Separate emitters also keep the five units apart in the extraction, so their
+* mismatch averages.
 xqr1 QC REFB REFE VEE npn13G2 Nx=1
 xqr2 QC REFB REFE2 VEE npn13G2 Nx=1
 xqr3 QC REFB REFE3 VEE npn13G2 Nx=1
 xqr4 QC REFB REFE4 VEE npn13G2 Nx=1
 xqr5 QC REFB REFE5 VEE npn13G2 Nx=1
-xre1a REFE VEEREF VEE rppd w=5.26u l=0.5u
-xre1b REFE VEEREF VEE rppd w=5.26u l=0.5u
-xre2a REFE2 VEEREF VEE rppd w=5.26u l=0.5u
-xre2b REFE2 VEEREF VEE rppd w=5.26u l=0.5u
-xre3a REFE3 VEEREF VEE rppd w=5.26u l=0.5u
-xre3b REFE3 VEEREF VEE rppd w=5.26u l=0.5u
-xre4a REFE4 VEEREF VEE rppd w=5.26u l=0.5u
-xre4b REFE4 VEEREF VEE rppd w=5.26u l=0.5u
-xre5a REFE5 VEEREF VEE rppd w=5.26u l=0.5u
-xre5b REFE5 VEEREF VEE rppd w=5.26u l=0.5u
+xre1a REFE VEEREF VEE rppd w=5.26u l=0.59u
+xre1b REFE VEEREF VEE rppd w=5.26u l=0.59u
+xre2a REFE2 VEEREF VEE rppd w=5.26u l=0.59u
+xre2b REFE2 VEEREF VEE rppd w=5.26u l=0.59u
+xre3a REFE3 VEEREF VEE rppd w=5.26u l=0.59u
+xre3b REFE3 VEEREF VEE rppd w=5.26u l=0.59u
+xre4a REFE4 VEEREF VEE rppd w=5.26u l=0.59u
+xre4b REFE4 VEEREF VEE rppd w=5.26u l=0.59u
+xre5a REFE5 VEEREF VEE rppd w=5.26u l=0.59u
+xre5b REFE5 VEEREF VEE rppd w=5.26u l=0.59u
 * Qh supplies the base currents. The 10k in its collector drops 0.4 to 0.8 V
 * to keep its VCE under 1.5 V, because VCAS cannot carry its current. xmpqh
 * opens it in power-down, and its 0.7k on at 50 uA takes 35 mV more off Qh.
