@@ -26,8 +26,10 @@ xrl PEAK VCC VEE rppd w=14u l=0.81u
 * OUTPUT DAMPING
 * Ground inductance moves the Q2 base with the load current, and Q2 turns that
 * into collector current through the X capacitance, a negative output
-* resistance above 20 GHz. 100 ohm in series with 50 fF damps it out of band.
-xrdamp OUT ODAMP VEE rppd w=2u l=0.5u
+* resistance above 20 GHz. 166 ohm in series with 50 fF damps it out of band.
+* With the drawn OUT route and the core's ground carried, 100 ohm left K with
+* 50 pH of ground at 0.98 at fast_hot. 166 ohm gives 1.27 for 0.09 dB of S21.
+xrdamp OUT ODAMP VEE rppd w=1.2u l=0.5u
 xcdamp ODAMP VEE cap_cmim w=5.8u l=5.8u
 
 * CASCODE BIAS
@@ -50,7 +52,7 @@ xccas2 VCAS VEECAP cap_cmim w=58u l=58u
 * xrbot and xqcas. VCAS then follows VBE as the main divider does and sits
 * about 75 mV under its active value, which the divider makes up during the
 * dead time of a wake-up. 88 um rather than 81 um keeps X under 1.41 V in
-* power-down at fast_hot. The current is set by the 10 pF, which it charges
+* power-down at fast_hot. The current is set by the 12 pF, which it charges
 * with a time constant under 3 us after a supply ramp.
 xrkeep VCC VCAS VEE rhigh w=0.5u l=88u
 xrkeepb CASE VEE VEE rhigh w=0.5u l=145.5u

@@ -14,7 +14,7 @@ DEVICES = {
     "q2": ("npn13G2", {"Nx": 10}),
     "unit": ("npn13G2", {"Nx": 1}),  # xqd, xqr1-5, xqh, xqhca, xqhcb, xqcas
     "rl": ("rppd", {"w": "14u", "l": "0.81u"}),
-    "rdamp": ("rppd", {"w": "2u", "l": "0.5u"}),
+    "rdamp": ("rppd", {"w": "1.2u", "l": "0.5u"}),
     "rtop": ("rppd", {"w": "0.5u", "l": "7.72u"}),
     "rbot": ("rppd", {"w": "0.5u", "l": "16.48u"}),
     "re": ("rppd", {"w": "5.26u", "l": "0.59u"}),  # xre1a-xre5b
@@ -375,7 +375,7 @@ rect("TopMetal1", PEAK_X[0], 143.58, PEAK_X[1], 180.4)
 place("rdamp", -20.0, 136.5)
 rect("Metal2", -20.0, Y_Q2 + 1.9, -9.25, Y_Q2 + 3.5)
 rect("Metal2", -20.0, Y_Q2 + 1.9, -18.0, 136.42)
-cuts("Via1", -19.98, 136.02, -18.02, 136.42)
+cuts("Via1", -19.98, 136.02, -18.82, 136.42)
 rect("Metal1", -19.98, 137.13, -18.02, 139.8)
 stack(-20.0, 137.8, -18.0, 139.8, "Metal1", "TopMetal1")
 rect("TopMetal1", -20.0, 137.8, -18.0, 142.0)
