@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,7 @@ BUDGET_HZ = (3.1e9, 5e9, 8e9)
 SWEEP_VOLTS = 0.02  # each side of the operating point, for the Taylor terms
 SWEEP_STEP = 0.001
 KELVIN = 273.15
+NOMINAL_KELVIN = 300.15  # the temperature at which the kit and ngspice give resistances
 # Mixer load and supply bond wire, as in the bench fixture
 MIXER_FARADS = 100e-15
 BLOCK_FARADS = 20e-12
@@ -361,6 +363,14 @@ def read_inductor(devices, instance):
         raise BenchError(f"inductor {instance} lacks {error}") from error
 
 
+def read_route(devices, kelvin):
+    """The EMIT route's resistance beyond xstrap's own, at the corner's temperature."""
+    route = [device for device in devices if device.name.split(".", 1)[1] == "xa.rroute"]
+    if len(route) != 1:
+        raise BenchError("the amplifier has no rroute")
+    return route[0].value * (1 + route[0].tc1 * (kelvin - NOMINAL_KELVIN))
+
+
 CORE_NODES = {"xa.base": "base", "xa.emit": "emit", "xa.xcore.x": "x", "rfout": "out",
               "xa.peak": "peak", "xa.xcore.odamp": "odamp", "xa.vrf": "vrf", "xa.vbias": "vbias",
               "vcc": "vcc", "xa.xcore.vccd": "vccd", "xa.xcore.vcas": "vcas"}
@@ -409,9 +419,11 @@ def build_amplifier(op, units, models, rppd, terms, q1_shape, devices, kelvin):
     supply = Supply(c_vcc=caps.pop(("0", "vcc"), 0.0), r_damp=resistor("vcc", "vccd"),
                     c_damp=caps.pop(("0", "vccd"), 0.0), l_bond=BOND_HENRIES, r_bond=BOND_OHMS)
     c_ex = caps.pop(("base", "emit"), 0.0)
+    strap = read_inductor(devices, "xstrap")
+    strap = replace(strap, r=strap.r + read_route(devices, kelvin))
     return Amplifier(ladder=read_ladder(devices), bias=bias, supply=supply,
                      c_vcas=caps.pop(("0", "vcas"), 0.0), q1=q1, q2=q2,
-                     strap=read_inductor(devices, "xstrap"), le=read_inductor(devices, "xle"),
+                     strap=strap, le=read_inductor(devices, "xle"),
                      load=load, c_ex=c_ex, caps=[(a, b, value) for (a, b), value in caps.items()],
                      kelvin=kelvin)
 

@@ -25,6 +25,7 @@ class Device:
     kind: str
     nodes: tuple  # every positional field for kinds other than R, L and C
     value: float | None = None  # ohm, henry or farad
+    tc1: float = 0.0  # first-order temperature coefficient of a resistor, per K
 
 
 def number(text):
@@ -82,7 +83,7 @@ def passive(card, models):
         value *= multiplier * number(named.get("scale", "1"))
     else:
         value /= multiplier
-    return Device(name, kind, tuple(positional[1:3]), value)
+    return Device(name, kind, tuple(positional[1:3]), value, number(named.get("tc1", "0")))
 
 
 def read_listing(text):
