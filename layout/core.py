@@ -383,8 +383,9 @@ place("cdamp", -22.0, 141.0)
 rect("Metal5", -35.0, 142.0, -22.0, 146.0)
 
 # VCC
-# The rail runs outside the VEE bus so that the VEE link can land on it. The
-# VCC cells sit left of the array and take VCC over the top on TopMetal2.
+# The rail runs outside the right VEE bus, at the edge. The VCC column takes
+# VCC over the top on TopMetal2, and the near VCC cell joins the rail on
+# TopMetal1.
 rect("TopMetal1", EDGE - 2.4, 12.0, EDGE, 176.0)
 stack(EDGE - 2.4, 166.0, EDGE, 176.0, "TopMetal1", "TopMetal2")
 rect("TopMetal2", CAP_X[2] + 10.0 - X0, 166.0, EDGE, 176.0)
@@ -831,9 +832,12 @@ lift(nvb[1], "Metal2", "Metal5")
 rect("Metal5", nvb[1][0] - 0.25, nvb[1][1] - 0.25, nvb[1][0] + 0.25, 9.7)
 
 # FILL EXCLUSION
-# Chip fill is kept off the array, Cex, Q2, the load and the EMIT exit, where
-# it would add capacitance that the extraction of the core does not see.
+# Chip fill is kept off the array, Cex, Q2, the load, the exits and the OUT
+# and PEAK routes, where it would add capacitance that the extraction of the
+# core does not see. OUT's capacitance costs K with ground inductance most.
 rect("NoMetFiller", -35.0, 38.0, EDGE, 153.0)
+rect("NoMetFiller", -20.0, 153.0, 12.0, 180.4)
+rect("NoMetFiller", EDGE, 106.5, NEAR_X + 44.6, 114.0)
 
 # LABELS
 for text, layer, x, y in (
