@@ -68,10 +68,17 @@ Operating conditions
    * - ground
      - one VEE for the core, the ladder and Le; up to 50 pH between VEE and
        the board ground keeps K above 1 (project row ground_k)
+   * - ground of the core
+     - the core's three ground exits (VEE, the Kelvin return VEEREF and the
+       capacitor columns' VEECAP) meet Le's ground end at the core's right
+       edge, beside the EMIT exit, with Le's ground landing on the VEE exit
+       itself. The benches carry 1.5 pH in the VEE exit and 45 pH in the
+       VEECAP line. Each pH more between the VEE exit and Le's ground takes
+       about 0.045 off K with 50 pH at fast_hot.
    * - supply decoupling
-     - 15 pF on chip, 5 pF of it behind 25 ohm, which keeps the VCC node
-       under 30 ohm from 0.1 to 30 GHz with the bond wire (project row
-       supply_impedance)
+     - 17 pF on chip, 2 pF of it beside the load and 5 pF behind 25 ohm,
+       which keeps the VCC node under 30 ohm from 0.1 to 30 GHz with the
+       bond wire (project row supply_impedance)
 
 EN is to be driven rail to rail by a CMOS gate on VCC. The input switches
 between about 1.0 and 1.2 V (the modes table below gives it at each corner),
@@ -205,7 +212,7 @@ Plots
 
 .. figure:: core_layout.png
 
-   The drawn core, 252.6 by 180.4 um.
+   The drawn core, 301.2 by 180.4 um.
 
 Using the model
 ---------------
@@ -220,4 +227,8 @@ of the extracted transistors at 5 GHz and within 0.1 dB from 1 to 12 GHz at
 every corner, and its IIP3 lies 0.03 to 0.53 dB above the transistor
 two-tone. Its noise figure reads 0.03 to 0.24 dB under .noise from 3.1 to
 8 GHz. The noise of the bias mirror, of the VCAS divider and of the substrate
-resistance is not in the model.
+resistance is not in the model. The model carries the EMIT route's resistance
+at the corner's temperature, but not the core's ground split (the VEECAP
+line's 45 pH and the VEE exit's 1.5 pH), which the transistor benches carry,
+so its S21 at 5 GHz lies 0.15 to 0.18 dB under the extracted transistors at
+tt and slow_hot (model bench at revision 502a57e).

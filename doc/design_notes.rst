@@ -343,17 +343,26 @@ The ports are, in order:
    * - VCC
      - TopMetal1 rail on the right edge, with a TopMetal2 strap over the top to the VCC cells
    * - VEE
-     - Metal1 to Metal5 buses beside each column, the MIM bottom plates and a TopMetal1 link over the array
+     - Metal1 to Metal5 buses beside each column and the Metal5 plate of the VCAS and VCC cells beside Q2, leaving through a 32.5 um stack on the lower face of the extension right of the edge
    * - VEEREF
      - TopMetal2 at the right edge, 2.1 um above the EMIT exit
+   * - VEECAP
+     - the bottom plates of the capacitor columns, over the array on a slotted TopMetal2 band to the lower face of the extension, beside the corner where Le lands
    * - IREF, HB, VBIAS, VRF
      - the reference block at the bottom, IREF and VRF on TopMetal2 over the VCC cells
    * - BASE
-     - Cex top plate on TopMetal1
+     - Cex top plate on TopMetal1, and TopMetal2 from the right BASE tree pad to the right edge
    * - EMIT
      - TopMetal2, 10 um wide, from the spine's centre to the right edge
-   * - OUT, PEAK
-     - TopMetal1 over Q2, and the lower head of RL
+   * - OUT
+     - an 8 um stack over Q2's middle emitters, then TopMetal2 over RL and TopMetal1 under the VCC strap to the top edge
+   * - PEAK
+     - the lower head of RL, climbing to TopMetal1 left of OUT and running to the top edge
+
+This table gives the ports as drawn now. The paragraphs of this section
+describe the first drawing of the array (252.6 by 180.4 um); the
+extension to the right for the decoupling beside Q2 made the cell 301.2 by
+180.4 um (see "Core ground and wiring carried").
 
 The emitter stack runs on Metal3 to Metal5 and climbs at the spine's centre
 to a TopMetal2 bar that reaches the right edge, where Le lands. The Q1 bases
@@ -368,6 +377,12 @@ line's estimated resistance.
 
 Hand estimates
 ~~~~~~~~~~~~~~
+
+The estimates of this section are those of the first drawing of the array.
+The present ones, of the Kelvin return and the EMIT route with their
+temperature coefficient and the kit's highest resistance, and of the ground
+split, are in "Core ground and wiring carried", and the top level carries
+them.
 
 Extraction is capacitance only, so the wire resistances and the EMIT route's
 inductance were estimated from the drawn shapes and the kit's typical sheet
@@ -441,7 +456,7 @@ at 27 C, times 1.19 at 85 C), 0.16 mA a Qref. The base currents are below
      - 1.18 um
      - 1.18
      - 68 %
-   * - Q1 collector strip of the PCell past the third emitter, Metal1
+   * - Q1 collector strip of the PCell past the band, which covers the third contact, Metal1
      - 0.32
      - 0.44 um
      - 0.44
@@ -453,24 +468,34 @@ at 27 C, times 1.19 at 85 C), 0.16 mA a Qref. The base currents are below
      - 22 %
    * - X bus of the left column, Metal3 and Metal4
      - 4.84
-     - 1.5 um each
-     - 6.0
-     - 81 %
-   * - X crossing to Q2, Metal3 and Metal4
+     - 1.65 um each
+     - 6.6
+     - 73 %
+   * - X crossing, Metal3 beside Q2's outer emitters, peak
      - 4.84
-     - 1.555 um each
-     - 6.22
+     - 3.3 um
+     - 6.6
+     - 73 %
+   * - X crossing, Metal3 over the middle emitters, peak
+     - 1.60
+     - 1.555 um
+     - 3.11
+     - 51 %
+   * - X crossing, Metal4 at the bus, outside Q2 only, peak
+     - 2.42
+     - 1.555 um
+     - 3.11
      - 78 %
-   * - X crossing, Via3
-     - 8.06
-     - 249 cuts
-     - 99.6
-     - 8 %
-   * - X onto the Q2 emitter, Via2
-     - 8.06
+   * - X crossing, Via3, peak a cut
+     - 0.093
+     - 60 cuts
+     - 0.4 a cut
+     - 23 %
+   * - X onto the Q2 emitter, Via2, peak a cut
+     - 0.108
      - 114 cuts
-     - 45.6
-     - 18 %
+     - 0.4 a cut
+     - 27 %
    * - Q1 emitter strip and stub, Metal2
      - 0.81
      - 1.555 um
@@ -487,15 +512,15 @@ at 27 C, times 1.19 at 85 C), 0.16 mA a Qref. The base currents are below
      - 24
      - 20 %
    * - EMIT exit, TopVia1
-     - 8.06
-     - 81 cuts
-     - 113
-     - 7 %
+     - 8.09
+     - 129 cuts
+     - 181
+     - 4 %
    * - EMIT exit, TopVia2
-     - 8.06
-     - 16 cuts
-     - 160
-     - 5 %
+     - 8.09
+     - 40 cuts
+     - 400
+     - 2 %
    * - EMIT route, TopMetal2
      - 8.06
      - 10 um
@@ -511,21 +536,31 @@ at 27 C, times 1.19 at 85 C), 0.16 mA a Qref. The base currents are below
      - 45 cuts
      - 18
      - 45 %
-   * - OUT, Via2 (Via3 and Via4 alike)
-     - 8.06
-     - 114 cuts
-     - 45.6
-     - 18 %
-   * - OUT, TopVia1
-     - 8.06
-     - 21 cuts
-     - 29.4
-     - 27 %
-   * - OUT, TopMetal1
-     - 8.06
-     - 18.5 um
-     - 277
-     - 3 %
+   * - OUT collector Metal2 into the stack, peak at 8.8 mA
+     - 2.56
+     - 2.29 um
+     - 4.58
+     - 56 %
+   * - OUT stack, Via2 (Via3 and Via4 alike), peak a cut at 8.8 mA
+     - 0.183
+     - 51 cuts
+     - 0.4 a cut
+     - 46 %
+   * - OUT stack, TopVia1, even split at 8.8 mA
+     - 0.98 a cut
+     - 9 cuts
+     - 1.4 a cut
+     - 70 %
+   * - OUT, TopVia2 at the climb and the drop, at 8.8 mA
+     - 4.40 a cut
+     - 3 and 2 cuts
+     - 10 a cut
+     - 44 %
+   * - OUT route, TopMetal2 and TopMetal1, at 8.8 mA
+     - 8.8
+     - 2 um and 1.64 um
+     - 32 and 24.6
+     - 28 % and 36 %
    * - RL heads, contact bar
      - 8.06
      - 13.86 um, about 40 contacts
@@ -536,21 +571,36 @@ at 27 C, times 1.19 at 85 C), 0.16 mA a Qref. The base currents are below
      - 14 um
      - 16.8
      - 48 %
-   * - RL upper head to VCC, Via1 and TopVia1
-     - 8.06
-     - 145 and 32 cuts
-     - 58 and 44.8
-     - 14 % and 18 %
+   * - RL upper head to VCC, TopVia1, at 8.8 mA
+     - 0.88 a cut
+     - 10 cuts
+     - 1.4 a cut
+     - 63 %
    * - PEAK, RL lower head, Via1
      - 8.06
      - 116 cuts
      - 46.4
      - 17 %
-   * - PEAK, Metal2
-     - 8.06
-     - 13.96 um
-     - 27.9
-     - 29 %
+   * - PEAK, RL lower head and its extension, Metal2 and Metal3, peak at 8.8 mA
+     - 2.61 and 2.74
+     - 2.07 um
+     - 4.14
+     - 63 % and 66 %
+   * - PEAK, Via1 to Via4, peak a cut at 8.8 mA
+     - 0.112
+     - 116, 180, 124, 124 cuts
+     - 0.4 a cut
+     - 28 %
+   * - PEAK, TopVia1, at 8.8 mA
+     - 0.58 a cut
+     - 16 cuts
+     - 1.4 a cut
+     - 41 %
+   * - PEAK route, TopMetal1 strip and column, at 8.8 mA
+     - 8.8
+     - 1.67 um and 2.9 um
+     - 25 and 43.5
+     - 35 % and 20 %
    * - VCC rail, TopMetal1
      - 8.3
      - 2.4 um
@@ -573,9 +623,9 @@ at 27 C, times 1.19 at 85 C), 0.16 mA a Qref. The base currents are below
      - 67 %
    * - Qref strip outer bar, Via1
      - 0.08
-     - 2 cuts
-     - 0.8
-     - 10 %
+     - 3 cuts
+     - 1.2
+     - 7 %
    * - Qref Kelvin pad, Via2 to Via4
      - 0.16
      - 14 cuts a level
@@ -588,9 +638,9 @@ at 27 C, times 1.19 at 85 C), 0.16 mA a Qref. The base currents are below
      - 3 %
    * - VEEREF exit, TopVia1 and TopVia2
      - 0.80
-     - 24 and 6 cuts
-     - 33.6 and 60
-     - 2 %
+     - 52 and 12 cuts
+     - 72.8 and 120
+     - 1 %
 
 The enable stage adds the rows below. xmptop and xmncas carry the VCAS
 divider's current, about 120 uA at tt, taken here as 0.16 mA. The other
@@ -631,11 +681,20 @@ uA.
      - 0.5 and 0.4
      - 32 % and 40 %
 
-The Q1 collector band stops past the third emitter, because the strip beyond
-it carries two fifths of the device current, which its own 0.44 um holds, and
-the band over the rest of the device would only add capacitance on X. The RL
-contact bar's 66 % is before the resistor's own heating. Every shape is under
-its limit at fast_hot.
+The Q1 collector band stops past the third collector contact, because the
+strip beyond it carries two fifths of the device current, which its own
+0.44 um holds, and the band over the rest of the device would only add
+capacitance on X. The band first ended in the middle of that contact, which
+left 0.37 mA (84 %) in the strip. The RL contact bar's 66 % is before the
+resistor's own heating.
+
+Rows marked "peak" give the highest current along the shape, from a
+resistive ladder of the drawn layers and cuts at 88 mohm/sq and 9 ohm a cut,
+and not an even split. An even split had put the X crossing at 78 % where
+its Metal3 peaked at 94 % under Q2's first Via2. The ladders and the rows of
+the routes drawn later are in "Core ground and wiring carried". OUT and PEAK
+are held to 8.8 mA, above Q2's collector current at fast_hot. Every shape is
+under 80 % of its limit at fast_hot.
 
 Mirror ratio with the Kelvin return
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2210,3 +2269,1246 @@ files of fixed name in the temporary folder and removes them after loading,
 so builds that load it at the same moment read each other's half-written or
 removed copies. ``make gds`` now gives the layout script a temporary folder
 of its own. Five builds started together then all passed.
+
+Core ground and wiring carried
+------------------------------
+
+The capacitance-only extraction sees each net as one node with no
+resistance or inductance. A layout review of the redrawn core found three
+things that it therefore missed: the decoupling cells' ground 30 to 40 pH
+from Le's ground, a mirror that reads about 9.8 with its Kelvin return and
+EMIT route, and 13.5 fF more on X. We now carry the ground split and both
+wire resistances in the top level, recentre the mirror, trim X, draw the
+port routes to the core's edge and retune the output damping. The sections
+below give each part with its estimates and attempts, the figures of the
+merged core, and what is left.
+
+The parts were drawn apart on the same base (revision f3de1e2) and merged.
+Each part's figures come from its own branch, as named. The figures of the
+merged core are in "Merged core" below.
+
+Ground of the decoupling cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VRF, VCAS and VCC cells and Ccomp stand in three columns left of the
+array, and before this change their Metal5 bottom plates reached Le's ground
+only through the left VEE bus, a TopMetal1 link over the top rows and the
+right VEE bus. The capacitance-only extraction saw one VEE node, so no bench
+saw the 30 to 40 pH of that path. We now give the columns their own net and
+port, ``VEECAP``, with its own drawn route to the right edge, and we put a
+2 pF VCAS cell and a 2 pF VCC cell beside Q2 and the load on the core's VEE.
+Both inductances are estimated from the drawn shapes and carried in
+``amplifier`` (cells/lna.sp), as xstrap is for the EMIT route.
+
+Layout
+^^^^^^
+
+- The columns stand 1.4 um further left than before (X0 = 215.6), so the VCC
+  column's plate clears the VEE shapes that end at local x = -35 by 1 um.
+- The left VEE bus keeps Metal1 to Metal4 over its whole height, and Metal5
+  only up to y = 106. Above that, Metal5 belongs to the VEECAP landing
+  (x -36.2 to -27, y 108 to 128.3), which climbs to TopMetal2 with TopVia1
+  and TopVia2 cuts.
+- VEECAP crosses the array on a 20.3 um TopMetal2 band (y 108 to 128.3) in
+  place of the former TopMetal1 VEE link. The band is slotted over both X
+  buses (x 19.6 to 22.1 either side of the spine), where only 2 um bridges at
+  its two edges remain. It crosses the VCC rail and leaves on the lower face
+  of the extension at x 38.4 to 50, right beside the corner where Le lands.
+- The core is extended right of x = 38.4 above y = 106.5, to x = 85.6. The
+  VCAS cell (44 by 30.5 um, y 114 to 144.5) and the VCC cell (same size,
+  y 146.3 to 176.8) sit on a Metal5 plate (x 35 to 85.6, y 106.6 to 170)
+  that joins the right VEE bus along x = 35. The plate leaves as VEE through
+  a Metal5 to TopMetal2 stack 32.5 um wide on the lower face (x 52.5 to 85),
+  directly under the VCAS cell. The EMIT and VEEREF exits still end at
+  x = 38.4.
+- The VCC cell's top plate joins the VCC rail on TopMetal1. VCAS reaches its
+  cell on TopMetal2 from a Metal2 to TopMetal2 stack right of the divider
+  (x 24.6 to 27.2), which keeps 3 um from the right X bus.
+- The EN pull-down, the bleed leg and Cdamp used to reach VEE through the VCC
+  column's plate. A Metal5 strap (x -35 to -33.6, y 130.5 to 171.2) now joins
+  them to the left bus through Metal4.
+- The left and right VEE buses stay joined on Metal5 under the array
+  (y 9.6 to 11.6).
+
+The core's bounding box grows from 252.6 by 180.4 um to 301.2 by 180.4 um
+(54336 um2).
+
+Two choices reach furthest. The array moves against the columns through X0
+alone, because every route to the columns is written from X0 and the column
+positions, so no other shape changes. Both exits leave through the lower
+face of the extension rather than the edge at x = 38.4, which belongs to the
+EMIT and VEEREF exits. VEECAP takes the corner because its band arrives from
+the left, and VEE leaves under the VCAS cell, whose return matters most.
+
+With the TopMetal1 link gone, the left VEE bus joins the right one only
+through the Metal5 under the array (y 9.6 to 11.6, about 3 ohm) and through
+the substrate. It carries only the microamps of the EN pull-down and the
+bleed leg, and Cdamp's current at RF. Extraction sees none of that path.
+With the Q1 and Q2 substrates alone behind 5 pH, K rose (table below), so we
+expect no loss from it.
+
+X lost 3.3 fF to the grounds (35.96 fF to VEE before, 30.99 fF to VEE and
+1.64 fF to VEECAP after) and gained 0.16 fF to VCAS. The 1.64 fF to VEECAP is
+what the slotted band still couples.
+
+Inductance estimates
+^^^^^^^^^^^^^^^^^^^^
+
+We use the partial self inductance of a bar,
+L = 0.2 l (ln(2l/(w+t)) + 0.5 + 0.22 (w+t)/l) nH with l in mm, as for the
+EMIT route, and the mutual inductance of two parallel filaments of length l
+at distance d, M = 0.2 l (ln(l/d + sqrt(1 + l²/d²)) - sqrt(1 + d²/l²) + d/l)
+nH. Plates are treated as bars of an effective width where the current
+spreads from a narrower landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Shape
+     - pH
+   * - VEECAP band, landing centre to exit centre
+     - TopMetal2, 75 um by 20.3 um, 3 um thick
+     - 36.5
+   * - VEECAP turn down to the lower face
+     - TopMetal2, 10 um by 12 um
+     - 2.2
+   * - VEECAP landing stack
+     - Metal5 to TopMetal2
+     - 1.0
+   * - VCC column plate, edge to centre
+     - Metal5, 30 um, 40 um effective width
+     - 7.1
+   * - VCC column centre to VCAS column centre
+     - Metal5, 90 um, 60 um effective width
+     - 31.3
+   * - Mutual, VCAS TopMetal2 route over that plate path
+     - 79 um at 16 um, antiparallel
+     - -23.4
+   * - Mutual, VCAS Metal2 under the band
+     - 27 um at 15 um, antiparallel
+     - -4.1
+   * - VCAS near cell, centre to the VEE exit
+     - Metal5, 19 um by 44 um (6.3 pH at 14 um)
+     - 3.3
+   * - VCC near cell, centre to the VEE exit
+     - Metal5, 52 um by 44 um
+     - 16.0
+   * - VEE exit stack, shared by every VEE current
+     - Metal5 to TopMetal2, 8 um rise, 32.5 um wide
+     - 1.1
+
+This gives 47 pH from Le's ground to the VCC column and 51 pH to the VCAS
+column with the mutual of the VCAS route taken off (78 pH without it). The
+VRF column lies further out, but its own route (TopMetal1 and TopMetal2 at
+y 15 to 18.5) runs far from the band, so we take no mutual for it.
+
+The amplifier carries two elements:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Between
+     - Value
+     - Reason
+   * - xvee
+     - the core's VEE port and the amplifier's VEE
+     - 1.5 pH
+     - the VEE exit stack, rounded up
+   * - xveecap
+     - VEECAP and the amplifier's VEE
+     - 45 pH
+     - the band and the column plates, between the VCC and VCAS columns
+
+The element in series with the core's VEE puts every VEE current behind it:
+the near cells, the substrate of Q1 and Q2, Cdamp and the parasitic
+capacitance to VEE. Only the exit stack is shared by all of them, so xvee
+carries that alone. The near cells' own plate paths (3 pH and 16 pH) are not
+carried. We checked that choice with an edited netlist (below).
+
+Results
+^^^^^^^
+
+Every figure below comes from ``signoff sim signoff/inirung.toml BENCH
+--corner CORNER --samples 0 -j 1`` on the extracted core (the ladder from
+its schematic), revision f4bd33c, unless the row names the base revision
+f3de1e2 built and run the same way. K to 40 GHz is read from the
+sparam.s2p that the post writes in the run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - f4bd33c
+     - f3de1e2
+   * - ground k_min, 0.1 to 30 GHz
+     - fast_hot
+     - 1.026 (30.0 GHz)
+     - 1.072
+   * - ground K lowest, 0.1 to 40 GHz
+     - fast_hot
+     - 1.026 (30.0 GHz)
+     - 1.072 (30.1 GHz)
+   * - ground delta_max
+     - fast_hot
+     - 0.746
+     - 0.746
+   * - ground k_min_100g
+     - fast_hot
+     - 1.001 (100 GHz)
+     - 1.001
+   * - ground k_min, and K lowest to 40 GHz
+     - tt
+     - 1.401, 1.401
+     - 1.455, 1.455
+   * - ground delta_max, k_min_100g
+     - tt
+     - 0.734, 1.001
+     - 0.734, 1.000
+   * - ground k_min, and K lowest to 40 GHz
+     - slow_cold
+     - 1.780, 1.780
+     - 1.841, 1.841
+   * - ground delta_max, k_min_100g
+     - slow_cold
+     - 0.722, 1.000
+     - 0.722, 1.000
+   * - sparam s21_min_db, s11_max_db
+     - tt
+     - 13.709, -11.853
+     - 13.614, -11.470
+   * - sparam k_min_100g (ideal ground)
+     - tt
+     - 3.216
+     - 3.559
+   * - sparam s21_min_db, s11_max_db
+     - slow_hot
+     - 12.654, -10.346
+     - 12.585, -10.072
+   * - sparam k_min_100g (ideal ground)
+     - slow_hot
+     - 3.421
+     - 3.459
+   * - sparam off_s21_max_db, 3.1 to 10.6 GHz
+     - tt
+     - -34.8
+     - -45.9
+   * - supply zvcc_peak_ohm
+     - tt
+     - 25.07
+     - 25.50
+   * - bias icore_ma
+     - tt
+     - 6.690
+     - 6.691
+   * - modes mode_vce (vdd = 2.625 V)
+     - slow_hot
+     - 1.4705 V (Q2)
+     - 1.476 V
+   * - modes mode_vce (vdd = 2.625 V)
+     - fast_hot
+     - 1.4576 V (Q1)
+     - 1.454 V
+   * - wakeup time_ns
+     - slow_cold
+     - 62.5 ns
+     - 62.1 ns
+   * - noise nf_max_db
+     - slow_hot
+     - 2.474
+     - 2.478
+   * - model s21_error_db
+     - tt
+     - 0.181
+     - 0.047
+   * - mirror ratio, rkelvin 1e-6 and 1.5 ohm
+     - tt, slow_cold, fast_hot
+     - 10.04, 10.33; 9.98, 10.32; 10.11, 10.37
+     -
+
+``signoff run signoff/core.toml`` passes (DRC clean, LVS match, the
+mirror_ratio row and the LVS fault) on f4bd33c.
+
+K with 50 pH of ground falls from 1.072 to 1.026 at fast_hot. The aim of
+1.2 is not reached by the ground alone. The merged core reaches it with the
+output damping retuned (see "Output damping retuned"). Its minimum
+stays at 30 GHz and does not fall further up to 40 GHz, so the
+anti-resonance between the near and far cells does not show in K. The
+k_min_100g of the ground bench sits at its 100 GHz end at every corner,
+where both gains vanish, as on the base revision.
+
+The 11 dB loss of power-down isolation is the VEECAP inductance shared by
+the VRF cells and the VCC cells: 45 pH is 2.8 ohm at 10 GHz, common to the
+input's decoupled VRF node and to the supply of the load. It was present in
+the former layout as well and is only now seen. The same sharing lifts
+s21_5g_db by 0.27 dB at tt. The isolation has no row.
+
+The model bench takes every core net other than its named nodes as AC
+ground, VEECAP among them, and carries neither xvee nor xveecap, so its
+error at 5 GHz grows from 0.047 to 0.181 dB (limit 1 dB). We left the split
+out of the model, whose ladder is written as one ABCD chain with VRF's
+decoupling to ground, and record it among the model's limits.
+
+Sensitivity
+^^^^^^^^^^^
+
+We ran the ground bench at fast_hot in scratch copies of the working tree
+with changed elements, and with an edited copy of the extracted core that
+moves chosen devices' VEE terminals to nodes of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - K lowest, 0.1 to 30 GHz
+   * - xvee 1.5 pH, xveecap 45 pH (carried)
+     - 1.026
+   * - xvee 1.5 pH, xveecap 78 pH (no mutual)
+     - 1.029
+   * - xvee 3 pH, xveecap 45 pH
+     - 0.962
+   * - xvee 5 pH, xveecap 45 pH (first exit, 15.5 um wide)
+     - 0.888
+   * - xvee 5 pH, xveecap 30 pH (first exit)
+     - 0.885
+   * - xvee 5 pH, xveecap 1 pH (no split)
+     - 1.041
+   * - xvee 0.5 pH, xveecap 45 pH
+     - 1.073
+   * - near cells alone behind 5 pH, rest of VEE ideal
+     - 1.089
+   * - Q1 and Q2 substrates alone behind 5 pH
+     - 1.098
+   * - Cdamp and the Rdamp body alone behind 5 pH
+     - 1.112
+   * - all parasitic capacitance to VEE alone behind 5 pH
+     - 1.074
+   * - all of VEE but the near cells behind 5 pH
+     - 1.045
+   * - all of VEE but the parasitic capacitance behind 5 pH
+     - 0.977
+   * - exit 1.5 pH shared, VCAS cell 4 pH and VCC cell 4 pH on their own
+     - 1.023
+   * - exit 1.5 pH shared, VCAS cell 4 pH and VCC cell 16 pH on their own
+     - 1.036
+
+The far inductance hardly matters once the near cells are in place: 30, 45
+and 78 pH give the same K. What matters is the inductance that the whole
+core's VEE shares between itself and Le's ground. No single group causes the
+loss, only their sum behind one common inductance, and each pH there costs
+about 0.045 of K at fast_hot. The top level must therefore land Le's ground
+end on the VEE exit itself. The two-level cases, which give each near cell
+its own plate path and share only the exit, land within 0.01 of the carried
+model.
+
+Failures met
+^^^^^^^^^^^^
+
+- First DRC: TM1.b between the VEECAP landing and the VCC column's top
+  plate. The 58 um cmim's TopMetal1 reaches 0.02 um from the MIM edge, not
+  0.32 um as for smaller cells. The landing now starts at x = -34.9.
+- First DRC: TM2.b between the band and the VCAS TopMetal2 routes. TopMetal2
+  spacing is 2.0 um, not 1.64 um as for TopMetal1. The band now ends at
+  y = 128.3 and the new VCAS route starts at y = 130.4.
+- With the whole VEE behind 5 pH (the VCAS cell's own plate path taken as
+  the series element, and a VEE exit 15.5 um wide), K fell to 0.888 at
+  fast_hot. The bisection above showed the shared part is what counts, so
+  the exit was widened to 32.5 um under the VCAS cell and only its stack is
+  carried.
+- An inductor element of 0.01 pH stopped ngspice with an out-of-range error
+  in the ground bench. Test values of 0.5 pH and above run.
+
+Kelvin return and EMIT route
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Core wiring carried in the top level
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The extraction is capacitance only, so the two wire resistances that set the
+mirror ratio are carried by hand. The amplifier (``cells/lna.sp``) takes
+VEEREF to VEE at Le's ground end through ``rkelvin``, and puts ``rroute``
+between the core's EMIT port and xstrap. The mirror bench carries the same two
+elements. Both are steered by one parameter, ``wires``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - wires
+     - meaning
+     - Kelvin return (ohm, 27 C)
+     - EMIT route (ohm, 27 C)
+   * - 0
+     - ideal ties (mirror bench only)
+     - 0
+     - 0.063, xstrap's own
+   * - 1
+     - typical estimate, the default of ``lna`` and ``amplifier``
+     - 0.89
+     - 0.159
+   * - 2
+     - kit's highest metal and via resistance
+     - 1.68
+     - 0.256
+
+xstrap models the strap with R = pi 1e9 L, which is 0.063 ohm for its
+0.02 nH, so ``rroute`` is the route's estimate less 0.063 ohm. Its temperature
+coefficient is scaled so that the sum of the two follows the route's own
+coefficient. The bias bench passes ``wires`` through ``lna`` to the
+amplifier, and the row ``q1_current_metal_high`` runs it at 2.
+
+Temperature coefficients and the high case come from the SG13G2 Process
+Specification Rev. 1.2, sections 2.13 and 2.14:
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - typical
+     - highest
+     - TC1 (ppm/K)
+   * - Metal1
+     - 110 mohm/sq
+     - 135 mohm/sq
+     - 3400
+   * - Metal2 to Metal5
+     - 88 mohm/sq
+     - 103 mohm/sq
+     - 3500
+   * - TopMetal1
+     - 18 mohm/sq
+     - 21 mohm/sq
+     - 3700
+   * - TopMetal2
+     - 11 mohm/sq
+     - 14.5 mohm/sq
+     - 3800
+   * - Via1 to Via4
+     - 9 ohm a cut
+     - 20 ohm a cut
+     - none given
+   * - TopVia1
+     - 2.2 ohm a cut
+     - 4 ohm a cut
+     - none given
+   * - TopVia2
+     - 1.1 ohm a cut
+     - 2.2 ohm a cut
+     - none given
+
+The specification gives no coefficient for the vias, so we apply the metal's
+to the whole path: 3.5e-3 per K on the Kelvin return (Metal5 and the
+Metal2 to Metal5 stacks) and 3.6e-3 per K on the EMIT route (the mean of
+Metal3 to TopMetal2). The Kelvin return is 0.68 ohm at -40 C and 1.07 ohm
+at 85 C. Note that the vias make up most of the highest case: Via1 to Via4 go
+up by 2.2 times, while the metals go up by 1.17 to 1.32 times.
+
+Estimates
+^^^^^^^^^
+
+Both estimates are resistor networks of the drawn shapes, solved for node
+voltages (a short numpy script, 0.5 um steps along the plates and 0.25 um
+along the spine), with the sheet and cut resistances above.
+
+The Kelvin element carries the mean emitter drop of the five Qref over the
+mirror current, so it stands for the whole mirror current through one
+resistor. Each Qref's own wiring (its strips' outer bars, the Metal2 bands and
+their stacks onto the plate) is part of that return and had been carried
+nowhere, so a fifth of it is included.
+
+- Qref own wiring, 2.65 ohm a Qref (5.68 ohm at the highest): 1.5 ohm for the
+  six Via1 cuts on the outer bars (three a bar, formerly two) and 1.15 ohm for
+  the Metal2 bands and their 14-cut stacks, which is the former 3.4 ohm less
+  its four Via1 cuts.
+- Plates, join and exit, 0.36 ohm as a mean (1.06 ohm from the farthest
+  Qref, the upper right one). The plates are 11.8 um of Metal5, the join
+  Metal3 and Metal4 under the spine's foot with 288 cuts a level at each end.
+- VEEREF exit, 0.19 ohm: 52 TopVia1 cuts (0.042 ohm), 12 TopVia2 cuts
+  (0.092 ohm) and about 5.1 squares of TopMetal2 (0.056 ohm). The former
+  exit was 0.34 ohm with 24 and 6 cuts.
+- In all, 0.89 ohm typical and 1.68 ohm at the highest. The former drawing
+  gives 1.20 ohm by the same method, the figure that the layout review took
+  from the farthest Qref alone.
+
+The EMIT route is the mean drop from the ten Q1 emitter stubs to Le's landing
+at the edge, with 0.1 of the current at each stub.
+
+- Emitter stubs and their Via2 cuts, ten in parallel: 0.057 ohm (0.097 ohm).
+- Spine and exit stack: 0.060 ohm (0.103 ohm). The spine is Metal3 to Metal5,
+  4 um wide. Over the 20 um of spine around the exit, TopVia1 cuts lift it to
+  an 8 um TopMetal1 and TopMetal2 strip, so the current leaves the spine
+  before the exit: 129 TopVia1 and 40 TopVia2 cuts, formerly 81 and 16 in an
+  8 um square.
+- TopMetal2 exit bar, 38.4 by 10 um: 0.042 ohm (0.056 ohm).
+- In all, 0.159 ohm typical and 0.256 ohm at the highest. The former drawing
+  gives 0.22 ohm by the same method.
+
+The layout review gives 0.30 ohm for the former route, which we could not
+rebuild from the drawn shapes. If the route really is 0.08 ohm above our
+estimate, the ratio falls by about 0.15 (1.9 per ohm, from the bench) and Q1
+by about 0.1 mA, which the margins below still hold.
+
+The route's inductance stays 0.02 nH in xstrap. The strip over the spine
+carries part of the spine's current in parallel with it and takes a fraction
+of a picohenry off, which we neglect.
+
+Mirror recentred
+^^^^^^^^^^^^^^^^
+
+With both elements carried, the two rows pull the mirror opposite ways: the
+ratio row (9.5 to 10.5) wants 10, and q1_current (6.5 to 7.5 mA at tt) reads
+6.67 mA per unit of ratio on the bias bench, so its floor sits at a ratio of
+9.75. We centred the typical case between the highest ratio (fast_hot, ideal
+ties) and the lowest Q1 current (tt, highest metal), by lengthening the Qref
+strips from 0.5 um to 0.59 um (38 to 42.5 ohm a strip, 21.2 ohm a Qref).
+Strip b moved out by the same 0.09 um, and the outer bar's position is now
+computed from the strip length.
+
+``signoff run signoff/core.toml`` at revision b197f00 (DRC, LVS and the mirror
+bench on the extracted core, every row met):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ideal ties
+     - typical wiring
+     - highest wiring
+   * - tt
+     - 10.121
+     - 10.105
+     - 10.070
+   * - slow_cold
+     - 10.090
+     - 10.112
+     - 10.082
+   * - fast_hot
+     - 10.179
+     - 10.137
+     - 10.096
+
+``signoff sim signoff/inirung.toml bias --corner tt,slow_cold,fast_hot
+--samples 0`` on the extracted core at revision b197f00 (q1_current and
+power are rows at tt only, the other corners are given for the record):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Q1 current, typical wiring (mA)
+     - 6.737
+     - 5.212
+     - 8.087
+   * - Q1 current, highest wiring (mA)
+     - 6.713
+     - 5.199
+     - 8.050
+   * - supply power (mW)
+     - 19.04
+     - 13.99
+     - 24.05
+
+The margins are 0.32 on the ratio row (fast_hot, ideal ties) and 0.21 mA on
+q1_current (tt, highest wiring), about 0.3 in ratio units each. Both rows are
+met at every case.
+
+Effect on the other rows
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+From ``signoff sim signoff/inirung.toml BENCH --corner CORNER --samples 0``
+on the extracted core, at revision b197f00 against revision f3de1e2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - f3de1e2
+     - b197f00
+   * - K min with 50 pH ground, tt / slow_cold / fast_hot
+     - 1.455 / 1.841 / 1.072
+     - 1.432 / 1.810 / 1.058
+   * - helper loop phase margin, slow_cold (deg)
+     - 67.78
+     - 67.96
+   * - S21 min 3.1 to 8 GHz, tt / slow_hot / fast_cold (dB)
+     - 13.61 / 12.59 / 14.60
+     - 13.62 / 12.58 / 14.63
+   * - S11 max, tt / slow_hot / fast_cold (dB)
+     - -11.47 / -10.07 / -12.15
+     - -11.44 / -10.06 / -12.04
+   * - K min to 100 GHz, tt / slow_hot / fast_cold
+     - 3.56 / 3.46 / 3.68
+     - 3.53 / 3.46 / 3.60
+   * - model S21 error at tt (dB)
+     - 0.047
+     - 0.071
+   * - two-tone IIP3 at tt, transistors / model (dBm)
+     - 2.72 / 3.18
+     - 2.15 / 3.16
+   * - model IIP3 agreement at tt (dB)
+     - 0.45
+     - 1.01
+
+K with ground inductance at fast_hot lost 0.014. Scratch builds split it:
+carrying the wiring in the amplifier raises it by 0.011 (more emitter
+degeneration), the recentred mirror lowers it by 0.011 (1 % more Q1 current,
+strips at 0.5 um against 0.59 um with all else equal: 1.079 against 1.068),
+the new EMIT exit lowers it by 0.009, and the rest of the changes by about
+0.004. The model's S21 error grew because the lumped model then read xstrap
+and xle but not ``rroute``.
+
+The S11 stretch row (at most -10 dB) read -10.06 dB at slow_hot on this
+branch.
+
+The transistor two-tone IIP3 at tt fell by 0.57 dB, and the model's
+agreement row went from 0.45 to 1.01 dB (limit 1.5 dB). Scratch builds put it
+on the wiring carried in the amplifier, not on the drawing: the former layout
+with the new ``cells/lna.sp`` reads 2.19 dBm (agreement 0.99 dB), and the new
+layout with the former ``cells/lna.sp`` 2.67 dBm (0.48 dB). With ``rroute``
+alone (``rkelvin`` at 1 uohm) it reads 2.37 dBm, so about 0.35 dB comes
+from the 0.096 ohm in the emitter and 0.18 dB from the Kelvin return, which
+moves Q1's current. The model bench now adds ``rroute`` at the corner's
+temperature to the strap's loss, and its IIP3 falls with the transistors'
+(see "Merged core"), so the drop is the circuit's own: the third-order
+cancellation at 3.4 GHz moves with the emitter impedance.
+
+Attempts and failures
+^^^^^^^^^^^^^^^^^^^^^
+
+- TopMetal1 under the whole exit bar, x = -4 to 18.6 um with 55 TopVia2
+  cuts, gave 0.171 ohm for the route but ran over the right Kelvin plate:
+  EMIT to VEEREF rose from 12.4 to 19.1 fF, and K with 50 pH at fast_hot fell
+  to 1.040 (1.030 with VEEREF still tied ideally). We moved the TopMetal1
+  onto the spine instead, where it sees only EMIT and substrate.
+- Along the spine, a strip from 20 um below the exit to 10 um above it gave
+  0.142 ohm and K 1.054 (EMIT to VEE up by 2.3 fF, to VEEREF by 1.9 fF). From
+  10 um below to 10 um above it gives 0.159 ohm and K 1.062 in the same
+  scratch build, upward only 0.180 ohm and 1.066, downward only 1.060, and
+  the former square 0.219 ohm and 1.071. We kept 10 um each way, which stays
+  3.9 um below the VEE link.
+- A TopMetal1 stretch of the bar past the X bus (x = 23.1 to 34 um) would
+  have taken only 0.0002 ohm off, and was not drawn.
+- Narrowing the strips to raise their resistance would shorten the outer bars
+  below the Kelvin bands and lose the Via1 cuts, so the strips were
+  lengthened instead.
+
+Planted fault
+^^^^^^^^^^^^^
+
+``tests/faults/mirror_series.patch`` now joins the 0.59 um strips in series
+(85 ohm a Qref against 21 ohm). It applies to the tree of revision b197f00
+(``git apply --check``), ``make gds`` builds with it, DRC and LVS pass, and
+``signoff sim signoff/inirung.toml bias --corner tt --samples 0`` on the
+patched copy reads Q1 at 8.47 mA (8.41 mA at the highest wiring), so
+q1_current and q1_current_metal_high both fail. On the former strips it read
+8.28 mA.
+
+Current density
+^^^^^^^^^^^^^^^
+
+The changed rows of the table, at the fast_hot currents (8.09 mA in EMIT,
+0.80 mA of mirror current, 0.08 mA a strip):
+
+.. list-table::
+   :header-rows: 1
+
+   * - shape
+     - current (mA)
+     - width or cuts
+     - limit (mA)
+     - use
+   * - EMIT exit, TopVia1
+     - 8.09
+     - 129 cuts
+     - 181
+     - 4 %
+   * - EMIT exit, TopVia2
+     - 8.09
+     - 40 cuts
+     - 400
+     - 2 %
+   * - Qref strip outer bar, Via1
+     - 0.08
+     - 3 cuts
+     - 1.2
+     - 7 %
+   * - VEEREF exit, TopVia1 and TopVia2
+     - 0.80
+     - 52 and 12 cuts
+     - 72.8 and 120
+     - 1 %
+
+X crossing, current-density peaks and port routes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We trimmed the X crossing at Q2, covered the third Q1 collector contact
+with the collector band, and drew OUT, PEAK and BASE out to the core's
+edges with their labels there. Unless stated otherwise, every figure below
+comes from ``signoff sim signoff/inirung.toml BENCH --corner CORNER
+--samples 0 -j 1`` on the extracted core. "Today" is revision f3de1e2 and
+"now" is revision 19b9eb0. Capacitances are the sums of the capacitors
+that ``signoff extract signoff/core.toml core`` gives for a net.
+``signoff run signoff/core.toml`` at 19b9eb0 passes DRC, LVS, the mirror
+row (10.37 at fast_hot with 1.5 ohm) and the layout fault.
+
+Ports at the edge
+^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - drawn as
+   * - OUT
+     - an 8 um stack over Q2's middle emitters, then TopMetal2 (2 um) up
+       over RL, then TopMetal1 (1.64 um) under the VCC strap to the top
+       edge at local x = 0.5 to 2.5 um
+   * - PEAK
+     - the RL lower head, which climbs to TopMetal1 left of OUT's crossing,
+       then TopMetal1 (2.9 um) beside the damping cap to the top edge at
+       local x = -14.9 to -12.0 um
+   * - BASE
+     - TopMetal2 (2 um) from the right BASE tree pad over the VCC rail to
+       the right edge at y = 53.85 to 55.85 um (local, y = YA - 8 to YA - 6)
+
+The labels are TopMetal1 text for OUT and PEAK at y = 180.0 um and
+TopMetal2 text for BASE at the right edge. The port table in "Drawn core"
+gives these rows.
+
+What K with ground inductance is sensitive to
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first drawing of the routes took K with 50 pH of ground at fast_hot
+from 1.080 to 0.928, with its minimum still at 30 GHz. We measured the
+sensitivity by adding single capacitors to the extracted netlist of a copy
+without the OUT route (run folder copied, ``ngspice -b run.sp``, K from 0.1
+to 30 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor added
+     - K
+     - K change per fF
+   * - none
+     - 1.0805
+     -
+   * - OUT to VEE, 3.45 fF
+     - 0.986
+     - -0.027
+   * - OUT to VCC, 0.9 fF
+     - 1.055
+     - -0.028
+   * - OUT to PEAK, 0.3 fF
+     - 1.070
+     - -0.035
+   * - BASE to VEE, 3 fF
+     - 1.065
+     - -0.005
+   * - X to VEE, 3 fF
+     - 1.079
+     - -0.0006
+   * - PEAK to VEE, 10 fF
+     - 1.081
+     - none
+   * - PEAK to VCC, 3 fF
+     - 1.081
+     - none
+
+OUT's capacitance to the amplifier's own ground (VEE, or VCC through the
+decoupling) is the most expensive capacitance in the core. A 43 um route
+from Q2 to the top edge costs about 3 fF to VEE however it is drawn. We
+therefore held the route and every other OUT shape to what its current
+needs, and took PEAK, whose capacitance does not matter, out of OUT's way.
+
+The X crossing
+^^^^^^^^^^^^^^
+
+The crossing used to run Metal3 and Metal4 (1.555 um each) from bus to bus
+over Q2's emitter row. Metal3 now runs 3.3 um wide, widened away from OUT,
+from each bus to the middle emitters (local x = -3 and +4 um), and 1.555 um
+over the middle. Metal4 runs under the widening from each bus to 15 um from
+the middle only, outside Q2, with its 60 Via3 cuts.
+
+We took the split of current between the layers from a one-dimensional
+resistive ladder. Q2's emitter bar (Metal2), Metal3 and Metal4 are
+discretised at 0.01 um with 88 mohm/sq, every Via2 and Via3 cut column is
+placed where it is drawn at 9 ohm a cut, the left bus feeds 4.84 mA (six
+Q1) and the right one 3.22 mA (four Q1), split evenly between its Metal3
+and Metal4, and the ten emitter fingers of Q2 sink 0.806 mA each through
+their Via1 columns. On today's drawing the ladder gives 2.91 mA in Metal3
+at the first Via2 (94 %), as the review found. The peak comes from Metal4
+handing its current down to Metal3 just before Metal3 starts to hand it on
+to Metal2. Cutting Metal4 back over the middle alone made this worse (3.04
+to 4.84 mA), because Metal3 then had to take Metal4's share as well, and a
+widening that starts downstream of Metal4's end overloads the narrow
+Metal3 upstream (3.5 mA, 112 %). Metal3 therefore carries the whole
+column's current on its own width.
+
+Attempts, each ``signoff sim ... ground --corner fast_hot`` on the
+extracted core of a scratch build of the core with today's other shapes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - X to OUT (fF)
+     - X total (fF)
+     - K, 50 pH
+     - peak use
+   * - today
+     - 5.81
+     - 67.16
+     - 1.072
+     - 94 %
+   * - no Metal4 beyond the bus ends (not buildable, Metal3 156 %)
+     - 4.86
+     - 64.38
+     - 1.083
+     -
+   * - Metal4 kept only outside 10.25 um from the middle (not buildable)
+     - 4.96
+     - 65.70
+     - not run
+     -
+   * - Metal3 3.3 um, Metal4 moved down under the widening, to 10.25 um
+     - 5.09
+     - 67.66
+     - 1.079
+     - 73 %
+   * - as above, Metal4 on to 5 um from the middle
+     - 5.26
+     - 68.14
+     - 1.079
+     - 59 %
+   * - Metal4 low to 10.25 um, Metal4 at its old height
+     - 5.14
+     - 67.53
+     -
+     - 73 %
+
+The crossing never coupled to EMIT: X to EMIT stayed at 8.26 fF in every
+variant, and 7.80 fF of it stays with the collector bands cut back to the
+device edge, so it is inside the Q1 cells. The Metal3 widening adds about
+1 fF to VCAS and 0.5 fF to VEE, which cost nothing measurable. With the
+routes in place the Metal4 end at 15 um gave K 1.0117 against 1.0093 for
+5 um, so we kept 15 um.
+
+K to 40 GHz
+^^^^^^^^^^^
+
+The sparam post-processing now prints ``k_min_40g``, the lowest K from 0.1
+to 40 GHz, beside ``k_min`` (0.1 to 30 GHz) and ``k_min_100g``. No row uses
+it. On today's core at fast_hot with 50 pH of ground it reads 1.0724 at
+30.1 GHz, the same as the 30 GHz figure: K turns at 30 GHz and rises to
+2.84 at 40 GHz, falls again to 1.08 at 60 GHz and reaches 1.0006 at
+100 GHz. Now it reads 1.0275 at 29.95 GHz.
+
+Port routes and OUT's own wiring
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+OUT's collector strip keeps its 45 Via1 cuts and its Metal2 (y = Y_Q2 +
+1.21 to + 3.5 um) over the full 18.5 um, but the Metal2 to Metal5 stack,
+the TopVia1 cuts and the TopMetal1 over Q2 now cover only the middle 8 um.
+The TopMetal1 is 2.44 um tall, just enough for one row of TopVia1. OUT
+climbs to TopMetal2 there (3 TopVia2 cuts), runs up over RL on 2 um of
+TopMetal2 to y = 164 um, drops to TopMetal1 (2 cuts) and crosses under the
+VCC strap on 1.64 um of TopMetal1 to the edge. The RL head's TopMetal1 to
+VCC now starts 1.64 um right of OUT's TopMetal2, on a Metal1 to Metal5
+stack drawn on to x = 9.4 um (10 TopVia1 cuts), and PEAK's Metal3 to
+TopMetal1 ends 1 um left of it. PEAK leaves the RL lower head on Metal2 to
+Metal5 and a TopMetal1 strip in the gap, with 16 TopVia1 cuts, and runs up
+the left column. BASE leaves the right BASE tree pad, where the Cex plate's
+TopMetal1 and the pad meet (8 TopVia2 cuts), on 2 um of TopMetal2.
+
+Attempts for the routes, same ground run at fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - OUT total (fF)
+     - OUT to PEAK (fF)
+     - BASE total (fF)
+     - K, 50 pH
+   * - today, no routes
+     - 15.15
+     - 0.33
+     - 62.32
+     - 1.072
+   * - first routes, full OUT stack, PEAK along the whole gap
+     - 19.66
+     - 1.42
+     - 66.02
+     - 0.928
+   * - same without the OUT route
+     - 13.98
+     - 1.15
+     - 66.02
+     - 1.081
+   * - OUT on TopMetal1 all the way up (no TopMetal2)
+     - 16.81
+     - 1.53
+     - 65.66
+     - 0.996
+   * - OUT column moved to x = 7.5 to 9.5 um
+     - 18.58
+     - 0.86
+     - 65.66
+     - 0.957
+   * - OUT stack and TopMetal1 cut to the middle 8 um
+     - 16.49
+     - 0.82
+     - 65.66
+     - 1.009
+   * - same without the OUT route
+     - 11.42
+     - 0.56
+     - 65.66
+     - 1.155
+   * - with the route, Metal4 of the crossing ending 15 um from the middle
+     - 16.38
+     - 0.82
+     - 65.66
+     - 1.012
+   * - PEAK's upper head stopped left of OUT's crossing
+     - 16.27
+     - 0.55
+     - 65.66
+     - 1.016
+   * - BASE from the right tree pad, RL head's TopMetal1 clear of OUT
+     - 16.11
+     - 0.55
+     - 64.97
+     - 1.024
+   * - OUT stack back at the strip's height (now)
+     - 16.01
+     - 0.49
+     - 64.97
+     - 1.0275
+
+The route itself costs about 0.15 of K (1.155 without it and 1.009 with it
+in the same drawing). The trimmed crossing and the smaller OUT stack take K
+without the route from 1.072 to 1.155, and moving PEAK, BASE and the RL
+head's TopMetal1 and lowering OUT's stack win 0.02 more with it.
+
+Figures on the extracted core, today (f3de1e2) and now (19b9eb0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, corner
+     - today
+     - now
+   * - S21 lowest, 3.1 to 8 GHz, tt (dB)
+     - 13.61
+     - 13.60
+   * - S11 highest, tt (dB)
+     - -11.47
+     - -11.38
+   * - S22 highest, tt (dB)
+     - -2.89
+     - -2.89
+   * - S21 lowest, slow_hot (dB)
+     - 12.59
+     - 12.57
+   * - S11 highest, slow_hot (dB)
+     - -10.07
+     - -10.01
+   * - S22 highest, slow_hot (dB)
+     - -3.13
+     - -3.14
+   * - K from 0.1 to 30 GHz, 50 pH of ground, fast_hot
+     - 1.072
+     - 1.0275
+   * - K from 0.1 to 40 GHz, same
+     - 1.072
+     - 1.0275
+   * - K from 0.1 to 100 GHz, ideal ground, tt
+     - 3.56
+     - 4.08
+   * - noise figure, highest, slow_hot (dB)
+     - 2.48 (CI run of 17245d2)
+     - 2.49
+
+K with 50 pH of ground at the other corners (``ground --corner CORNER``),
+lowest from 0.1 to 30 GHz and from 0.1 to 40 GHz, where the 40 GHz minimum
+lies at 29.9 to 30.3 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - today, 30 / 40 GHz
+     - now, 30 / 40 GHz
+   * - tt
+     - 1.455 / 1.455
+     - 1.412 / 1.411
+   * - slow_cold
+     - 1.841 / 1.841
+     - 1.803 / 1.803
+   * - slow_hot
+     - 1.762 / 1.762
+     - 1.730 / 1.730
+   * - fast_cold
+     - 1.105 / 1.104
+     - 1.056 / 1.056
+   * - fast_hot
+     - 1.072 / 1.072
+     - 1.0275 / 1.0275
+
+The sparam runs are ``sparam --corner tt`` and ``--corner slow_hot``, the
+noise run ``noise --corner slow_hot``. S11 rises by 0.06 to 0.09 dB, from
+BASE's route (0.08 dB of it at slow_hot in a run without the route). The
+ground row (at least 1) still holds, but with 0.03 of margin instead of
+0.07.
+
+Extracted capacitance, today (f3de1e2) and now (19b9eb0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - today (fF)
+     - now (fF)
+     - main changes
+   * - OUT
+     - 15.15
+     - 16.01
+     - VEE 7.72 to 8.94, VCC 0.59 to 1.19, X 5.81 to 4.40, PEAK 0.33 to 0.49
+   * - BASE
+     - 62.32
+     - 64.97
+     - VEE 37.51 to 39.61, VEEREF 4.46 to 4.64
+   * - X
+     - 67.16
+     - 66.81
+     - OUT 5.81 to 4.40, VCAS 3.42 to 4.37, EMIT 8.26 to 8.34
+   * - PEAK
+     - 5.71
+     - 15.72
+     - the route, harmless (see the sensitivity table)
+
+BASE's route adds about 0.3 ohm in series (15 squares of TopMetal2 at
+11 mohm/sq and 8 TopVia2 cuts at 1.1 ohm), on top of the 1.1 ohm tree.
+
+Current density
+^^^^^^^^^^^^^^^
+
+These rows replace the even-split rows of the "Current density" table. The
+X crossing carries the Q1 currents of the table (icore 8.06 mA at
+fast_hot). OUT and PEAK carry Q2's collector current, which is a little
+below icore. We size them also for 8.8 mA, the figure the review gave for
+PEAK at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - shape
+     - peak current (mA)
+     - width or cuts
+     - limit (mA)
+     - use
+   * - Q1 collector strip of the PCell past the band, Metal1
+     - 0.32
+     - 0.44 um
+     - 0.44
+     - 73 %
+   * - X crossing, Metal3, 3.3 um beside Q2's outer emitters
+     - 4.84
+     - 3.3 um
+     - 6.6
+     - 73 %
+   * - X crossing, Metal3 over the middle emitters
+     - 1.60
+     - 1.555 um
+     - 3.11
+     - 51 %
+   * - X crossing, Metal4 at the bus (outside Q2 only)
+     - 2.42
+     - 1.555 um
+     - 3.11
+     - 78 %
+   * - Q2 emitter bar of the PCell, Metal2
+     - 0.82
+     - 1.555 um
+     - 3.11
+     - 26 %
+   * - X crossing, Via3
+     - 0.093 a cut
+     - 60 cuts
+     - 0.4 a cut
+     - 23 %
+   * - X onto the Q2 emitter, Via2
+     - 0.108 a cut
+     - 114 cuts
+     - 0.4 a cut
+     - 27 %
+   * - OUT collector Metal2 into the stack, 8.06 / 8.8 mA
+     - 2.35 / 2.56
+     - 2.29 um
+     - 4.58
+     - 51 % / 56 %
+   * - OUT stack, Via2 (Via3 and Via4 alike)
+     - 0.168 / 0.183 a cut
+     - 51 cuts
+     - 0.4 a cut
+     - 42 % / 46 %
+   * - OUT stack, TopVia1 (even split)
+     - 0.90 / 0.98 a cut
+     - 9 cuts
+     - 1.4 a cut
+     - 64 % / 70 %
+   * - OUT, TopVia2 at the climb and the drop
+     - 4.03 / 4.40 a cut
+     - 3 and 2 cuts
+     - 10 a cut
+     - 40 % / 44 %
+   * - OUT, TopMetal2 and TopMetal1
+     - 8.8
+     - 2 um and 1.64 um
+     - 32 and 24.6
+     - 28 % and 36 %
+   * - PEAK, RL lower head and its extension, Metal2 and Metal3, 8.8 mA
+     - 2.61 and 2.74
+     - 2.07 um
+     - 4.14
+     - 63 % and 66 %
+   * - PEAK, Metal1 of the head, 8.8 mA
+     - 0.62
+     - 2.07 um
+     - 2.07
+     - 30 %
+   * - PEAK, Via1 to Via4, 8.8 mA
+     - 0.112 a cut at most
+     - 116, 180, 124, 124 cuts
+     - 0.4 a cut
+     - 28 %
+   * - PEAK, TopVia1, 8.8 mA
+     - 0.58 a cut
+     - 16 cuts
+     - 1.4 a cut
+     - 41 %
+   * - PEAK, TopMetal1 strip and column, 8.8 mA
+     - 8.8
+     - 1.67 um and 2.9 um
+     - 25 and 43.5
+     - 35 % and 20 %
+   * - RL upper head to VCC, TopVia1, 8.8 mA
+     - 0.88 a cut
+     - 10 cuts
+     - 1.4 a cut
+     - 63 %
+
+Method. The crossing is the ladder described above. OUT's Metal2 and Via2
+come from the same ladder with Metal2 (2.29 um) fed evenly along the 45
+Via1 cuts and Metal3 (1.6 um) sinking evenly over the 8 um stack. PEAK's
+head is a five-layer ladder, 0.02 um steps, with the RL current injected
+evenly into Metal1 along the head (Metal1 110 mohm/sq), the drawn Via1 to
+Via4 counts spread over the areas they cover, and the 16 TopVia1 cuts
+(2.2 ohm) sinking into TopMetal1. Without the Metal2 beside the head,
+Metal3 took 3.27 mA (79 %) where the head ends. Extending Metal1 as well
+put 2.08 mA (101 %) into Metal1, so only Metal2 was added. The Q1 strip
+row counts two fingers of 0.161 mA past a band that now covers the whole
+third collector contact (it ended in its middle, 0.37 mA, 84 %). The
+RL head's TopVia1 row assumes an even split.
+
+The X bus of the left column (Metal3 and Metal4, 1.5 um each, 4.84 mA,
+81 %) was left unchanged on this branch and widened after the merge (see
+below).
+
+Failures met
+^^^^^^^^^^^^
+
+- The planted fault ``layout_base_leaf`` stopped applying ("1 out of 1
+  hunk FAILED") after the collector band's comment and line in
+  ``q1_slot`` were rewritten, because they are its context. The band's
+  line and comment stay as they were, and the extension to the end of the
+  third contact is a rect of its own.
+- The Metal4 of the crossing was drawn from ``side * BUS["X"][0]``, which
+  for the left side gave the right bus's x, so Metal4 covered the whole
+  row again (X to OUT 5.32 instead of 5.03 fF). The extracted totals gave
+  it away. It now runs from ``-side * BUS["X"][0]``.
+- TV2.c at BASE's first landing: the Cex top plate's TopMetal1 ends at
+  x = 8.19 um, although the merged outline with the tree pads reaches
+  12.4 um. The cuts now sit inside the plate and pad.
+- TV2.d at OUT's climb: the TopVia2 array ran 0.5 um past the end of its
+  TopMetal2 bar. The array now ends with the bar.
+- LVS split BLEED and XT from their nets and put them on VCC when the RL
+  head's stack was drawn to x = 12 um, over the BLEED line's Metal3. The
+  stack ends at 9.4 um.
+- ``signoff extract`` refuses a layout whose port label sits on no shape
+  of its layer, so the experiments without a route kept the label on the
+  old shape.
+
+What this left
+^^^^^^^^^^^^^^
+
+- K with 50 pH of ground at fast_hot read 1.0275 on this branch against
+  1.072 before it, because routing OUT to the top edge costs about 0.15,
+  more than the trims win back. The output damping was retuned after the
+  merge (see "Output damping retuned").
+- The X bus of each column (Metal3 and Metal4, 1.5 um each, 4.84 mA) stood
+  at 81 %. It was widened after the merge to 1.65 um (73 %), outward, away
+  from the Kelvin plates.
+
+Output damping retuned
+~~~~~~~~~~~~~~~~~~~~~~
+
+With the three parts merged (revision 0e115eb), K with 50 pH of ground read
+0.984 at fast_hot and 1.009 at fast_cold, under the ground_k row, because
+the OUT route and the shared ground exit each take about 0.045 of K. OUT's
+capacitance cannot come down much further, so we retuned the damping that
+was put on OUT for this resonance (see "Negative output resistance with
+ground inductance"). We edited the resistor's width in copies of the merged
+run folders (``signoff sim signoff/inirung.toml ground --corner CORNER
+--samples 0``, extracted) and read K from the Touchstone file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - xrdamp width (um)
+     - R (ohm)
+     - K at fast_hot, 30 / 40 GHz
+     - K at fast_cold, 30 / 40 GHz
+     - S21 lowest at fast_hot (dB)
+   * - 2.0
+     - 100
+     - 0.984 / 0.984
+     - 1.009 / 1.009
+     - 13.47
+   * - 1.5
+     - 133
+     - 1.190 / 1.180
+     - 1.209 / 1.196
+     - 13.42
+   * - 1.4
+     - 143
+     - 1.223 / 1.206
+     - 1.240 / 1.219
+     - 13.41
+   * - 1.3
+     - 153
+     - 1.250 / 1.225
+     - 1.265 / 1.235
+     - 13.39
+   * - 1.2
+     - 166
+     - 1.270 / 1.233
+     - 1.283 / 1.240
+     - 13.38
+   * - 1.1
+     - 181
+     - 1.279 / 1.229
+     - 1.289 / 1.232
+     - 13.36
+
+The resistance is the kit's model for rppd at l = 0.5 um, 260 ohm/sq over
+the body and 35 ohm um at each head. We took 1.2 um, which gives the highest
+K to 40 GHz for 0.09 dB of S21. The K minimum stays at 30 GHz. xcdamp is
+unchanged, because a larger one (100 fF) raised K to 2.1 but cost 0.37 dB of
+S21 at 8 GHz. The resistor carries no DC.

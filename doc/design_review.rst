@@ -11,7 +11,8 @@ GDS and extraction) and the plan for the power-down mode, the wider band and
 the ESD input, with short runs on copies of the cells, and added cases 27 to
 36. A fifth review ran the power-down sequences on the extracted core and
 added cases 37 to 42. The same round read the redrawn core's ground and wiring
-(its findings 29 to 31), which the next change takes up.
+with a resistance solve of its nets and partial-inductance estimates, and
+added cases 43 to 46.
 
 .. list-table::
    :header-rows: 1
@@ -351,3 +352,54 @@ added cases 37 to 42. The same round read the redrawn core's ground and wiring
      - Kept, and a clearer slip planted beside it: the divider's upper switch
        left out with CTOP on VCC.
      - faults powerdown_switch and divider_top
+   * - 43
+     - The decoupling cells' ground is 30 to 40 pH from Le's ground, through
+       the left VEE bus, a TopMetal1 link and the right VEE bus, and the
+       capacitance-only extraction sees one node. With 30 pH there, K with
+       50 pH of ground falls to 0.99 at fast_hot, and the 100 GHz stretch
+       row to 0.43 with an ideal ground.
+     - serious
+     - A 2 pF VCAS cell and a 2 pF VCC cell beside Q2 and RL, on a Metal5
+       plate that leaves as VEE through a 32.5 um exit at the right edge.
+       The capacitor columns return on their own port VEECAP over a
+       TopMetal2 band. The top level carries 1.5 pH in the VEE exit and
+       45 pH in the VEECAP line, estimated from the drawn shapes (design
+       notes, "Core ground and wiring carried"). The output damping resistor
+       went from 100 to 166 ohm.
+     - ground_k and ground_delta at every corner, k_wide_stretch, with the
+       split carried in every bench; the estimates in the design notes
+   * - 44
+     - The drawn mirror runs at about 9.8: the Kelvin line's 1.2 ohm and the
+       EMIT route's resistance are carried nowhere, and Q1 runs at 6.45 mA
+       with the kit's highest metal and via resistance, under the
+       q1_current floor.
+     - serious
+     - Both resistances estimated from the drawing with the metals'
+       temperature coefficients and carried in the top level and the mirror
+       bench (typical and the kit's highest), more TopVia1 and TopVia2 cuts
+       at the EMIT and VEEREF exits, and the Qref strips lengthened from 0.5
+       to 0.59 um to recentre the ratio. The model carries the route too.
+     - mirror_ratio with ideal ties, typical and highest wiring;
+       q1_current and the project row q1_current_metal_high
+   * - 45
+     - K with 50 pH of ground sits on the row's 30 GHz edge, and X gained
+       13.5 fF in the redraw.
+     - serious
+     - The VEE link over the X buses became the slotted VEECAP band, the
+       crossing's Metal4 stops outside Q2 and its Metal3 widens away from
+       OUT (X to OUT 5.8 to 4.4 fF). K's lowest value to 40 GHz is printed
+       beside the row, and its minimum stays at 30 GHz.
+     - ground_k; the ground bench's k_min_40g (no row), in the design notes
+       at every corner
+   * - 46
+     - The X crossing peaks at 94 % of its current-density limit and the
+       Q1 strip past the collector band at 84 %, where the table assumed an
+       even split. OUT, PEAK and BASE end 29 to 38 um inside the core.
+     - minor
+     - The crossing's Metal3 carries its column's current on 3.3 um (73 %),
+       the band covers the third contact (73 %), the X buses widen to
+       1.65 um (73 %), and the table gives peaks from resistive ladders.
+       OUT and PEAK reach the top edge and BASE the right edge, inside the
+       table, with their capacitance in the extraction.
+     - the current-density table in the design notes; LVS and the
+       extracted benches
