@@ -3512,3 +3512,158 @@ the body and 35 ohm um at each head. We took 1.2 um, which gives the highest
 K to 40 GHz for 0.09 dB of S21. The K minimum stays at 30 GHz. xcdamp is
 unchanged, because a larger one (100 fF) raised K to 2.1 but cost 0.37 dB of
 S21 at 8 GHz. The resistor carries no DC.
+
+Merged core
+~~~~~~~~~~~
+
+From the ``signoff run signoff/inirung.toml`` and ``signoff run
+signoff/core.toml`` that ``.ci/run`` made on a clean clone of revision
+a1e6ec5 (extracted core, ladder and inductors as schematic, every carried
+element in place). Both VEE exits, the Kelvin return and the EMIT route are
+at their typical estimates unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - K with 50 pH, 0.1 to 30 GHz (row ground_k)
+     - 1.507
+     - 1.738
+     - 1.686
+     - 1.258
+     - 1.262
+   * - K with 50 pH, 0.1 to 40 GHz (no row)
+     - 1.458
+     - 1.683
+     - 1.645
+     - 1.220
+     - 1.217
+   * - abs(Delta) with 50 pH
+     - 0.734
+     - 0.722
+     - 0.723
+     - 0.746
+     - 0.744
+   * - K, ideal ground, 0.1 to 100 GHz (stretch)
+     - 2.55
+     - 2.80
+     - 2.71
+     - 2.31
+     - 2.29
+   * - S21 lowest, 3.1 to 8 GHz (dB)
+     - 13.58
+     - 12.73
+     - 12.50
+     - 14.42
+     - 14.62
+   * - S11 highest, 3.1 to 8 GHz (dB)
+     - -11.72
+     - -10.54
+     - -10.26
+     - -12.40
+     - -12.65
+   * - noise figure highest, 3.1 to 8 GHz (dB)
+     - 1.70
+     - 1.70
+     - 2.50
+     - 1.77
+     - 1.19
+   * - peak VCC impedance (ohm)
+     - 25.1
+     - 24.3
+     - 24.2
+     - 26.2
+     - 26.2
+   * - two-tone IIP3, transistors (dBm)
+     - 2.36
+     - -0.57
+     - 2.65
+     - 3.43
+     - -1.54
+   * - model IIP3 less the transistors (dB)
+     - 0.27
+     - 0.28
+     - 0.28
+     - 0.04
+     - 0.16
+   * - model S21 error at 5 GHz (dB)
+     - 0.18
+     - 0.16
+     - 0.15
+     - 0.19
+     - 0.20
+   * - helper loop phase margin (deg)
+     - 68.8
+     - 68.0
+     - 69.6
+     - 68.4
+     - 67.8
+   * - VCE at any instant of the modes, 2.625 V (V)
+     - 1.414
+     - 1.460
+     - 1.472
+     - 1.457
+     - 1.435
+   * - wake-up (ns)
+     - 47.5
+     - 62.5
+     - 44.5
+     - 37.3
+     - 51.7
+   * - wake-up with EN 200 ns into the supply ramp (ns, no row)
+     - 68.5
+     - 83.4
+     - 90.3
+     - 58.5
+     - 56.1
+   * - S21 in power-down, highest to 10.6 GHz (dB, no row)
+     - -34.6
+     - -35.1
+     - -35.0
+     - -34.0
+     - -34.1
+
+Q1 runs at 6.74 mA at tt (6.71 mA with the wiring at the kit's highest
+resistance, row q1_current_metal_high), and the mirror ratio reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ideal ties
+     - typical wiring
+     - highest wiring
+   * - tt
+     - 10.12
+     - 10.11
+     - 10.07
+   * - slow_cold
+     - 10.09
+     - 10.11
+     - 10.08
+   * - fast_hot
+     - 10.18
+     - 10.14
+     - 10.10
+
+K with 50 pH keeps its minimum at the row's 30 GHz edge and is lower from
+0.1 to 40 GHz by at most 0.05, at 31 to 33 GHz. The carried EMIT resistance
+lowers the transistors' two-tone IIP3 at tt from 2.72 to 2.36 dBm, and the
+model, which now carries it, falls with it from 3.18 to 2.63 dBm. The model
+leaves the ground split out, so its S21 at 5 GHz lies 0.15 to 0.20 dB under
+the transistors' (0.05 to 0.07 dB before). The wake-up with EN 200 ns into
+the supply ramp rose from 78.2 to 90.3 ns at slow_hot, because VCAS now has
+12 pF to charge. It has no row, and the wake-up row (EN after the supply has
+settled) moved by 0.4 ns.
+
+Not rerun on this core: the datasheet's performance tables and plots
+(``make datasheet``), the views and the corner crossings (``make
+crossings``). The datasheet's modes table and wake-up plot were regenerated
+by ``make modes`` at revision 1487dd4. The absolute maximum input power
+still comes from the scratch run on the schematic named in "Absolute maximum
+input power".

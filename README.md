@@ -28,7 +28,8 @@ doc/datasheet.rst.
        ═╪═       L1 (shunt)                             Cex                              Lpk
                  │                                  EMIT                                 │
                VRF ── Riso ── VBIAS ── bias mirror ── IREF ── xmpref ── REFPIN ── IREF pin
-                                          │ VEEREF (Kelvin) ── VEE at Le     Le ── VEE   PEAK ── RL ── VCC
+                                          │ VEEREF (Kelvin) ── Le's ground   Le ── VEE   PEAK ── RL ── VCC
+ core grounds: VEE exit (devices, VCAS and VCC cells beside Q2) and VEECAP (capacitor columns) ── Le's ground
  EN ──┬── ENB: reference switch xmpref, IREF hold
       └── NAND with IREF ── RUNB: VCAS divider, Qh collector feed and hold (QHC clamped at 2 VBE)
  VBIAS ── inverter ── LOWB: X held near VCC/2 until Q1 conducts; VCAS keep-alive always on
@@ -36,10 +37,10 @@ doc/datasheet.rst.
 
 | cell | file | contents |
 |---|---|---|
-| core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh) with its grounds on a Kelvin port VEEREF, Riso, RL, decoupling with its supply damping, and the enable stage: the reference switch on the pin-side port REFPIN, the reference and bias senses, the power-down switches, the VCAS keep-alive, the X hold and the QHC clamp (HV MOS, rhigh and two npn13G2 diodes); the drawn cell |
+| core | cells/core.sp, layout/core.py | Q1 (ten npn13G2, Nx = 5), Cex, Q2 (one Nx = 10), output damping, VCAS divider, base-current compensated mirror (Qref, Qd, Qh) with its grounds on a Kelvin port VEEREF, Riso, RL, decoupling (capacitor columns on their own ground port VEECAP, and 2 pF VCAS and VCC cells beside Q2) with its supply damping, and the enable stage: the reference switch on the pin-side port REFPIN, the reference and bias senses, the power-down switches, the VCAS keep-alive, the X hold and the QHC clamp (HV MOS, rhigh and two npn13G2 diodes); the drawn cell |
 | ladder | cells/ladder.sp | pad and wiring capacitance, Cc, L1, Lg |
 | inductor | cells/inductor.sp | lumped spiral, Q = 10 at 5 GHz, 5 fF/nH at each end |
-| lna | cells/lna.sp | top level (amplifier with HB tied to the core's IREF node, and EN); amplifier holds the ladder, the core, Le = 0.15 nH (0.02 nH of it the EMIT route inside the core) and Lpk = 2 nH, ties the core's VEEREF to VEE at Le's ground end, and brings the pin IREF to the core's REFPIN |
+| lna | cells/lna.sp | top level (amplifier with HB tied to the core's IREF node, and EN); amplifier holds the ladder, the core, Le = 0.15 nH (0.02 nH of it the EMIT route inside the core) and Lpk = 2 nH, brings the pin IREF to the core's REFPIN, and carries the core's wiring that extraction cannot see: the Kelvin return (0.89 ohm) from VEEREF and the EMIT route's resistance beyond xstrap (0.096 ohm), both with the metals' temperature coefficient, 1.5 pH in the VEE exit and 45 pH in the VEECAP line (parameter wires: 1 typical, 2 the kit's highest metal and via resistance) |
 | model | lnamodel, benches/model.py | the amplifier as a nodal circuit, one function a block, with a Volterra IIP3; its two benches take the parameters from simulations of core and ladder at the corner |
 
 The core's port HB is the base of the helper transistor Qh. The top level ties
@@ -59,54 +60,59 @@ opens the helper loop there. The pin IREF enters the core at REFPIN.
 
 The core is drawn (layout/core.py) and every bench of
 `signoff/inirung.toml` simulates its extraction, capacitance only, with the
-ladder and the inductors as schematic. signoff labels the figures
-"schematic" because the ladder has no layout, and its notes name the ladder
-as the only block simulated from the schematic. Every figure below comes from
-the `signoff run signoff/inirung.toml` that `.ci/run` made through `make test`
-on a clean clone of revision 17245d2, with HOME empty. The model figures come
-from the `model` and `model_twotone` benches of the same run, on the extracted
-core. Its verdict is SIGNOFF OPEN: every row is met at every corner except
-the four rows of the band to 10.6 GHz, which have no bench yet and stand in
-signoff/pending with the ESD pair. `.ci/run` took 1459 s (24 minutes) on that
-clean clone, with nothing else running on the 8-core machine, `make` running
-beside `make test`.
+ladder and the inductors as schematic, and with the core's wiring that the
+extraction cannot see carried in the top level (the ground split, the Kelvin
+return and the EMIT route, estimated from the drawn shapes in the design
+notes). signoff labels the figures "schematic" because the ladder has no
+layout, and its notes name the ladder as the only block simulated from the
+schematic. Every figure below comes from the `signoff run
+signoff/inirung.toml` that `.ci/run` made through `make test` on a clean
+clone of revision a1e6ec5, with HOME empty. The model figures come from the
+`model` and `model_twotone` benches of the same run, on the extracted core.
+Its verdict is SIGNOFF OPEN: every row is met at every corner except the four
+rows of the band to 10.6 GHz, which have no bench yet and stand in
+signoff/pending with the ESD pair. `.ci/run` took 1721 s (28.7 minutes) on
+that clean clone, with nothing else running on the 8-core machine, `make`
+running beside `make test`.
 
 | figure | bench | extracted, tt | extracted, worst corner | limit |
 |---|---|---|---|---|
-| S21, lowest from 3.1 to 8 GHz | sparam | 13.61 dB | 12.59 dB (slow_hot) | at least 11 dB |
-| S21 at 5 GHz | sparam | 15.89 dB | | |
-| S11, highest from 3.1 to 8 GHz | sparam | -11.47 dB | -10.07 dB (slow_hot) | at most -8 dB |
-| Rollett K, lowest from 0.1 to 30 GHz | sparam | 12.7 | 10.8 (slow_hot) | above 1 |
+| S21, lowest from 3.1 to 8 GHz | sparam | 13.58 dB | 12.50 dB (slow_hot) | at least 11 dB |
+| S21 at 5 GHz | sparam | 16.09 dB | | |
+| S11, highest from 3.1 to 8 GHz | sparam | -11.72 dB | -10.26 dB (slow_hot) | at most -8 dB |
+| Rollett K, lowest from 0.1 to 30 GHz | sparam | 4.09 | 3.71 (fast_hot) | above 1 |
 | abs(Delta), highest from 0.1 to 30 GHz | sparam | 0.734 | 0.746 (fast_hot) | below 1 |
-| Rollett K, lowest from 0.1 to 100 GHz | sparam | 3.56 | 3.45 (fast_hot) | above 1 (stretch) |
-| K with 50 pH of ground inductance | ground | 1.45 | 1.07 (fast_hot) | above 1 (project row) |
+| Rollett K, lowest from 0.1 to 100 GHz | sparam | 2.55 | 2.29 (fast_cold) | above 1 (stretch) |
+| K with 50 pH of ground inductance, 0.1 to 30 GHz | ground | 1.51 | 1.26 (fast_hot) | above 1 (project row) |
+| K with 50 pH of ground inductance, 0.1 to 40 GHz | ground | 1.46 | 1.22 (fast_cold) | |
 | abs(Delta) with 50 pH of ground inductance | ground | 0.734 | 0.746 (fast_hot) | below 1 (project row) |
-| peak VCC impedance, 0.1 to 30 GHz | supply | 25.5 ohm | 26.3 ohm (fast_cold) | at most 30 ohm (project row) |
-| noise figure, highest from 3.1 to 8 GHz | noise | 1.68 dB | 2.48 dB (slow_hot) | at most 5 dB |
-| noise figure at 4 GHz | noise | 1.22 dB | 1.63 dB (slow_hot) | at most 3.5 dB (stretch) |
-| power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 15.88 dB | 14.97 dB (slow_hot) | at least 11 dB |
-| two-tone IIP3 at 3.4 GHz, transistors | twotone | 2.72 dBm | -1.84 dBm (fast_cold) | at least -10 dBm (project row) |
-| IIP3 at 3.4 GHz, model | model | 3.18 dBm | -1.66 dBm (fast_cold) | at least -10 dBm |
-| IIP3, model less transistor two-tone | model_twotone | 0.45 dB | 0.53 dB (slow_hot) | within 1.5 dB (project row) |
-| S21 at 5 GHz, model against transistors | model | 0.05 dB | 0.06 dB (slow_hot) | at most 1 dB |
-| supply power, active | bias | 18.93 mW | | at most 22 mW |
-| supply power, ten mismatch samples | bias | 20.25 mW | | at most 22 mW |
-| S21, ten mismatch samples | sparam | 13.42 dB | | at least 11 dB |
-| Q1 current | bias | 6.69 mA | | 6.5 to 7.5 mA (project row) |
+| peak VCC impedance, 0.1 to 30 GHz | supply | 25.1 ohm | 26.2 ohm (fast_hot) | at most 30 ohm (project row) |
+| noise figure, highest from 3.1 to 8 GHz | noise | 1.70 dB | 2.50 dB (slow_hot) | at most 5 dB |
+| noise figure at 4 GHz | noise | 1.23 dB | 1.65 dB (slow_hot) | at most 3.5 dB (stretch) |
+| power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 16.08 dB | 15.13 dB (slow_hot) | at least 11 dB |
+| two-tone IIP3 at 3.4 GHz, transistors | twotone | 2.36 dBm | -1.54 dBm (fast_cold) | at least -10 dBm (project row) |
+| IIP3 at 3.4 GHz, model | model | 2.63 dBm | -1.38 dBm (fast_cold) | at least -10 dBm |
+| IIP3, model less transistor two-tone | model_twotone | 0.27 dB | 0.28 dB (slow_hot) | within 1.5 dB (project row) |
+| S21 at 5 GHz, model against transistors | model | 0.18 dB | 0.20 dB (fast_cold) | at most 1 dB |
+| supply power, active | bias | 19.04 mW | | at most 22 mW |
+| supply power, ten mismatch samples | bias | 20.23 mW | | at most 22 mW |
+| S21, ten mismatch samples | sparam | 13.33 dB | | at least 11 dB |
+| Q1 current | bias | 6.74 mA | | 6.5 to 7.5 mA (project row) |
+| Q1 current, wiring at the kit's highest metal and via resistance | bias | 6.71 mA | | 6.5 to 7.5 mA (project row) |
 | VCAS | bias | 1.90 V | | |
 | VCE, highest at 2.625 V | bias | 1.31 V | 1.37 V (slow_cold) | at most 1.5 V |
 | VCE, lowest at 2.375 V and -40 C | bias | 0.79 V | 0.78 V (slow_cold) | at least 0.6 V |
-| helper loop phase margin | loop | 68.6 deg | 67.6 deg (fast_cold) | at least 45 deg |
+| helper loop phase margin | loop | 68.8 deg | 67.8 deg (fast_cold) | at least 45 deg |
 | input pin capacitance | pincap | 29 fF | 29 fF | at most 300 fF |
 | supply current in power-down, reference off | powerdown | 4.09 uA | 6.84 uA (fast_hot) | at most 10 uA |
 | supply current in power-down, reference on | powerdown | 4.09 uA | 6.84 uA (fast_hot) | at most 10 uA |
 | VCE in power-down, highest at 2.625 V | powerdown | 1.36 V | 1.41 V (fast_hot) | at most 1.5 V |
-| VCE at any instant of the mode sequences, 2.625 V | modes | 1.41 V | 1.48 V (slow_hot) | at most 1.5 V |
-| wake-up to 0.2 dB and 2 deg at 5 GHz | wakeup | 47.3 ns | 62.1 ns (slow_cold) | at most 100 ns |
-| wake-up with EN 1 us before the reference, from the reference | wakeup | 47.5 ns | 62.3 ns (slow_cold) | |
-| wake-up after 1 us of power-down | wakeup | 44.1 ns | 56.3 ns (slow_cold) | |
-| wake-up with EN 200 ns into the supply ramp | wakeup | 60.1 ns | 78.2 ns (slow_hot) | |
-| S21 in power-down, highest from 3.1 to 10.6 GHz | sparam | -45.9 dB | -45.0 dB (fast_hot) | |
+| VCE at any instant of the mode sequences, 2.625 V | modes | 1.41 V | 1.47 V (slow_hot) | at most 1.5 V |
+| wake-up to 0.2 dB and 2 deg at 5 GHz | wakeup | 47.5 ns | 62.5 ns (slow_cold) | at most 100 ns |
+| wake-up with EN 1 us before the reference, from the reference | wakeup | 47.5 ns | 62.6 ns (slow_cold) | |
+| wake-up after 1 us of power-down | wakeup | 44.1 ns | 56.5 ns (slow_cold) | |
+| wake-up with EN 200 ns into the supply ramp | wakeup | 68.5 ns | 90.3 ns (slow_hot) | |
+| S21 in power-down, highest from 3.1 to 10.6 GHz | sparam | -34.6 dB | -34.0 dB (fast_hot) | |
 
 The first release's schematic figures and the input compression are in the
 datasheet, from revision 246358f. The power-down figures on the schematic,
@@ -117,22 +123,23 @@ The modes bench runs one transient at 2.625 V through a 2 us supply ramp
 with EN low, the reference coming and going in power-down, wake-ups with EN
 and the reference in either order or together, 1 us of power-down, 20 us of
 EN high without the reference, and the reference removed while EN is high.
-The highest VCE is Q2's (1.476 V at slow_hot, 35 ns after EN falls) or Q1's
-(1.454 V at fast_hot), and Qh stays under 0.89 V.
+The highest VCE is Q2's (1.472 V at slow_hot) or Q1's (1.457 V at
+fast_hot), and Qh stays under 0.89 V.
 
 The core and its power-down mode are signed off on their own in the same CI
 run (`signoff/core.toml`, SIGNOFF PASS): the kit's DRC finds no violation,
-LVS matches the HBTs, the HV MOS and the rhigh resistors (76 devices and 13
-ports), and the mirror ratio reads 10.04, 9.98 and 10.11 at tt, slow_cold
-and fast_hot with VEEREF tied ideally, and 10.33 to 10.37 through 1.5 ohm,
-the Kelvin line's estimate with margin. The core is 252.6 by 180.4 um.
+LVS matches the HBTs, the HV MOS and the rhigh resistors (78 devices and 14
+ports), and the mirror ratio reads 10.07 to 10.18 at tt, slow_cold and
+fast_hot with the Kelvin return and the EMIT route tied ideally, at their
+typical estimates and at the kit's highest metal and via resistance. The
+core is 301.2 by 180.4 um.
 
 Six planted faults are caught in that run:
 
 - mirror_series, the Qref emitter strips joined in series (layout and
-  schematic), takes Q1 to 8.26 mA at tt (row q1_current).
+  schematic), takes Q1 to 8.47 mA at tt (row q1_current).
 - le_unit_slip, Le written as 0.13p instead of 0.13n, takes the model's IIP3
-  to -12.80 dBm at fast_cold (row iip3).
+  to -12.34 dBm at fast_cold (row iip3).
 - powerdown_switch, the VCAS divider's lower power-down switch left out with
   the divider straight to VEE (layout and schematic), takes the power-down
   current to 12.83 uA at fast_hot (row powerdown_current), the only corner
@@ -141,7 +148,7 @@ Six planted faults are caught in that run:
   and schematic), puts 1.88 to 2.07 V across Q1 in power-down at every corner
   (row powerdown_vce).
 - reference_path, the reference switch left out with REFPIN strapped to IREF
-  (layout and schematic), lets 0.53 to 4.6 mA flow in power-down with the
+  (layout and schematic), lets 0.53 to 4.65 mA flow in power-down with the
   reference on, at every corner (row powerdown_reference_on).
 - layout_base_leaf, a Q1 base leaf cut from its tree, fails LVS of the core.
 
@@ -153,6 +160,21 @@ with the kit's NoMetFiller marker (doc/design_notes.rst, "Drawn core"). The
 reference switch, the senses and the clamp are drawn beside the reference
 block and the X crossing (doc/design_notes.rst, "Drawn switch, senses and
 clamp").
+
+The core's own ground and wiring are carried in every bench. The capacitor
+columns return on their own port VEECAP, and a 2 pF VCAS cell and a 2 pF VCC
+cell stand beside Q2 and the load on a plate that leaves as VEE at the right
+edge, beside EMIT and VEEREF, where Le's ground end lands. The top level
+carries 45 pH in the VEECAP line, 1.5 pH in the VEE exit, the Kelvin return
+and the EMIT route's resistance, each estimated from the drawn shapes, and
+the Qref strips recentre the mirror. OUT and PEAK reach the top edge and BASE
+the right edge, X lost its coupling to OUT in a trimmed crossing, and the
+output damping resistor went from 100 to 166 ohm, which holds K with 50 pH of
+ground above 1.2 at every corner. Every current-carrying shape is under 80 %
+of its limit at fast_hot, by peak rather than an even split
+(doc/design_notes.rst, "Core ground and wiring carried"). Carrying the split
+shows a power-down isolation of -34 dB rather than the -45 dB that the one
+ground node gave.
 
 ![core layout](doc/core_layout.png)
 
