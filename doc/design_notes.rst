@@ -3651,8 +3651,9 @@ resistance, row q1_current_metal_high), and the mirror ratio reads:
      - 10.14
      - 10.10
 
-K with 50 pH keeps its minimum at the row's 30 GHz edge and is lower from
-0.1 to 40 GHz by at most 0.05, at 31 to 33 GHz. The carried EMIT resistance
+From 0.1 to 30 GHz the lowest K with 50 pH sits at the row's 30 GHz edge.
+It dips by at most 0.05 more at 31 to 33 GHz and rises beyond, so the row's
+edge does not hide a lower minimum. The carried EMIT resistance
 lowers the transistors' two-tone IIP3 at tt from 2.72 to 2.36 dBm, and the
 model, which now carries it, falls with it from 3.18 to 2.63 dBm. The model
 leaves the ground split out, so its S21 at 5 GHz lies 0.15 to 0.20 dB under
