@@ -1,18 +1,16 @@
 inirung core mirror ratio from a supply ramp
 .include benches/fixture.sp
+.include cells/lna.sp
 xcore vcc 0 veeref 0 iref iref vbias vrf base emit out peak en refpin core
 xenable en vcc 0 enable_driver
 
 * WIRING
-* The drawn Kelvin return and EMIT route as in cells/lna.sp: wires = 1 takes
-* the typical estimates, 2 the kit's highest metal and via resistance, and 0
-* ties VEEREF and EMIT ideally. The route's estimate less the 0.063 ohm that
-* Le's strap already carries goes in series with Le.
+* The drawn Kelvin return and EMIT route, the wiring cell of the top level:
+* wires = 1 takes the typical estimates, 2 the kit's highest metal and via
+* resistance, and 0 ties VEEREF and EMIT ideally. The route's estimate less
+* the 0.063 ohm that Le's strap already carries goes in series with Le.
 .param wires = 1
-.param kelvin = {wires == 2 ? 1.68 : 0.89}
-.param route = {wires == 2 ? 0.256 : 0.159}
-rkelvin veeref 0 r={wires == 0 ? 1e-6 : kelvin} tc1=3.5e-3
-rroute emit le r={wires == 0 ? 1e-6 : route - 0.063} tc1={wires == 0 ? 0 : 3.6e-3*route/(route - 0.063)}
+xwiring veeref emit 0 le wiring wires={wires}
 
 * SUPPLY AND REFERENCE
 * A constant 670 uA with no PTAT slope into the pin-side port REFPIN, drawn

@@ -26,7 +26,7 @@ BUDGET_HZ = (3.1e9, 5e9, 8e9)
 SWEEP_VOLTS = 0.02  # each side of the operating point, for the Taylor terms
 SWEEP_STEP = 0.001
 KELVIN = 273.15
-NOMINAL_KELVIN = 300.15  # the temperature at which the kit and ngspice give resistances
+NOMINAL_KELVIN = KELVIN + 27  # the temperature at which the kit and ngspice give resistances
 # Mixer load and supply bond wire, as in the bench fixture
 MIXER_FARADS = 100e-15
 BLOCK_FARADS = 20e-12
@@ -365,7 +365,7 @@ def read_inductor(devices, instance):
 
 def read_route(devices, kelvin):
     """The EMIT route's resistance beyond xstrap's own, at the corner's temperature."""
-    route = [device for device in devices if device.name.split(".", 1)[1] == "xa.rroute"]
+    route = [device for device in devices if device.name.split(".", 1)[1] == "xa.xwiring.rroute"]
     if len(route) != 1:
         raise BenchError("the amplifier has no rroute")
     return route[0].value * (1 + route[0].tc1 * (kelvin - NOMINAL_KELVIN))

@@ -22,17 +22,8 @@ xvee VEECORE VEE VEE inductor l=1.5p
 xveecap VEECAP VEE VEE inductor l=45p
 
 * CORE WIRING
-* The extraction carries no resistance, so the two that set the mirror ratio
-* are the hand estimates from the drawing. VEEREF, the Kelvin return of the
-* Qref grounds, meets VEE at Le's ground end through the plates, the exit and
-* a fifth of each Qref's own wiring. The EMIT route (spine, via stack and
-* exit bar) is 0.159 ohm, or 0.256 ohm at the kit's highest, of which xstrap
-* already carries 0.063 ohm. Both take their metals' temperature coefficient
-* for the vias too, 3.5e-3 per K on the Kelvin return and 3.6e-3 on the route.
-.param kelvin = {wires == 2 ? 1.68 : 0.89}
-.param route = {wires == 2 ? 0.256 : 0.159}
-rkelvin VEEREF VEE r={kelvin} tc1=3.5e-3
-rroute EMIT STRAP r={route - 0.063} tc1={3.6e-3*route/(route - 0.063)}
+* The Kelvin return and the EMIT route, in the cell below
+xwiring VEEREF EMIT VEE STRAP wiring wires={wires}
 
 * INDUCTORS
 * Le sets the input real part with the 0.7 pF at the base. Of its 0.15 nH,
@@ -44,3 +35,20 @@ xle LE VEE VEE inductor l=0.13n
 xlpk RFOUT PEAK VEE inductor l=2n
 
 .ends amplifier
+
+* The extraction carries no resistance, so the two that set the mirror ratio
+* are the hand estimates from the drawing. VEEREF, the Kelvin return of the
+* Qref grounds, meets VEE at Le's ground end through the plates, the exit and
+* a fifth of each Qref's own wiring. The EMIT route (spine, via stack and
+* exit bar) is 0.159 ohm, or 0.256 ohm at the kit's highest, of which xstrap
+* already carries 0.063 ohm, so rroute runs from EMIT to the strap. Both take
+* their metals' temperature coefficient for the vias too, 3.5e-3 per K on the
+* Kelvin return and 3.6e-3 on the route. wires = 1 takes the typical
+* estimates, 2 those at the kit's highest metal and via resistance, and 0
+* ties both ideally, for the mirror bench's reference case.
+.subckt wiring VEEREF EMIT VEE STRAP wires=1
+.param kelvin = {wires == 2 ? 1.68 : 0.89}
+.param route = {wires == 2 ? 0.256 : 0.159}
+rkelvin VEEREF VEE r={wires == 0 ? 1e-6 : kelvin} tc1=3.5e-3
+rroute EMIT STRAP r={wires == 0 ? 1e-6 : route - 0.063} tc1={wires == 0 ? 0 : 3.6e-3*route/(route - 0.063)}
+.ends wiring

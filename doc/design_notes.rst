@@ -2629,8 +2629,9 @@ Core wiring carried in the top level
 The extraction is capacitance only, so the two wire resistances that set the
 mirror ratio are carried by hand. The amplifier (``cells/lna.sp``) takes
 VEEREF to VEE at Le's ground end through ``rkelvin``, and puts ``rroute``
-between the core's EMIT port and xstrap. The mirror bench carries the same two
-elements. Both are steered by one parameter, ``wires``:
+between the core's EMIT port and xstrap. Both sit in the cell ``wiring`` of
+``cells/lna.sp``, which the mirror bench instantiates too. Both are steered by
+one parameter, ``wires``:
 
 .. list-table::
    :header-rows: 1
