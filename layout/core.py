@@ -171,11 +171,10 @@ def q1_slot(y, t):
     rect("Metal1", BUS["BASE"][0], y - 1.9, Q1_X - 0.9, y - 1.02, t)
     stack(BUS["BASE"][0], y - 2.8, BUS["BASE"][1], y - 1.02, "Metal1", "Metal3", t)
     # Past the third emitter the strip carries two fifths of the current, which
-    # its own 0.44 um holds, and the band stops to keep capacitance off X
-    rect("Metal1", BUS["X"][0], y + 1.02, Q1_X + 4.05, y + 2.2, t)
-    # The band covers the whole third contact. Ending in its middle, it left
-    # the strip 80 to 84 % of its limit.
-    rect("Metal1", Q1_X + 4.0, y + 1.02, Q1_X + 4.6, y + 2.2, t)
+    # its own 0.44 um holds, and the band stops to keep capacitance off X. It
+    # covers the whole third contact: ending in its middle, it left the strip
+    # 80 to 84 % of its limit.
+    rect("Metal1", BUS["X"][0], y + 1.02, Q1_X + 4.6, y + 2.2, t)
     stack(BUS["X"][0], y + 1.02, BUS["X"][1], y + 2.2, "Metal1", "Metal3", t)
 
 
