@@ -9,8 +9,10 @@
 * every operating point, and a ton beyond the run keeps it off.
 * W = 160 um at L = 1 um keeps the output within 1 % of its input down to
 * 0.5 V across it, which slow_cold leaves beside the core's IREF switch.
+* A tramp above 0 ramps the supply from 0 V; the default 0 holds it at vdd
+* from the start of a transient, so the run starts from the operating point.
 .subckt supply VCC IREF VEE vdd=2.5 iref=670u tramp=0 ton=-1n toff=1
-vsup VS VEE dc {vdd} pwl(0 0 {tramp} {vdd})
+vsup VS VEE dc {vdd} pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1p)} {vdd})
 lbond VS VB 1n
 rbond VB VCC 0.2
 vrefon REFON VEE pulse(0 1 {ton} 1n 1n {toff-ton} 2)

@@ -24,12 +24,13 @@ TWOTONE_HZ = (3.4e9, 3.5e9)
 TWOTONE_PAVAIL_DBM = (-45.0, -40.0)  # per tone, one entry per file
 
 # WINDOWS
-# Both benches start their tones at 200 ns and stop at 600 ns. The figures
-# come from the last window, and the window 40 ns earlier must agree with it.
-# VCAS settles with a time constant near 40 ns at slow_hot, and IM3 moved by
-# 0.55 dB between windows that ended at 360 and 400 ns.
-WINDOW = (580e-9, 600e-9)
-REFERENCE_WINDOW = (540e-9, 560e-9)
+# Both benches start from the operating point with their tones at 0 s and
+# stop at 200 ns. The figures come from the last window, and the window 40 ns
+# earlier must agree with it. The tones' rectified current moves VCAS with a
+# time constant near 40 ns at slow_hot; IM3 at -40 dBm moved by 0.004 dB
+# between the windows ending at 160 and 200 ns there.
+WINDOW = (180e-9, 200e-9)
+REFERENCE_WINDOW = (140e-9, 160e-9)
 
 # LIMITS
 SAMPLE_STEP = 1e-12  # uniform grid for the FFT

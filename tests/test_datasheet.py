@@ -135,14 +135,14 @@ def test_deck_copy_changes_the_tone_and_the_step_only_where_needed():
     deck = (CASES / "datasheet_twotone.sp").read_text()
     low = datasheet.limit_step(datasheet.set_lower_tone(deck, 3.1e9), 3.1e9)
     assert ".param lower_hz = 3100meg" in low
-    assert low.count("tran 3p 600n 530n") == 2
+    assert low.count("tran 3p 200n 130n") == 2
 
     # IM3 at 8.1 GHz needs 50 points in 2.47 ps
     high = datasheet.limit_step(datasheet.set_lower_tone(deck, 7.9e9), 7.9e9)
     assert ".param lower_hz = 7900meg" in high
-    assert high.count("tran 2.4p 600n 530n") == 2
+    assert high.count("tran 2.4p 200n 130n") == 2
     assert "3p" not in high
-    assert datasheet.limit_step(deck, 7e9).count("tran 2.7p 600n 530n") == 2
+    assert datasheet.limit_step(deck, 7e9).count("tran 2.7p 200n 130n") == 2
 
 
 def test_deck_without_one_tone_parameter_fails():
