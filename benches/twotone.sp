@@ -15,8 +15,9 @@ rsource src rfin 50
 * AMPLIFIER AND LOAD
 * The supply is held at vdd, so the transient starts from the operating point
 * with VCAS and the thermal nodes settled. Against the supply ramp this bench
-* used before, which needed 530 ns to settle, the figures agree within 0.01 dB
-* (design notes, "Tone benches started from the operating point").
+* used before, which needed 530 ns to settle, IIP3 agrees within 0.002 dB and
+* each IM3 product within 0.02 dB at every corner (design notes, "Two-tone
+* bench started from the operating point").
 xsupply vcc iref 0 supply vdd={vdd}
 xdut rfin rfout vcc 0 iref en lna
 xenable en vcc 0 enable_driver

@@ -125,10 +125,7 @@ poles lie near 10 MHz, far below the crossover.
 The loop bench therefore takes the phase margin from the wrapped phase at the
 crossover and does not follow the phase up from DC. The tone bench, which
 starts from a supply ramp, shows the bias settling (the 5 GHz gain moves by
-less than 1e-4 dB between windows 40 ns apart). The tone bench now starts from
-the operating point (see "Tone benches started from the operating point");
-the bias bench still reads the bias from 250 ns after the end of a 100 ns
-supply ramp.
+less than 1e-4 dB between windows 40 ns apart).
 
 Two-tone run read before VCAS had settled
 -----------------------------------------
@@ -144,9 +141,9 @@ sensitive to the 0.5 mV that VCE of Q1 still moved.
 Fix: the tone and two-tone benches now run to 600 ns and read 540 to 560 ns
 and 580 to 600 ns, so the windows sit more than 11 time constants after the
 supply ramp. IM3 then moves by 0.0024 dB at slow_hot and 0.0005 dB at
-slow_cold between the windows. Both benches later moved to a start from the operating
-point, which needs no such wait (see "Tone benches started from the
-operating point").
+slow_cold between the windows. The two-tone bench later moved to a start from the
+operating point, which needs no such wait (see "Two-tone bench started from
+the operating point").
 
 Negative output resistance with ground inductance
 -------------------------------------------------
@@ -3675,8 +3672,8 @@ by ``make modes`` at revision 1487dd4. The absolute maximum input power
 still comes from the scratch run on the schematic named in "Absolute maximum
 input power".
 
-Tone benches started from the operating point
----------------------------------------------
+Two-tone bench started from the operating point
+-----------------------------------------------
 
 The clean-clone CI run of revision ea1bd75 (the last of the core's ground
 and wiring) passed in 2131 s (35.5 minutes), and an earlier clean-clone run
@@ -3684,20 +3681,28 @@ of the same revision 2478 s, past the 30-minute aim, although revision
 a1e6ec5 with the same figures had taken 1721 s. In the 2131 s run, read
 from the run folders' file times, each corner of the tone, two-tone, model
 two-tone and wake-up benches took 480 to 765 s from its first file to its
-last, and no other bench corner more than 26 s. The tone and two-tone transients ran
-600 ns at 2.5 and 3 ps steps from a 100 ns supply ramp and waited until
-530 ns for VCAS to settle, and an ngspice profile of the tone deck (``rusage
-all``, 60 ns at tt) spent 59 % of its time loading the devices and 30 %
-factoring the 694-equation matrix with the default sparse solver.
+last, and no other bench corner more than 26 s. The tone and two-tone
+transients ran 600 ns at 2.5 and 3 ps steps from a 100 ns supply ramp and
+waited until 530 ns for VCAS to settle, and an ngspice profile of the tone
+deck (``rusage all``, 60 ns at tt) spent 59 % of its time loading the
+devices and 30 % factoring the 694-equation matrix with the default sparse
+solver.
 
-Fix: both benches now hold the supply at vdd (``tramp`` 0, which the
-fixture's supply now keeps at vdd from the start of a transient), so the
-transient starts from the DC operating point with VCAS and the thermal
-nodes settled. The tones start at 0 s, the run stops at 200 ns and
-rfmeas.tones reads 140 to 160 and 180 to 200 ns. Both decks select KLU,
-which took the profile's factor time from 7.6 to 2.9 s and its total from
-25.0 to 18.5 s. The bias, wake-up, modes and power-down benches keep their
-supply ramps.
+Fix: the two-tone bench, whose row asks for IIP3 and nothing of the
+start, now holds the supply at vdd (``tramp`` 0, which the fixture's supply
+now keeps at vdd from the start of a transient), so its transient starts
+from the DC operating point with VCAS and the thermal nodes settled. The
+tones start at 0 s, the run stops at 200 ns and rfmeas.tones reads 140 to
+160 and 180 to 200 ns. The model two-tone bench runs the same deck. The
+tone rows ask for a transient from a supply ramp, so the tone bench keeps
+its ramp and its 600 ns; it and the two-tone deck select KLU, which took
+the profile's factor time from 7.6 to 2.9 s and its total from 25.0 to
+18.5 s. A trial of the tone deck from the operating point, outside CI, gave
+the same gain to four decimals of a dB at every corner, but it is not the row's
+measurement. The tone deck with its ramp and KLU, run once at every corner
+with ``signoff sim ... --samples 0 -j 1``, gave the same gain as the 2131 s
+CI run to four decimals: 16.0821 dB at tt, 15.3798 at slow_cold, 15.1258 at
+slow_hot, 16.7635 at fast_hot and 16.9777 at fast_cold.
 
 Scans of 20 ns windows from the operating point (300 ns runs at tt and
 slow_hot, outside CI) showed IM3 within 0.003 dB of its final value by
@@ -3708,8 +3713,8 @@ slow_hot, outside CI) showed IM3 within 0.003 dB of its final value by
 KLU alone gave the same two-tone figures at tt as the sparse solver
 (iip3_dbm 2.35721 against 2.3572).
 
-Against the 2131 s CI run, the new decks, each run once at every corner with
-``signoff sim ... --samples 0 -j 1`` on the extracted core, gave:
+Against the 2131 s CI run, the new two-tone deck, run once at every corner
+with ``signoff sim ... --samples 0 -j 1`` on the extracted core, gave:
 
 .. list-table::
    :header-rows: 1
@@ -3718,36 +3723,29 @@ Against the 2131 s CI run, the new decks, each run once at every corner with
      - iip3_dbm, ramp
      - iip3_dbm, operating point
      - largest IM3 change (dB)
-     - tone gain_db, both
    * - tt
      - 2.3572
      - 2.3574
      - 0.001
-     - 16.0821
    * - slow_cold
      - -0.5725
      - -0.5717
      - 0.003
-     - 15.3798
    * - slow_hot
      - 2.6548
      - 2.6528
      - 0.019
-     - 15.1258
    * - fast_hot
      - 3.4324
      - 3.4323
      - 0.001
-     - 16.7635
    * - fast_cold
      - -1.5421
      - -1.5420
      - 0.001
-     - 16.9777
 
 The IM3 floor margin stays between 72.5 and 101.2 dB (40 dB needed), and IM3
 moves by at most 0.0033 dB between the two windows (0.1 dB allowed). With
-ten runs at once on the 8-core machine a two-tone corner took 240 to 270 s
-and a tone corner 144 to 180 s, against 739 to 765 s and 579 to 626 s in the
-CI run.
-
+ten runs at once on the 8-core machine a two-tone corner took 240 to 270 s,
+against 739 to 765 s in the CI run. model_twotone gave iip3_error_db 0.2734
+at tt and 0.2799 at slow_hot (0.2737 and 0.28 before).

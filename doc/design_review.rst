@@ -406,12 +406,13 @@ added cases 43 to 46.
    * - 47
      - CI took 35.5 to 41.3 minutes on clean clones of the core with its
        ground and wiring carried, past the 30-minute aim: each corner of the
-       tone, two-tone and model two-tone transients waited 530 ns for a
-       supply ramp to settle.
+       two-tone and model two-tone transients waited 530 ns for a supply
+       ramp to settle.
      - serious
-     - The tone and two-tone benches start from the operating point with
-       the supply held at vdd, read 140 to 200 ns and factor with KLU. Their
-       figures moved by at most 0.002 dB of IIP3 at every corner (design
-       notes, "Tone benches started from the operating point").
-     - the CI run's time, recorded in the README; tone, iip3_transistors and
+     - The two-tone bench starts from the operating point with the supply
+       held at vdd and reads 140 to 200 ns; IIP3 moved by at most 0.002 dB
+       at every corner. The tone bench keeps the supply ramp that its rows
+       ask for. Both factor with KLU (design notes, "Two-tone bench started
+       from the operating point").
+     - the CI run's time, recorded in the README; iip3_transistors and
        iip3_model_agreement at every corner

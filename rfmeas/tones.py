@@ -24,13 +24,18 @@ TWOTONE_HZ = (3.4e9, 3.5e9)
 TWOTONE_PAVAIL_DBM = (-45.0, -40.0)  # per tone, one entry per file
 
 # WINDOWS
-# Both benches start from the operating point with their tones at 0 s and
-# stop at 200 ns. The figures come from the last window, and the window 40 ns
-# earlier must agree with it. The tones' rectified current moves VCAS with a
-# time constant near 40 ns at slow_hot; IM3 at -40 dBm moved by 0.004 dB
-# between the windows ending at 160 and 200 ns there.
-WINDOW = (180e-9, 200e-9)
-REFERENCE_WINDOW = (140e-9, 160e-9)
+# The figures come from the last window, and the window 40 ns earlier must
+# agree with it. The tone bench starts its tone at 200 ns after a supply ramp
+# and stops at 600 ns: VCAS settles with a time constant near 40 ns at
+# slow_hot, and IM3 moved by 0.55 dB between windows that ended at 360 and
+# 400 ns after the ramp. The two-tone bench starts from the operating point
+# with its tones at 0 s and stops at 200 ns; there the tones' rectified
+# current moves VCAS with the same time constant, and IM3 at -40 dBm moved by
+# 0.004 dB between the windows ending at 160 and 200 ns at slow_hot.
+TONE_WINDOW = (580e-9, 600e-9)
+TONE_REFERENCE_WINDOW = (540e-9, 560e-9)
+TWOTONE_WINDOW = (180e-9, 200e-9)
+TWOTONE_REFERENCE_WINDOW = (140e-9, 160e-9)
 
 # LIMITS
 SAMPLE_STEP = 1e-12  # uniform grid for the FFT
@@ -168,7 +173,7 @@ def measure_tone(time, emf, port, window, frequency=TONE_HZ):
                       port_dc=output.dc, port_amplitude=output.amplitude(frequency))
 
 
-def tone_figures(path, window=WINDOW, reference=REFERENCE_WINDOW,
+def tone_figures(path, window=TONE_WINDOW, reference=TONE_REFERENCE_WINDOW,
                  frequency=TONE_HZ, nominal_dbm=TONE_PAVAIL_DBM):
     time, vectors = read_transient(path, VECTORS, min(window[0], reference[0]),
                                    max(window[1], reference[1]))
@@ -269,7 +274,7 @@ def intercept(levels):
     return tuple(iip3), tuple(slope)
 
 
-def twotone_figures(paths, window=WINDOW, reference=REFERENCE_WINDOW,
+def twotone_figures(paths, window=TWOTONE_WINDOW, reference=TWOTONE_REFERENCE_WINDOW,
                     frequencies=TWOTONE_HZ, nominal_dbm=TWOTONE_PAVAIL_DBM):
     if len(paths) != len(nominal_dbm):
         raise ValueError(f"{len(paths)} files for {len(nominal_dbm)} input levels")

@@ -16,7 +16,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 R = 50.0
 STEP = 3e-12
-SPAN = (tones.REFERENCE_WINDOW[0] - 10e-9, tones.WINDOW[1])
+SPAN = (tones.TONE_REFERENCE_WINDOW[0] - 10e-9, tones.TONE_WINDOW[1])
+TWOTONE_SPAN = (tones.TWOTONE_REFERENCE_WINDOW[0] - 10e-9, tones.TWOTONE_WINDOW[1])
 LOWER, UPPER = tones.TWOTONE_HZ
 IM3_LOWER, IM3_UPPER = 2 * LOWER - UPPER, 2 * UPPER - LOWER
 
@@ -31,15 +32,15 @@ def matched_amplitude(pavail_dbm):
     return math.sqrt(2 * R * 1e-3 * 10 ** (pavail_dbm / 10))
 
 
-def time_grid(seed=7, jitter=0.3):
+def time_grid(seed=7, jitter=0.3, span=SPAN):
     # Simulator-like points: a 3 ps step with random spread, ending exactly at
-    # the stop time as ngspice does.
+    # the stop time as ngspice does. The default span is the tone bench's.
     rng = np.random.default_rng(seed)
-    count = int(round(1.2 * (SPAN[1] - SPAN[0]) / STEP))
+    count = int(round(1.2 * (span[1] - span[0]) / STEP))
     steps = STEP * (1 + jitter * rng.uniform(-1, 1, count))
-    time = SPAN[0] + np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time < SPAN[1] - 0.2 * STEP]
-    return np.append(time, SPAN[1])
+    time = span[0] + np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < span[1] - 0.2 * STEP]
+    return np.append(time, span[1])
 
 
 def write_wrdata(path, time, columns, names=tones.VECTORS):
@@ -61,14 +62,14 @@ def two_tone_input(time, pavail_dbm):
 
 
 def cubic_level(path, pavail_dbm, a1, a3, seed):
-    time = time_grid(seed)
+    time = time_grid(seed, span=TWOTONE_SPAN)
     emf, matched = two_tone_input(time, pavail_dbm)
     return write_wrdata(path, time, [emf, a1 * matched + a3 * matched ** 3])
 
 
 def shaped_level(path, pavail_dbm, gain, lower, upper, seed):
     """Linear gain plus IM3 products of lower*A^3 and upper*A^3 volts."""
-    time = time_grid(seed)
+    time = time_grid(seed, span=TWOTONE_SPAN)
     emf, matched = two_tone_input(time, pavail_dbm)
     amplitude = matched_amplitude(pavail_dbm)
     port = (gain * matched
@@ -146,7 +147,7 @@ def test_tone_level_mismatch_raises(tmp_path):
 def test_tone_drift_raises(tmp_path):
     time = time_grid()
     emf = cosine(time, 2 * matched_amplitude(-30), 5e9)
-    start = tones.REFERENCE_WINDOW[0] - 140e-9
+    start = tones.TONE_REFERENCE_WINDOW[0] - 140e-9
     envelope = 0.1 * (1 - 0.2 * np.exp(-(time - start) / 40e-9))
     path = write_wrdata(tmp_path / "tone.txt", time, [emf, envelope * np.cos(2 * np.pi * 5e9 * time)])
     with pytest.raises(ValueError, match="bias has not settled"):
@@ -165,13 +166,13 @@ def test_off_bin_frequency_raises():
     time = time_grid()
     with pytest.raises(ValueError, match="not a bin"):
         tones.measure_tone(time, cosine(time, 1, 5.025e9), cosine(time, 1, 5.025e9),
-                           tones.WINDOW, 5.025e9)
+                           tones.TONE_WINDOW, 5.025e9)
 
 
 def test_coarse_steps_raise():
     time = np.linspace(SPAN[0], SPAN[1], 2801)  # 25 ps
     with pytest.raises(ValueError, match="coarser"):
-        tones.measure_tone(time, cosine(time, 1, 5e9), cosine(time, 1, 5e9), tones.WINDOW)
+        tones.measure_tone(time, cosine(time, 1, 5e9), cosine(time, 1, 5e9), tones.TONE_WINDOW)
 
 
 # TWO TONES
@@ -242,7 +243,7 @@ def test_im3_under_the_floor_is_refused(tmp_path):
     paths = []
     for number, level in enumerate(tones.TWOTONE_PAVAIL_DBM):
         path = shaped_level(tmp_path / f"level{number}.txt", level, 5.0, 1.0, 1.0, number)
-        time, vectors = tones.read_transient(path, tones.VECTORS, *SPAN)
+        time, vectors = tones.read_transient(path, tones.VECTORS, *TWOTONE_SPAN)
         noisy = vectors["v(port)"] + 1e-6 * rng.standard_normal(len(time))
         paths.append(write_wrdata(path, time, [vectors["v(src)"], noisy]))
     with pytest.raises(ValueError, match="floor"):
