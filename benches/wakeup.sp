@@ -34,8 +34,11 @@ rport port 0 50
 * ngspice keeps one largest step for a whole run, so the dwell takes steps of
 * up to 1 ns and the truncation bound sets the step once the tone is on. With
 * trtol 4 it stays near 5 ps and under 14 ps, inside the 20 ps that
-* rfmeas.wakeup accepts.
-.options method=gear reltol=1e-4 trtol=4
+* rfmeas.wakeup accepts. KLU factors the matrix faster than the default
+* sparse solver: a tt corner took 420 s against 546 s, and every wake-up time
+* stays within 0.16 ns of the sparse solver's (design notes, "Two-tone bench
+* started from the operating point").
+.options method=gear reltol=1e-4 trtol=4 klu
 
 .control
 set num_threads=1

@@ -3749,3 +3749,15 @@ moves by at most 0.0033 dB between the two windows (0.1 dB allowed). With
 ten runs at once on the 8-core machine a two-tone corner took 240 to 270 s,
 against 739 to 765 s in the CI run. model_twotone gave iip3_error_db 0.2734
 at tt and 0.2799 at slow_hot (0.2737 and 0.28 before).
+
+The clean-clone CI run of revision e1eb072, with these decks, passed in
+1560 s (26.0 minutes). The wake-up bench then set the time: its five corners
+took 624 to 816 s from first file to last, the tone corners 599 to 630 s, the
+two-tone corners 281 to 292 s. The wake-up deck now selects KLU as well. Run
+at tt twice at once outside CI, one corner took 420 s with KLU and 546 s with
+the sparse solver. Run once at every corner with ``signoff sim ...
+--samples 0 -j 1``, the wake-up figures with KLU equal those of the e1eb072
+CI run except three, which moved by at most 0.16 ns: short_powerdown_ns at tt
+44.13 to 44.29, supply_time_ns at slow_cold 83.39 to 83.29 and
+late_reference_ns at slow_cold 62.64 to 62.48. The largest wake-up time stays
+62.5 ns against the 100 ns limit.

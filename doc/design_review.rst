@@ -412,7 +412,7 @@ added cases 43 to 46.
      - The two-tone bench starts from the operating point with the supply
        held at vdd and reads 140 to 200 ns; IIP3 moved by at most 0.002 dB
        at every corner. The tone bench keeps the supply ramp that its rows
-       ask for. Both factor with KLU (design notes, "Two-tone bench started
-       from the operating point").
-     - the CI run's time, recorded in the README; iip3_transistors and
-       iip3_model_agreement at every corner
+       ask for. Both, and the wake-up bench, factor with KLU (design
+       notes, "Two-tone bench started from the operating point").
+     - the CI run's time, recorded in the README; iip3_transistors,
+       iip3_model_agreement and the wake-up rows at every corner
