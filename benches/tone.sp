@@ -29,8 +29,10 @@ set wr_vecnames
 set numdgt=15
 save src port
 
-* rfmeas.tones reads 540 to 600 ns
-tran 2.5p 600n 530n
+* rfmeas.tones reads 340 to 400 ns. Against a run to 600 ns read at 540 to
+* 600 ns the gain agrees within 0.0004 dB at every corner (design notes,
+* "Two-tone bench started from the operating point").
+tran 2.5p 400n 330n
 wrdata tone.txt v(src) v(port)
 .endc
 .end

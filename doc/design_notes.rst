@@ -142,8 +142,9 @@ Fix: the tone and two-tone benches now run to 600 ns and read 540 to 560 ns
 and 580 to 600 ns, so the windows sit more than 11 time constants after the
 supply ramp. IM3 then moves by 0.0024 dB at slow_hot and 0.0005 dB at
 slow_cold between the windows. The two-tone bench later moved to a start from the
-operating point, which needs no such wait (see "Two-tone bench started from
-the operating point").
+operating point, which needs no such wait, and the tone bench, whose gain
+does not need the wait, went back to 400 ns (see "Two-tone bench started
+from the operating point").
 
 Negative output resistance with ground inductance
 -------------------------------------------------
@@ -3761,3 +3762,58 @@ CI run except three, which moved by at most 0.16 ns: short_powerdown_ns at tt
 44.13 to 44.29, supply_time_ns at slow_cold 83.39 to 83.29 and
 late_reference_ns at slow_cold 62.64 to 62.48. The largest wake-up time stays
 62.5 ns against the 100 ns limit.
+
+The clean-clone CI run of revision 9fbd66e, with KLU in the wake-up deck,
+took 1816 s (30.3 minutes), although it ran less work: its pytest stage took
+96 s against 60 s in the e1eb072 run and its CPU time was 208 minutes
+against 176, so the machine ran slower that time. Its sign-off ran up to
+eight benches at once beside ``make``'s six, and the five tone corners, the
+first it started, held their slots for 759 to 787 s. Two wake-up corners
+could start only after them, and the stage ended at 1577 s.
+
+The tone bench now runs to 400 ns and reads 340 to 360 and 380 to 400 ns,
+the tone still switched on at 200 ns, 100 ns after the end of the supply
+ramp. The 600 ns run served the two-tone bench's IM3, which moved by 0.55 dB
+between windows at 360 and 400 ns; the single tone's gain does not need it.
+Run once at every corner with ``signoff sim ... --samples 0 -j 1`` (ten
+runs at once, outside CI), the 400 ns deck gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain_db, 600 ns (e1eb072 CI run)
+     - gain_db, 400 ns
+     - settle_gain_db, 400 ns
+   * - tt
+     - 16.0821
+     - 16.0820
+     - 0.00014
+   * - slow_cold
+     - 15.3798
+     - 15.3795
+     - 0.00050
+   * - slow_hot
+     - 15.1258
+     - 15.1254
+     - 0.00066
+   * - fast_hot
+     - 16.7635
+     - 16.7635
+     - 0.00003
+   * - fast_cold
+     - 16.9777
+     - 16.9777
+     - 0.00002
+
+The settle limit is 0.01 dB. A 300 ns trial with the tone at 100 ns gave
+settle_gain_db up to 0.0066 dB at slow_hot and moved the gain by up to
+0.005 dB, too near the limit, and was not taken. A corner took 380 to 400 s
+at 400 ns and 320 to 328 s at 300 ns with ten runs at once.
+
+An ngspice profile of the wake-up deck at tt (``rusage`` after each run)
+found about 53,000 accepted steps in each 20.16 us run, 36,000 in the
+2.16 us run and 34,000 in the 360 ns run from the supply ramp. About 33,000
+of each fall in the 170 ns that each run writes around the tone, and each
+run took 75 to 101 s of analysis: the tone, not the dwell, sets the wake-up
+bench's time.

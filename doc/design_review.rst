@@ -406,13 +406,14 @@ added cases 43 to 46.
    * - 47
      - CI took 35.5 to 41.3 minutes on clean clones of the core with its
        ground and wiring carried, past the 30-minute aim: each corner of the
-       two-tone and model two-tone transients waited 530 ns for a supply
-       ramp to settle.
+       tone, two-tone and model two-tone transients waited 530 ns for a
+       supply ramp to settle.
      - serious
      - The two-tone bench starts from the operating point with the supply
        held at vdd and reads 140 to 200 ns; IIP3 moved by at most 0.002 dB
        at every corner. The tone bench keeps the supply ramp that its rows
-       ask for. Both, and the wake-up bench, factor with KLU (design
+       ask for and runs to 400 ns, its gain within 0.0004 dB of the 600 ns
+       run. Both, and the wake-up bench, factor with KLU (design
        notes, "Two-tone bench started from the operating point").
-     - the CI run's time, recorded in the README; iip3_transistors,
+     - the CI run's time, recorded in the README; tone, iip3_transistors,
        iip3_model_agreement and the wake-up rows at every corner

@@ -26,14 +26,13 @@ TWOTONE_PAVAIL_DBM = (-45.0, -40.0)  # per tone, one entry per file
 # WINDOWS
 # The figures come from the last window, and the window 40 ns earlier must
 # agree with it. The tone bench starts its tone at 200 ns after a supply ramp
-# and stops at 600 ns: VCAS settles with a time constant near 40 ns at
-# slow_hot, and IM3 moved by 0.55 dB between windows that ended at 360 and
-# 400 ns after the ramp. The two-tone bench starts from the operating point
-# with its tones at 0 s and stops at 200 ns; there the tones' rectified
-# current moves VCAS with the same time constant, and IM3 at -40 dBm moved by
-# 0.004 dB between the windows ending at 160 and 200 ns at slow_hot.
-TONE_WINDOW = (580e-9, 600e-9)
-TONE_REFERENCE_WINDOW = (540e-9, 560e-9)
+# and stops at 400 ns; its gain moved by at most 0.0007 dB between the two
+# windows, at slow_hot. The two-tone bench starts from the operating point
+# with its tones at 0 s and stops at 200 ns. There the tones' rectified
+# current moves VCAS with a time constant near 40 ns at slow_hot, and IM3 at
+# -40 dBm moved by 0.004 dB between the windows ending at 160 and 200 ns.
+TONE_WINDOW = (380e-9, 400e-9)
+TONE_REFERENCE_WINDOW = (340e-9, 360e-9)
 TWOTONE_WINDOW = (180e-9, 200e-9)
 TWOTONE_REFERENCE_WINDOW = (140e-9, 160e-9)
 
