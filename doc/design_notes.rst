@@ -3817,3 +3817,23 @@ found about 53,000 accepted steps in each 20.16 us run, 36,000 in the
 of each fall in the 170 ns that each run writes around the tone, and each
 run took 75 to 101 s of analysis: the tone, not the dwell, sets the wake-up
 bench's time.
+
+The clean-clone CI run of revision 2ec763c, with the 400 ns tone, took
+2003 s (33.4 minutes) and 229 CPU-minutes. Alone on the machine the tone
+deck at tt took 361 s; in that run a tone corner took 428 to 451 s, a
+wake-up corner 804 to 928 s against about 420 s alone, and a two-tone corner
+504 to 602 s: eight sign-off runs and ``make``'s six shared the eight cores.
+Two trials outside CI were not taken. A tone deck at 5 ps steps failed the
+measurement's own bound on the step in the window (4 ps). The wake-up deck
+with a 4 ns largest step, meant to cut the 20 us dwells, ran 682 to 789 s a
+corner against about 420 s at 1 ns (five runs at once), with wake-up times
+within 0.16 ns.
+
+Two changes cut the work and the crowding. The twotone and model_twotone
+benches ran the same two-tone deck at every corner, so the row
+iip3_transistors now reads ``model_twotone.iip3_transistor_dbm``: the model
+bench runs the twotone bench's deck and measures it with the same
+``rfmeas.tones`` code, with its settle and floor checks. Sign-off no longer
+runs the twotone bench, which no row names; ``make`` and the datasheet still
+run it. At tt in the 2ec763c CI run the two read 2.3574 and 2.357 dBm. And
+CI's ``make`` runs two benches at a time (``JOBS=2``) beside the sign-off.

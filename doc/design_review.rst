@@ -48,8 +48,9 @@ added cases 43 to 46.
        The model's Volterra calculation shows why: the square term of the
        exponential, through the base terminations at the beat and at 2f,
        cancels 8 to 9 dB of the cubic term (design notes).
-     - twotone at every corner (project row iip3_transistors); model bench
-       (rows iip3 and iip3_model_agreement at every corner)
+     - the twotone bench's deck at every corner, run by the model_twotone
+       bench (project row iip3_transistors); model bench (rows iip3 and
+       iip3_model_agreement at every corner)
    * - 4
      - The base-current helper loop has 5 to 25 degrees of phase margin.
      - serious
@@ -413,7 +414,10 @@ added cases 43 to 46.
        held at vdd and reads 140 to 200 ns; IIP3 moved by at most 0.002 dB
        at every corner. The tone bench keeps the supply ramp that its rows
        ask for and runs to 400 ns, its gain within 0.0004 dB of the 600 ns
-       run. Both, and the wake-up bench, factor with KLU (design
-       notes, "Two-tone bench started from the operating point").
+       run. Both, and the wake-up bench, factor with KLU. Sign-off runs
+       the two-tone transient once a corner: both IIP3 rows read the
+       model_twotone bench, which runs the twotone deck beside the model,
+       and CI's ``make`` runs two benches at a time beside the sign-off
+       (design notes, "Two-tone bench started from the operating point").
      - the CI run's time, recorded in the README; tone, iip3_transistors,
        iip3_model_agreement and the wake-up rows at every corner
