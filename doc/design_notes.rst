@@ -3836,4 +3836,11 @@ bench runs the twotone bench's deck and measures it with the same
 ``rfmeas.tones`` code, with its settle and floor checks. Sign-off no longer
 runs the twotone bench, which no row names; ``make`` and the datasheet still
 run it. At tt in the 2ec763c CI run the two read 2.3574 and 2.357 dBm. And
-CI's ``make`` runs two benches at a time (``JOBS=2``) beside the sign-off.
+CI's ``make`` ran two benches at a time (``JOBS=2``) beside the sign-off.
+
+The clean-clone CI run of revision 13403c5, with both, took 2016 s
+(33.6 minutes) and 205 CPU-minutes. The sign-off's spec stage fell from
+1770 to 1514 s, but ``make`` now ended last: its compression bench, which
+no row names and the sign-off does not run, started 460 s in and took
+1501 s. ``make`` now starts compression first and runs three benches at a
+time.

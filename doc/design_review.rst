@@ -417,7 +417,8 @@ added cases 43 to 46.
        run. Both, and the wake-up bench, factor with KLU. Sign-off runs
        the two-tone transient once a corner: both IIP3 rows read the
        model_twotone bench, which runs the twotone deck beside the model,
-       and CI's ``make`` runs two benches at a time beside the sign-off
+       and CI's ``make`` runs three benches at a time beside the sign-off,
+       compression first
        (design notes, "Two-tone bench started from the operating point").
      - the CI run's time, recorded in the README; tone, iip3_transistors,
        iip3_model_agreement and the wake-up rows at every corner
