@@ -3844,3 +3844,5 @@ The clean-clone CI run of revision 13403c5, with both, took 2016 s
 no row names and the sign-off does not run, started 460 s in and took
 1501 s. ``make`` now starts compression first and runs three benches at a
 time.
+
+The clean-clone CI run of revision ac16263 passed in 1278 s (21.3 minutes).

@@ -67,11 +67,11 @@ notes). signoff labels the figures "schematic" because the ladder has no
 layout, and its notes name the ladder as the only block simulated from the
 schematic. Every figure below comes from the `signoff run
 signoff/inirung.toml` that `.ci/run` made through `make test` on a clean
-clone of revision a1e6ec5, with HOME empty. The model figures come from the
+clone of revision ac16263, with HOME empty. The model figures come from the
 `model` and `model_twotone` benches of the same run, on the extracted core.
 Its verdict is SIGNOFF OPEN: every row is met at every corner except the four
 rows of the band to 10.6 GHz, which have no bench yet and stand in
-signoff/pending with the ESD pair. `.ci/run` took 1721 s (28.7 minutes) on
+signoff/pending with the ESD pair. `.ci/run` took 1278 s (21.3 minutes) on
 that clean clone, with nothing else running on the 8-core machine, `make`
 running beside `make test`.
 
@@ -90,7 +90,7 @@ running beside `make test`.
 | noise figure, highest from 3.1 to 8 GHz | noise | 1.70 dB | 2.50 dB (slow_hot) | at most 5 dB |
 | noise figure at 4 GHz | noise | 1.23 dB | 1.65 dB (slow_hot) | at most 3.5 dB (stretch) |
 | power gain at 5 GHz, -30 dBm, from a supply ramp | tone | 16.08 dB | 15.13 dB (slow_hot) | at least 11 dB |
-| two-tone IIP3 at 3.4 GHz, transistors | twotone | 2.36 dBm | -1.54 dBm (fast_cold) | at least -10 dBm (project row) |
+| two-tone IIP3 at 3.4 GHz, transistors | model_twotone (the twotone deck) | 2.36 dBm | -1.54 dBm (fast_cold) | at least -10 dBm (project row) |
 | IIP3 at 3.4 GHz, model | model | 2.63 dBm | -1.38 dBm (fast_cold) | at least -10 dBm |
 | IIP3, model less transistor two-tone | model_twotone | 0.27 dB | 0.28 dB (slow_hot) | within 1.5 dB (project row) |
 | S21 at 5 GHz, model against transistors | model | 0.18 dB | 0.20 dB (fast_cold) | at most 1 dB |
@@ -109,8 +109,8 @@ running beside `make test`.
 | VCE in power-down, highest at 2.625 V | powerdown | 1.36 V | 1.41 V (fast_hot) | at most 1.5 V |
 | VCE at any instant of the mode sequences, 2.625 V | modes | 1.41 V | 1.47 V (slow_hot) | at most 1.5 V |
 | wake-up to 0.2 dB and 2 deg at 5 GHz | wakeup | 47.5 ns | 62.5 ns (slow_cold) | at most 100 ns |
-| wake-up with EN 1 us before the reference, from the reference | wakeup | 47.5 ns | 62.6 ns (slow_cold) | |
-| wake-up after 1 us of power-down | wakeup | 44.1 ns | 56.5 ns (slow_cold) | |
+| wake-up with EN 1 us before the reference, from the reference | wakeup | 47.5 ns | 62.5 ns (slow_cold) | |
+| wake-up after 1 us of power-down | wakeup | 44.3 ns | 56.5 ns (slow_cold) | |
 | wake-up with EN 200 ns into the supply ramp | wakeup | 68.5 ns | 90.3 ns (slow_hot) | |
 | S21 in power-down, highest from 3.1 to 10.6 GHz | sparam | -34.6 dB | -34.0 dB (fast_hot) | |
 
@@ -203,7 +203,7 @@ make modes       # only the modes table and the wake-up plot of the datasheet
 The Python environment (.venv, with numpy, scipy, scikit-rf, matplotlib and
 pytest) is created on first use. `make` runs the benches in parallel and
 fails only where a bench prints no figure, because `signoff sim` also exits 1
-for rows that are unmet or pending. `.ci/run` calls `make`, then `make test`,
+for rows that are unmet or pending. `.ci/run` runs `make` (three benches at a time) beside `make test`,
 and prints signoff/pending. The GDS is built, never committed.
 
 ## Layout of the repository
