@@ -12,7 +12,7 @@ CORNER := tt
 AT_POINTS := ( [a-z_]+=[^ :]+)*
 JOBS ?= $(shell cores=$$(nproc 2>/dev/null || echo 2); echo $$(( cores < 6 ? cores : 6 )))
 # compression, the longest bench at one corner, starts first
-BENCH_LOGS := build/benches/compression.log $(filter-out build/benches/compression.log,$(foreach bench,$(BENCHES),build/benches/$(bench).log))
+BENCH_LOGS := $(foreach bench,compression $(filter-out compression,$(BENCHES)),build/benches/$(bench).log)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

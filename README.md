@@ -203,8 +203,8 @@ make modes       # only the modes table and the wake-up plot of the datasheet
 The Python environment (.venv, with numpy, scipy, scikit-rf, matplotlib and
 pytest) is created on first use. `make` runs the benches in parallel and
 fails only where a bench prints no figure, because `signoff sim` also exits 1
-for rows that are unmet or pending. `.ci/run` runs `make` (three benches at a time) beside `make test`,
-and prints signoff/pending. The GDS is built, never committed.
+for rows that are unmet or pending. `.ci/run` runs `make` (three benches at
+a time) beside `make test`, and prints signoff/pending. The GDS is built, never committed.
 
 ## Layout of the repository
 
