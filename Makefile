@@ -5,9 +5,9 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIG := signoff/inirung.toml
 CONFIGS := signoff/inirung.toml signoff/core.toml
-BENCHES := bias sparam ground supply noise loop pincap tone twotone compression powerdown wakeup enable modes model model_twotone
+BENCHES := bias sparam ground supply noise loop pincap tone twotone compression powerdown wakeup enable modes startup model model_twotone
 CORNER := tt
-# A bench whose rows all name an at point (modes) prints only lines such as
+# A bench whose rows all name an at point (modes, startup) prints only lines such as
 # "modes tt vdd=2.625: ..."
 AT_POINTS := ( [a-z_]+=[^ :]+)*
 JOBS ?= $(shell cores=$$(nproc 2>/dev/null || echo 2); echo $$(( cores < 6 ? cores : 6 )))
