@@ -102,7 +102,7 @@ DATASHEET_LOGS := $(foreach bench,$(EXTRACTED_BENCHES),$(foreach corner,$(CORNER
 	$(foreach ghz,$(TWOTONE_SWEEP_GHZ),build/datasheet/twotone_tt/$(ghz)ghz.log) \
 	$(foreach bench,$(SCHEMATIC_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/schematic/$(bench)/$(corner).log))
 
-MODES_BENCHES := bias powerdown modes wakeup enable sparam
+MODES_BENCHES := bias powerdown modes startup wakeup enable sparam
 MODES_LOGS := $(foreach bench,$(MODES_BENCHES),$(foreach corner,$(CORNERS),build/datasheet/modes/$(bench)/$(corner).log))
 
 .PHONY: views datasheet modes
@@ -140,7 +140,7 @@ datasheet: views layout-png
 	$(PYTHON) doc/datasheet.py modes
 
 # The modes table and the wake-up plot alone, from bias, powerdown, modes,
-# wakeup, enable and sparam on the extracted core at every corner
+# startup, wakeup, enable and sparam on the extracted core at every corner
 modes: venv gds
 	rm -rf build/datasheet/modes
 	@$(MAKE) --no-print-directory -j 4 $(MODES_LOGS)

@@ -35,10 +35,12 @@ xcdamp ODAMP VEE cap_cmim w=5.8u l=5.8u
 * CASCODE BIAS
 * VCAS = VBE + 0.67 (VCC - VBE) from a 4.5k over 9.1k divider with a diode in
 * its lower leg, so both VCE follow VBE over temperature. About 120 uA.
-* xmptop and xmncas open the divider in power-down. Their 0.35k and 0.18k on,
-* and the keep-alive's current into VCAS, are taken out of xrtop and xrbot,
-* so VCAS stays at 1.904 V at tt.
-xmptop CTOP RUNB VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
+* xmptop and xmncas open the divider while EN is low, and close it as soon as
+* EN is high, whether the reference flows or not, so that VCAS follows the
+* supply and Q2 holds X at VCAS less a VBE (design notes, "Supply ramp with
+* EN high"). Their 0.35k and 0.18k on, and the keep-alive's current into
+* VCAS, are taken out of xrtop and xrbot, so VCAS stays at 1.904 V at tt.
+xmptop CTOP ENB VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
 xrtop CTOP VCAS VEE rppd w=0.5u l=7.72u
 xrbot VCAS VD VEE rppd w=0.5u l=16.48u
 xqcas VD VD CASE VEE npn13G2 Nx=1
@@ -62,7 +64,7 @@ xrkeepb CASE VEE VEE rhigh w=0.5u l=145.5u
 * rises. Q2 still carries what the lower leg sinks beyond the upper one. While
 * EN is high, xmnwake shorts most of the lower leg, and its 10 uA absorbs
 * the charge that Q1's Cmu couples into X as the base rises before Q1
-* conducts.
+* conducts. The divider is then on, so Q2 sets X at VCAS less a VBE.
 xmnbleed X LOWB BLEED VEE sg13_hv_nmos w=0.5u l=0.45u
 xrbleed BLEED TAP VEE rhigh w=0.5u l=44u
 xrbleedb TAP VEE VEE rhigh w=0.5u l=184u
@@ -116,8 +118,7 @@ xccomp IREF VEECAP cap_cmim w=36.5u l=36.5u
 
 * ENABLE
 * A floating EN reads low through xmpd, a 40 um long nMOS that sinks about
-* 2.3 uA while EN is high. One small inverter drives the ENB gates, and
-* xmncas takes EN itself.
+* 2.3 uA while EN is high. One small inverter drives the ENB gates.
 xmpd EN VCC VEE VEE sg13_hv_nmos w=0.5u l=40u
 xmninv ENB EN VEE VEE sg13_hv_nmos w=1u l=0.45u
 xmpinv ENB EN VCC VCC sg13_hv_pmos w=2u l=0.45u
@@ -131,15 +132,17 @@ xmpref REFPIN ENB IREF VCC sg13_hv_pmos w=100u l=0.45u ng=10
 * REFERENCE SENSE
 * RUNB falls only while EN is high and the reference actually flows: IREF
 * sits under 0.5 V without it and at 1.44 to 1.71 V with it, and the NAND
-* trips at 1.13 to 1.27 V. Qh's collector feed, its hold and the VCAS
-* divider change on RUNB, so Qh is fed only once it conducts. EN low lifts
-* RUNB at once, ahead of IREF's fall.
+* trips at 1.13 to 1.27 V. Qh's collector feed and its hold change on RUNB,
+* so Qh is fed only once it conducts. EN low lifts RUNB at once, ahead of
+* IREF's fall.
 xmnsense RUNB IREF SENSE VEE sg13_hv_nmos w=0.5u l=3u
 xmnsenen SENSE EN VEE VEE sg13_hv_nmos w=1u l=0.45u
 xmpsense RUNB IREF VCC VCC sg13_hv_pmos w=1u l=2u
 xmpsenen RUNB EN VCC VCC sg13_hv_pmos w=1u l=0.45u
-xmnrun RUN RUNB VEE VEE sg13_hv_nmos w=1u l=0.45u
-xmprun RUN RUNB VCC VCC sg13_hv_pmos w=2u l=0.45u
+* RUN, from ENB, drives xmncas, so the divider's bottom switch follows its
+* top switch on both edges
+xmnrun RUN ENB VEE VEE sg13_hv_nmos w=1u l=0.45u
+xmprun RUN ENB VCC VCC sg13_hv_pmos w=2u l=0.45u
 
 * BIAS SENSE
 * LOWB is high while VBIAS is low, so X is held until Q1 conducts

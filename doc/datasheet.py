@@ -617,9 +617,9 @@ def plot_wakeup(path):
 
 
 def write_modes():
-    """The modes table from the bias, powerdown, modes, wakeup, enable and
-    sparam runs at every corner, and the wake-up plot. The modes bench is read
-    at its row's 2.625 V."""
+    """The modes table from the bias, powerdown, modes, startup, wakeup, enable
+    and sparam runs at every corner, and the wake-up plot. The modes and
+    startup benches are read at their rows' 2.625 V."""
     import matplotlib
     matplotlib.use("Agg")
 
@@ -632,6 +632,9 @@ def write_modes():
         ("power-down", "S12, highest from 3.1 to 10.6 GHz (dB)", "sparam", "off_s12_max_db", 1),
         ("power-down", "S11, lowest from 3.1 to 10.6 GHz (dB)", "sparam", "off_s11_min_db", 2),
         ("mode changes", "highest VCE of any HBT at any instant, 2.625 V (V)", "modes", "vce_peak_v", 3),
+        ("supply ramp, EN high", "highest VCE of any HBT at any instant, 2.625 V (V)", "startup",
+         "vce_peak_v", 3),
+        ("EN high, no reference", "supply current, 2.625 V (uA)", "startup", "noref_current_ua", 1),
         ("wake-up", "to 0.2 dB and 2 deg at 5 GHz (ns)", "wakeup", "time_ns", 1),
         ("wake-up", "EN 1 us before the reference, from the reference (ns)", "wakeup",
          "late_reference_ns", 1),
@@ -647,7 +650,7 @@ def write_modes():
         for corner in CORNERS:
             log = MODES / bench / f"{corner}.log"
             configurations.add(read_command(log, bench, corner, schematic=False))
-            label = f"{corner} vdd=2.625" if bench == "modes" else corner
+            label = f"{corner} vdd=2.625" if bench in ("modes", "startup") else corner
             figures[bench, corner] = read_figures(log, bench, label)
 
     cells = []

@@ -121,7 +121,10 @@ Qh and the mirror are off, a keep-alive of a few uA holds VCAS near its
 active value, and X is held near VCC/2, so no HBT sees more than 1.5 V at
 2.625 V. The amplifier moves from one state to the next only as the currents
 allow: Qh's collector is fed once the reference flows, and X is held until
-Q1 conducts and again once it has stopped.
+Q1 conducts and again once it has stopped. The VCAS divider follows EN
+alone, so while EN is high it holds VCAS at its active value whether the
+reference flows or not, and EN high without the reference draws the
+divider's current, about 0.15 mA (the modes table gives it at 2.625 V).
 
 Every order of VCC, EN and the reference is allowed, with two conditions:
 
@@ -129,14 +132,18 @@ Every order of VCC, EN and the reference is allowed, with two conditions:
   puts more than 1.5 V across Q2 (1.61 V at slow_cold with 500 ns, schematic).
 - For the wake-up time below, the amplifier has been in power-down for at
   least 20 us, while the keep-alive charges VCAS. EN raised sooner after the
-  supply comes up finds VCAS lower and wakes more slowly. The table gives the
-  time for EN raised 200 ns into a 100 ns supply ramp, which no row bounds.
+  supply comes up finds VCAS lower and wakes more slowly, while the divider
+  charges it. The table gives the time for EN raised 200 ns into a 100 ns
+  supply ramp, which no row bounds.
 
 The reference may rise before, with or after EN, and may stay on, leave or
-return in power-down and while EN is high. The wake-up time runs from the
-later of EN and the reference (1 ns edges) until the 5 GHz output stays
-within 0.2 dB and 2 degrees of the same circuit started active. The modes
-bench runs these sequences at 2.625 V, and the table gives its highest VCE.
+return in power-down and while EN is high, and EN may be high while VCC
+rises. The wake-up time runs from the later of EN and the reference (1 ns
+edges) until the 5 GHz output stays within 0.2 dB and 2 degrees of the same
+circuit started active. The modes bench runs these sequences at 2.625 V,
+and the startup bench a 2 us supply ramp with EN high throughout, the
+reference flowing from the start or arriving 1 us or 8 us after the ramp.
+The table gives the highest VCE of each.
 The figures below were made by ``make datasheet`` (``make modes`` alone makes
 this part) on the extracted core.
 

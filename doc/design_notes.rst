@@ -1853,11 +1853,14 @@ act:
   flows. Its IREF trip lies at 1.13 to 1.27 V in a DC sweep of the stage
   alone over the MOS corners, 2.375 to 2.625 V and -40 to 85 C, between the
   0.5 V that IREF reaches without a reference and the 1.44 to 1.71 V it holds
-  with one. Qh's collector feed (xmpqh), the hold on QHC (xmnqhc) and the
-  VCAS divider's main path (xmptop, and xmncas through the inverter output
-  RUN) follow it. Qh's base is then already driven when its collector is
-  fed, so it saturates instead of seeing the supply. EN low lifts RUNB at
-  once through xmpsenen, before IREF has fallen.
+  with one. Qh's collector feed (xmpqh) and the hold on QHC (xmnqhc)
+  follow it. Qh's base is then already driven when its collector is fed, so
+  it saturates instead of seeing the supply. EN low lifts RUNB at once
+  through xmpsenen, before IREF has fallen.
+- The VCAS divider's main path follows EN: xmptop takes ENB, and xmncas the
+  inverter output RUN, which is driven from ENB. While EN is high the
+  divider holds VCAS at its active value whether the reference flows or
+  not (section "Supply ramp with EN high"; until then it followed RUNB).
 - LOWB, an inverter on VBIAS, is high while VBIAS is low, that is until Q1
   conducts and after it has stopped. It holds X: xrxt and xmnxt from VCC and
   xmnbleed, xrbleed and xrbleedb to VEE (680 kohm each side) keep X near
@@ -2109,11 +2112,13 @@ gives the devices that did not move.
      -
    * - xmnrun, xmprun
      - (30.0, 167.5) and (30.0, 171.0), ntap at (33.0, 171.5)
-     - beside xmncas, the only gate that RUN drives
+     - beside xmncas, the only gate that RUN drives; their input is ENB
 
-RUNB, EN and LOWB run on Metal4 at x 36.1 to 38.1, under the VCC rail,
-between the sense stages at the bottom and the switches at the top. ENB keeps
-its Metal3 route and now feeds only xmnref and xmpref. Nothing was added over
+EN and LOWB run on Metal4 at x 36.9 to 38.1, under the VCC rail, between
+the sense stages at the bottom and the switches at the top. RUNB stays at the
+bottom, where xmpqh and xmnqhc take it. ENB keeps its Metal3 route to xmnref
+and xmpref, and its column at x 35.2 to 35.8 rises to xmptop's gate and the
+RUN inverter (section "Supply ramp with EN high"). Nothing was added over
 the X buses or the RF block, and the core keeps its 252.6 by 180.4 um
 outline. The kit's DRC deck finds no violation, and LVS matches 76 devices
 and 13 ports.
@@ -3846,3 +3851,156 @@ no row names and the sign-off does not run, started 460 s in and took
 time.
 
 The clean-clone CI run of revision ac16263 passed in 1278 s (21.3 minutes).
+
+Supply ramp with EN high
+------------------------
+
+Failure
+~~~~~~~
+
+With EN tied high, so that it follows the supply from a CMOS buffer on VCC,
+and the reference arriving only after a 2 us supply ramp, Q2 carried more
+than 1.5 V. The startup bench (three copies of the amplifier in one
+transient: the reference flowing from the start, and arriving 1 us and 8 us
+after the ramp) read on the extracted core of revision 1571af2, at 2.625 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reference from the start
+     - reference 1 us late
+     - reference 8 us late
+   * - tt
+     - 1.341 V (Q2)
+     - 2.185 V (Q2)
+     - 2.185 V (Q2)
+   * - slow_cold
+     - 1.405 V (Q2)
+     - 2.290 V (Q2)
+     - 2.195 V (Q2)
+   * - slow_hot
+     - 1.375 V (Q2)
+     - 2.304 V (Q2)
+     - 2.183 V (Q2)
+   * - fast_hot
+     - 1.276 V (Q2)
+     - 2.154 V (Q2)
+     - 2.154 V (Q2)
+   * - fast_cold
+     - 1.369 V (Q2)
+     - 2.187 V (Q2)
+     - 2.187 V (Q2)
+
+Cause: the divider's switches followed RUNB, which falls only once the
+reference flows. Without the reference VCAS charged only through the
+keep-alive (260 kohm into 12 pF), so it lagged the ramp by microseconds,
+while xmnwake, on EN, shorted most of the X hold's lower leg and set X near
+0.16 VCC. Q1 and Q2 were off and OUT sat at VCC, so Q2 carried VCC less X
+until VCAS had risen far enough for Q2 to lift X. The reference arriving
+with VCAS still low was worse: Q1 conducts and pulls X down before VCAS has
+risen, which gave the slow corners' 2.29 and 2.30 V. The modes bench ramps
+the supply with EN low and raises EN without the reference only after 20 us
+of power-down, when the keep-alive has charged VCAS, and the wake-up bench
+raises EN with the reference, so neither met this order.
+
+Gating xmnwake by RUN instead of EN alone would hold X near VCC/2 during the
+ramp, but leaves VCAS on the keep-alive: the reference arriving 1 us after
+the ramp then meets the same low VCAS as above. The X hold and VCAS have to
+be set together, so the divider itself changed.
+
+Fix
+~~~
+
+The divider's switches follow EN instead of RUNB: xmptop's gate takes ENB,
+and the RUN inverter, which drives xmncas, takes ENB instead of RUNB. While
+EN is high the divider holds VCAS at its active value (a time constant of
+about 30 ns), whether the reference flows or not, and follows a 2 us ramp.
+Q2, sunk by xmnwake's leg, then holds X one VBE under VCAS, between Q1's and
+Q2's limits, and the reference arrives to a VCAS that is already set, as in
+a wake-up with EN before the reference. Qh's feed and the QHC hold stay on
+RUNB. The cost is the divider's current in that state: the startup bench
+reads the supply current of the late-reference case just before its
+reference arrives (table below), against about 11 uA before.
+
+In the layout the ENB column at x 35.2 to 35.8 rises to y 170, a Via3 joins
+it to xmptop's Metal4 gate lead at y 136.1 to 136.6 and another to the RUN
+inverter's input at y 169.5 to 170, and the RUNB line keeps only its foot at
+y 23.65 to 24.15. The kit's DRC finds no violation and LVS matches.
+
+Attempts
+~~~~~~~~
+
+Each line is one attempt, with what the startup and modes benches read on
+the schematic at 2.625 V over the five corners.
+
+1. xmptop on ENB and xmncas on EN directly, the RUN inverter left without a
+   load: startup 1.375 to 1.434 V, but modes read 1.474 V at fast_hot (Q1,
+   2.4 ns after EN falls at 70 us), 15 mV above the circuit before. EN low
+   opened xmncas before ENB had opened xmptop, so for that moment VCAS rose
+   towards VCC through xrtop.
+2. xmptop on ENB and the RUN inverter fed from ENB, so the bottom switch
+   follows the top one on both edges, as it did from RUNB: startup 1.375 to
+   1.435 V, modes 1.419, 1.459, 1.464, 1.463 and 1.438 V at tt, slow_cold,
+   slow_hot, fast_hot and fast_cold, against 1.412, 1.459, 1.471, 1.459 and
+   1.435 V for the circuit before. Taken.
+
+Figures on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make modes`` on the extracted core (``signoff sim ... --samples 0`` of
+each bench at each corner; the modes and startup benches at 2.625 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - startup, highest VCE (V)
+     - 1.377
+     - 1.423
+     - 1.437
+     - 1.434
+     - 1.410
+   * - modes, highest VCE (V)
+     - 1.419
+     - 1.459
+     - 1.465
+     - 1.461
+     - 1.438
+   * - supply current, EN high without the reference (uA)
+     - 151.5
+     - 133.1
+     - 138.7
+     - 174.1
+     - 166.2
+   * - wake-up from power-down (ns)
+     - 44.1
+     - 58.1
+     - 41.9
+     - 35.1
+     - 47.5
+   * - wake-up, EN 200 ns into the supply ramp (ns)
+     - 48.3
+     - 62.7
+     - 62.7
+     - 38.7
+     - 48.3
+
+The highest VCE in the startup bench is Q1's at tt and the hot corners and
+Q2's at the cold corners, with the reference 1 us or 8 us late, when X sits one VBE
+under the full VCAS with only xmnwake's leg drawing from Q2. With the
+reference from the start it is at most 1.405 V (Q2, slow_cold). The
+power-down rows do not move, because EN low opens the divider as RUNB did.
+The wake-ups come 3.4 to 4.4 ns sooner at tt and slow_cold than in the
+clean-clone CI run of revision ac16263 (47.5 and 62.5 ns), and the one
+with EN 200 ns into the supply ramp 27.6 ns sooner at slow_hot (90.3 ns),
+because the divider starts charging VCAS at EN's edge, not once IREF has
+crossed the sense's trip. The planted faults divider_top and
+powerdown_switch, rebased onto the new gate leads, still read 2.063 V
+(powerdown_vce) and 12.83 uA (powerdown_current) at fast_hot on the
+extracted core (``signoff sim ... powerdown`` on a patched copy).

@@ -422,3 +422,9 @@ added cases 43 to 46.
        (design notes, "Two-tone bench started from the operating point").
      - the CI run's time, recorded in the README; tone, iip3_transistors,
        iip3_model_agreement and the wake-up rows at every corner
+   * - 48
+     - A supply ramp with EN high and the reference late put 2.15 to
+       2.30 V on Q2: the VCAS divider waited for the reference.
+     - serious
+     - The VCAS divider follows EN alone.
+     - startup_vce, mode_vce and wakeup at every corner

@@ -603,9 +603,10 @@ for centre, level in (ninv[1], pinv[1]):
 rect("Metal3", 15.8, ninv[1][1] - 0.25, 16.3, pinv[1][1] + 0.25)
 
 # CONTROL LINES
-# RUNB, EN and LOWB run on Metal4 under the VCC rail, between the sense
-# stages at the bottom and the switches they drive at the top
-LINES = {"RUNB": (36.1, 36.5, 23.65, 170.0), "EN": (36.9, 37.3, 14.6, 165.8),
+# EN and LOWB run on Metal4 under the VCC rail, between the sense stages at
+# the bottom and the switches they drive at the top. RUNB stays at the
+# bottom, where xmpqh and xmnqhc take it.
+LINES = {"RUNB": (36.1, 36.5, 23.65, 24.15), "EN": (36.9, 37.3, 14.6, 165.8),
          "LOWB": (37.7, 38.1, 11.2, 135.15)}
 for x1, x2, y1, y2 in LINES.values():
     rect("Metal4", x1, y1, x2, y2)
@@ -618,9 +619,9 @@ rect("Metal2", pd[1][0] - 0.25, pd[1][1] - 0.25, pd[1][0] + 0.25, 165.8)
 cuts("Via2", 11.28, 165.2, 11.78, 165.8)
 rect("Metal3", 11.28, 165.2, 11.78, 180.4)
 
-# ENB down the right side to the reference block
+# ENB down the right side to the reference block, and up to the RUN driver
 rect("Metal3", 15.8, 163.0, 35.8, 163.6)
-rect("Metal3", 35.2, 24.0, 35.8, 163.6)
+rect("Metal3", 35.2, 24.0, 35.8, 170.0)
 rect("Metal3", -22.7, 24.0, 35.8, 24.6)
 
 # VCAS divider switches
@@ -629,7 +630,8 @@ ntap(30.1, 140.0, (26.38, 134.88, 29.58, 146.12))
 lift(ptop[3], "Metal2", "Metal3")
 rect("Metal3", ptop[3][0] - 0.25, ptop[3][1] - 0.25, ptop[3][0] + 0.25, 136.6)
 cuts("Via3", ptop[3][0] - 0.25, 136.1, ptop[3][0] + 0.25, 136.6)
-rect("Metal4", ptop[3][0] - 0.25, 136.1, LINES["RUNB"][1], 136.6)
+rect("Metal4", ptop[3][0] - 0.25, 136.1, 35.8, 136.6)
+cuts("Via3", 35.3, 136.1, 35.8, 136.6)
 rect("Metal2", ptop[0][0] - 0.25, ptop[0][1] - 0.25, 30.7, ptop[0][1] + 0.25)
 stack(29.3, 146.94, 30.7, 149.4, "Metal1", "TopMetal1")
 rect("Metal2", 29.3, ptop[0][1] - 0.25, 30.7, 147.0)
@@ -708,13 +710,14 @@ rect("Metal1", 5.73, 166.0, 6.23, 167.4)
 rect("Metal1", 5.73, 166.9, 9.5, 167.4)
 
 # RUN DRIVER
-# The RUN inverter sits above xmncas, the only gate it drives
+# The RUN inverter sits above xmncas, the only gate it drives, and takes ENB
 nrun = mos("n1", 30.0, 167.5, [("bottom", 0.5), ("bottom", 0.5)], "top")
 prun = mos("pinv", 30.0, 171.0, [("top", 0.5), ("top", 1.4)], "bottom")
 ntap(33.0, 171.5, (29.38, 170.38, 31.75, 173.62))
 rect("Metal1", nrun[2][0] - 0.2, nrun[2][1] - 0.2, nrun[2][0] + 0.2, prun[2][1] + 0.2)
 stack(30.315, 169.5, 30.815, 170.0, "Metal1", "Metal4")
-rect("Metal4", 30.315, 169.5, LINES["RUNB"][1], 170.0)
+rect("Metal4", 30.315, 169.5, 35.8, 170.0)
+cuts("Via3", 35.3, 169.5, 35.8, 170.0)
 lift(ncas[2], "Metal2", "Metal4")
 rect("Metal4", 29.315, ncas[2][1] - 0.25, 29.815, prun[0][1] + 0.25)
 for drain in (nrun[0], prun[0]):

@@ -30,8 +30,8 @@ doc/datasheet.rst.
                VRF ── Riso ── VBIAS ── bias mirror ── IREF ── xmpref ── REFPIN ── IREF pin
                                           │ VEEREF (Kelvin) ── Le's ground   Le ── VEE   PEAK ── RL ── VCC
  core grounds: VEE exit (devices, VCAS and VCC cells beside Q2) and VEECAP (capacitor columns) ── Le's ground
- EN ──┬── ENB: reference switch xmpref, IREF hold
-      └── NAND with IREF ── RUNB: VCAS divider, Qh collector feed and hold (QHC clamped at 2 VBE)
+ EN ──┬── ENB: reference switch xmpref, IREF hold, VCAS divider (xmptop, and xmncas through RUN)
+      └── NAND with IREF ── RUNB: Qh collector feed and hold (QHC clamped at 2 VBE)
  VBIAS ── inverter ── LOWB: X held near VCC/2 until Q1 conducts; VCAS keep-alive always on
 ```
 
