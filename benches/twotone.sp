@@ -28,8 +28,12 @@ rport port 0 50
 * bound of reltol 1e-4. Every step then stays at the 3 ps maximum, because
 * uneven steps raise the floor under the IM3 products by some 30 dB. The tight
 * Newton limits take the floor from about -170 to -210 dBm. KLU factors the
-* matrix in less than half the time of the default sparse solver.
-.options method=gear reltol=1e-7 trtol=7000 vntol=1e-9 abstol=1e-15 klu
+* matrix in less than half the time of the default sparse solver, and keeps
+* the floor low at slow_hot, where the sparse solver left an IM3 product only
+* 27 dB above it. rshunt puts 1e-12 S from every node to ground, without
+* which KLU failed the operating point at tt (design notes, "Supply ramp with
+* EN high").
+.options method=gear reltol=1e-7 trtol=7000 vntol=1e-9 abstol=1e-15 klu rshunt=1e12
 
 .control
 set num_threads=1

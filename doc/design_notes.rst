@@ -4004,3 +4004,32 @@ crossed the sense's trip. The planted faults divider_top and
 powerdown_switch, rebased onto the new gate leads, still read 2.063 V
 (powerdown_vce) and 12.83 uA (powerdown_current) at fast_hot on the
 extracted core (``signoff sim ... powerdown`` on a patched copy).
+
+Two-tone operating point with KLU
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of revision eba3172 (this fix) failed the two-tone
+deck at tt: with KLU, its operating point failed dynamic and true gmin
+stepping and source stepping ("singular matrix" on internal nodes of a
+resistor and of the reference's input pMOS), and the transient operating
+point stopped with "timestep too small". The other corners passed. The
+default sparse solver found the same operating point at once. Each line is
+one attempt, on the extracted core with ``signoff sim ... twotone`` (and
+``model_twotone``) at every corner:
+
+1. KLU with a nodeset of VCAS, X and RFOUT at their tt values: tt passed,
+   and at fast_cold the second level's transient stopped at its first step
+   ("timestep too small" at xsupply.vb).
+2. The sparse solver: every operating point converged, but at slow_hot an
+   IM3 product stood only 27.3 dB above the -153.8 dBm numerical floor,
+   under rfmeas.tones' 40 dB, so the row had no value there. A corner took
+   about 1.35 times as long as with KLU.
+3. KLU with ``rshunt=1e12`` (1e-12 S from every node to ground): every
+   corner passed, with IIP3 2.3578, -0.5711, 2.6535, 3.4321 and -1.5414 dBm
+   at tt, slow_cold, slow_hot, fast_hot and fast_cold, equal to four
+   decimals to attempts 1 and 2 wherever they gave a value, and IM3 floor
+   margins of 72.5 to 101.5 dB. Taken.
+
+The shunt is a hundred-thousandth of the conductance of the largest
+resistor in the active circuit (the X hold's 680 kohm legs), so it moves no
+bias point that the row reads.
