@@ -21,8 +21,10 @@ rport port 0 50
 * the compression reads 0.07 and 0.11 dB short at -6 and -4 dBm at tt, and
 * 0.03 and 0.04 dB short at -5 and -4 dBm at fast_cold, so the compression
 * point reads about 0.1 dB high. Trapezoidal steps read closer but stopped on
-* "timestep too small" at fast_cold and slow_hot.
-.options method=gear trtol=1
+* "timestep too small" at fast_cold and slow_hot. KLU factors the matrix
+* faster than the default sparse solver; the run starts at 0 V of supply, so
+* its operating point is trivial (design notes, "Supply ramp with EN high").
+.options method=gear trtol=1 klu
 
 .control
 set num_threads=1
