@@ -4030,6 +4030,22 @@ one attempt, on the extracted core with ``signoff sim ... twotone`` (and
    decimals to attempts 1 and 2 wherever they gave a value, and IM3 floor
    margins of 72.5 to 101.5 dB. Taken.
 
-The shunt is a hundred-thousandth of the conductance of the largest
-resistor in the active circuit (the X hold's 680 kohm legs), so it moves no
+The shunt is under a millionth of the conductance of the largest resistor
+in the active circuit (the X hold's 680 kohm legs), so it moves no
 bias point that the row reads.
+
+Compression bench with KLU
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of revision 8fa13e4 passed both sign-offs
+(inirung SIGNOFF OPEN with only the four pending rows of the band to
+10.6 GHz, core SIGNOFF PASS), but ``make``'s compression bench at tt, which
+runs beside them, reached signoff's 30-minute time-out. The run took
+1924 s and 210 CPU-minutes, against 176 CPU-minutes in the run of revision
+ac16263, and the sign-off's wake-up corners took 919 to 1154 s, against
+624 to 816 s before. The compression deck starts from 0 V of supply, so its
+operating point is trivial, and it now factors with KLU. Run at tt with
+``signoff sim ... compression --corner tt --samples 0 -j 1``, side by side
+with the sparse solver on the same circuit, KLU finished in about 15 minutes
+where the sparse solver took about 20, and both read p1db_in_dbm -5.4292
+and gain_db 16.322.

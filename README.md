@@ -67,13 +67,14 @@ notes). signoff labels the figures "schematic" because the ladder has no
 layout, and its notes name the ladder as the only block simulated from the
 schematic. Every figure below comes from the `signoff run
 signoff/inirung.toml` that `.ci/run` made through `make test` on a clean
-clone of revision ac16263, with HOME empty. The model figures come from the
+clone of revision 1829cd4, with HOME empty. The model figures come from the
 `model` and `model_twotone` benches of the same run, on the extracted core.
 Its verdict is SIGNOFF OPEN: every row is met at every corner except the four
 rows of the band to 10.6 GHz, which have no bench yet and stand in
-signoff/pending with the ESD pair. `.ci/run` took 1278 s (21.3 minutes) on
-that clean clone, with nothing else running on the 8-core machine, `make`
-running beside `make test`.
+signoff/pending with the ESD pair. `.ci/run` took 2006 s (33.4 minutes) on
+that clean clone, `make` running beside `make test`, past the 30-minute
+aim; its compression bench at tt took 26 of signoff's 30 minutes (design
+notes, "Compression bench with KLU").
 
 | figure | bench | extracted, tt | extracted, worst corner | limit |
 |---|---|---|---|---|
@@ -107,11 +108,13 @@ running beside `make test`.
 | supply current in power-down, reference off | powerdown | 4.09 uA | 6.84 uA (fast_hot) | at most 10 uA |
 | supply current in power-down, reference on | powerdown | 4.09 uA | 6.84 uA (fast_hot) | at most 10 uA |
 | VCE in power-down, highest at 2.625 V | powerdown | 1.36 V | 1.41 V (fast_hot) | at most 1.5 V |
-| VCE at any instant of the mode sequences, 2.625 V | modes | 1.41 V | 1.47 V (slow_hot) | at most 1.5 V |
-| wake-up to 0.2 dB and 2 deg at 5 GHz | wakeup | 47.5 ns | 62.5 ns (slow_cold) | at most 100 ns |
-| wake-up with EN 1 us before the reference, from the reference | wakeup | 47.5 ns | 62.5 ns (slow_cold) | |
-| wake-up after 1 us of power-down | wakeup | 44.3 ns | 56.5 ns (slow_cold) | |
-| wake-up with EN 200 ns into the supply ramp | wakeup | 68.5 ns | 90.3 ns (slow_hot) | |
+| VCE at any instant of the mode sequences, 2.625 V | modes | 1.42 V | 1.47 V (slow_hot) | at most 1.5 V |
+| VCE at any instant of a 2 us supply ramp with EN high, 2.625 V | startup | 1.38 V | 1.44 V (slow_hot) | at most 1.5 V |
+| supply current with EN high and no reference, 2.625 V | startup | 151 uA | 174 uA (fast_hot) | |
+| wake-up to 0.2 dB and 2 deg at 5 GHz | wakeup | 44.1 ns | 58.1 ns (slow_cold) | at most 100 ns |
+| wake-up with EN 1 us before the reference, from the reference | wakeup | 44.1 ns | 58.3 ns (slow_cold) | |
+| wake-up after 1 us of power-down | wakeup | 40.9 ns | 52.7 ns (slow_cold) | |
+| wake-up with EN 200 ns into the supply ramp | wakeup | 48.3 ns | 62.7 ns (slow_hot) | |
 | S21 in power-down, highest from 3.1 to 10.6 GHz | sparam | -34.6 dB | -34.0 dB (fast_hot) | |
 
 The first release's schematic figures and the input compression are in the
@@ -123,8 +126,13 @@ The modes bench runs one transient at 2.625 V through a 2 us supply ramp
 with EN low, the reference coming and going in power-down, wake-ups with EN
 and the reference in either order or together, 1 us of power-down, 20 us of
 EN high without the reference, and the reference removed while EN is high.
-The highest VCE is Q2's (1.472 V at slow_hot) or Q1's (1.457 V at
-fast_hot), and Qh stays under 0.89 V.
+The highest VCE is Q2's (1.465 V at slow_hot) or Q1's (1.461 V at
+fast_hot), and Qh stays under 0.89 V. The startup bench ramps the supply
+from 0 V in 2 us with EN high throughout, the reference flowing from the
+start or arriving 1 us or 8 us after the ramp. The VCAS divider follows EN
+alone, so VCAS follows the ramp and Q2 holds X one VBE under it; the highest
+VCE is Q1's (1.437 V at slow_hot) or Q2's (1.423 V at slow_cold). EN high
+without the reference therefore draws the divider's 0.13 to 0.17 mA.
 
 The core and its power-down mode are signed off on their own in the same CI
 run (`signoff/core.toml`, SIGNOFF PASS): the kit's DRC finds no violation,
