@@ -67,7 +67,10 @@ Operating conditions
      - 100 fF of mixer input in parallel with a 50 ohm port behind 20 pF
    * - ground
      - one VEE for the core, the ladder and Le; up to 50 pH between VEE and
-       the board ground keeps K above 1 (project row ground_k)
+       the board ground keeps K above 1 (project row ground_k) with the
+       mixer's input and the port returned to the board ground. With the
+       mixer's input on the amplifier's VEE, 50 pH leaves K below 1 near
+       30 GHz.
    * - ground of the core
      - the core's three ground exits (VEE, the Kelvin return VEEREF and the
        capacitor columns' VEECAP) meet Le's ground end at the core's right

@@ -428,3 +428,9 @@ added cases 43 to 46.
      - serious
      - The VCAS divider follows EN alone.
      - startup_vce, mode_vce and wakeup at every corner
+   * - 49
+     - The 50 pH ground figure assumed the mixer's input on the board
+       ground, unstated; on the amplifier's VEE, K falls below 1 near 30 GHz.
+     - minor
+     - The datasheet and README state the condition.
+     - ground_k, as run

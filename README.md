@@ -84,8 +84,8 @@ notes, "Compression bench with KLU").
 | Rollett K, lowest from 0.1 to 30 GHz | sparam | 4.09 | 3.71 (fast_hot) | above 1 |
 | abs(Delta), highest from 0.1 to 30 GHz | sparam | 0.734 | 0.746 (fast_hot) | below 1 |
 | Rollett K, lowest from 0.1 to 100 GHz | sparam | 2.55 | 2.29 (fast_cold) | above 1 (stretch) |
-| K with 50 pH of ground inductance, 0.1 to 30 GHz | ground | 1.51 | 1.26 (fast_hot) | above 1 (project row) |
-| K with 50 pH of ground inductance, 0.1 to 40 GHz | ground | 1.46 | 1.22 (fast_cold) | |
+| K with 50 pH of ground inductance (mixer and port on the board ground), 0.1 to 30 GHz | ground | 1.51 | 1.26 (fast_hot) | above 1 (project row) |
+| K with 50 pH of ground inductance (mixer and port on the board ground), 0.1 to 40 GHz | ground | 1.46 | 1.22 (fast_cold) | |
 | abs(Delta) with 50 pH of ground inductance | ground | 0.734 | 0.746 (fast_hot) | below 1 (project row) |
 | peak VCC impedance, 0.1 to 30 GHz | supply | 25.1 ohm | 26.2 ohm (fast_hot) | at most 30 ohm (project row) |
 | noise figure, highest from 3.1 to 8 GHz | noise | 1.70 dB | 2.50 dB (slow_hot) | at most 5 dB |
@@ -178,7 +178,8 @@ and the EMIT route's resistance, each estimated from the drawn shapes, and
 the Qref strips recentre the mirror. OUT and PEAK reach the top edge and BASE
 the right edge, X lost its coupling to OUT in a trimmed crossing, and the
 output damping resistor went from 100 to 166 ohm, which holds K with 50 pH of
-ground above 1.2 at every corner. Every current-carrying shape is under 80 %
+ground above 1.2 at every corner with the mixer and the port on the board
+ground. Every current-carrying shape is under 80 %
 of its limit at fast_hot, by peak rather than an even split
 (doc/design_notes.rst, "Core ground and wiring carried"). Carrying the split
 shows a power-down isolation of -34 dB rather than the -45 dB that the one
