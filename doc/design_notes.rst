@@ -960,6 +960,19 @@ Layout failures met
   the X bus and the band stops past the third emitter: X is 65 fF and K
   1.085. A slotted plate that cleared only the collector bands gained
   nothing (1.076). The wider VEE link over the top rows then took K to 1.074.
+- The DRC that signoff runs passed two breaks of the kit's rules. Each
+  Qref's upper Kelvin band stood 0.22 um from its QC band over a 6.3 um run,
+  with both bands wider than 0.39 um (M2.e asks 0.24 um). It now starts
+  0.24 um clear, 0.96 um wide with its 14-cut stack, which moves the Kelvin
+  return's estimate (section "Kelvin return and EMIT route") by well under
+  0.01 ohm. The left half of the EN pull-down's 40 um of n+ Activ lay more
+  than 20 um from any tie (LU.b). A 3 by 1 um ptap1 below its middle now
+  joins VEE on the source's Metal1 line. Both rules were then checked on the
+  GDS by a KLayout script kept outside the project, which found no place. It
+  runs a 0.24 um separation check on Metal2 to Metal5 beside every part
+  wider than 0.39 um over a run of more than 1.0 um, and measures every part
+  of n+ Activ outside NWell against a 20 um circle (256 sides) around pSD
+  Activ.
 
 Supply power under mismatch
 ---------------------------

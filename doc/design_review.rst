@@ -434,3 +434,12 @@ added cases 43 to 46.
      - minor
      - The datasheet and README state the condition.
      - ground_k, as run
+   * - 50
+     - Two of the kit's rules broke on the drawn core, unreported by the DRC
+       that signoff runs: M2.e between each Qref's Kelvin and QC bands, and
+       LU.b along the EN pull-down, more than 20 um from a tie.
+     - serious
+     - The Kelvin band stands 0.24 um clear, and a ptap1 below the
+       pull-down's middle joins VEE.
+     - the core's DRC and LVS; both rules in a KLayout check run apart
+       (design notes, "Layout failures met")

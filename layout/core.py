@@ -29,6 +29,7 @@ DEVICES = {
     "cdamp": ("cmim", {"w": "5.8u", "l": "5.8u"}),
     "cnear": ("cmim", {"w": "44u", "l": "30.5u"}),  # xcvcas and xcvccn
     "tap": ("ptap1", {"w": "2u", "l": "2u"}),
+    "tiepd": ("ptap1", {"w": "3u", "l": "1u"}),  # below the pull-down, 0.85 um clear of its ThickGateOx
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     "pd": ("nmosHV", {"w": "0.5u", "l": "40u"}),
     "n1": ("nmosHV", {"w": "1u", "l": "0.45u"}),  # xmninv, xmnref, xmnsenen, xmnrun
@@ -206,7 +207,8 @@ def qref_slot(y, t):
     bus("QC", QR_X + 0.925, y + 1.02, y + 1.8, t)
     cuts("Via1", QR_X - 0.9, y - 1.285, QR_X + 0.9, y - 0.995, t)
     bus("REFB", QR_X + 0.975, y - 1.8, y - 1.03, t)
-    for low, high in ((y + 2.02, y + 3.0), (y - 2.95, y - 2.05)):
+    # The upper band keeps 0.24 um from the wide QC band (M2.e)
+    for low, high in ((y + 2.04, y + 3.0), (y - 2.95, y - 2.05)):
         rect("Metal2", KELVIN[0] + 0.2, low, -11.5, high, t)
         stack(KELVIN[0] + 0.2, low, -15.0, high, "Metal2", "Metal5", t)
 
@@ -584,7 +586,11 @@ def ntap(x, y, well):
 pd = mos("pd", -29.0, 162.0, [("bottom", 0.5), ("bottom", 0.5)], "top")
 stack(-33.5, 160.9, -32.0, 161.6, "Metal1", "Metal5")
 rect("Metal5", -35.0, 160.9, -32.0, 161.6)
-rect("Metal1", -33.5, 161.0, pd[0][0] + 0.25, 161.5)
+# A tie below the pull-down's middle keeps all 40 um of its n+ Activ within
+# 20 um of a substrate tie (LU.b). It reaches VEE on the source's Metal1.
+place("tiepd", -17.5, 159.6)
+rect("Metal1", -17.27, 160.5, -14.73, 161.5)
+rect("Metal1", -33.5, 161.0, -14.73, 161.5)
 stack(-10.2, 162.65, -8.0, 166.5, "Metal2", "TopMetal2")
 ninv = mos("n1", 14.0, 163.0, [("bottom", 0.5), ("bottom", 0.5)], "top")
 pinv = mos("pinv", 14.0, 167.0, [("top", 0.5), ("top", 0.5)], "bottom")

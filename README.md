@@ -135,9 +135,11 @@ VCE is Q1's (1.437 V at slow_hot) or Q2's (1.423 V at slow_cold). EN high
 without the reference therefore draws the divider's 0.13 to 0.17 mA.
 
 The core and its power-down mode are signed off on their own in the same CI
-run (`signoff/core.toml`, SIGNOFF PASS): the kit's DRC finds no violation,
-LVS matches the HBTs, the HV MOS and the rhigh resistors (78 devices and 14
-ports), and the mirror ratio reads 10.07 to 10.18 at tt, slow_cold and
+run (`signoff/core.toml`, SIGNOFF PASS). The kit's DRC, as signoff runs it,
+finds no violation. Two of the kit's rules that this run does not report on
+the core, M2.e and LU.b, hold in a KLayout check run apart on the GDS (design
+notes, "Layout failures met"). LVS matches the HBTs, the HV MOS and the rhigh
+resistors (78 devices and 14 ports), and the mirror ratio reads 10.07 to 10.18 at tt, slow_cold and
 fast_hot with the Kelvin return and the EMIT route tied ideally, at their
 typical estimates and at the kit's highest metal and via resistance. The
 core is 301.2 by 180.4 um.
