@@ -12,7 +12,8 @@ the ESD input, with short runs on copies of the cells, and added cases 27 to
 36. A fifth review ran the power-down sequences on the extracted core and
 added cases 37 to 42. The same round read the redrawn core's ground and wiring
 with a resistance solve of its nets and partial-inductance estimates, and
-added cases 43 to 46.
+added cases 43 to 46. Cases 47 to 50 were found after these reviews, in runs
+of the landed design.
 
 .. list-table::
    :header-rows: 1
