@@ -588,9 +588,10 @@ stack(-33.5, 160.9, -32.0, 161.6, "Metal1", "Metal5")
 rect("Metal5", -35.0, 160.9, -32.0, 161.6)
 # A tie below the pull-down's middle keeps all 40 um of its n+ Activ within
 # 20 um of a substrate tie (LU.b). It reaches VEE on the source's Metal1.
-place("tiepd", -17.5, 159.6)
-rect("Metal1", -17.27, 160.5, -14.73, 161.5)
-rect("Metal1", -33.5, 161.0, -14.73, 161.5)
+TIE_X = -17.5
+place("tiepd", TIE_X, 159.6)
+rect("Metal1", TIE_X + 0.23, 160.5, TIE_X + 2.77, 161.5)
+rect("Metal1", -33.5, 161.0, TIE_X + 2.77, 161.5)
 stack(-10.2, 162.65, -8.0, 166.5, "Metal2", "TopMetal2")
 ninv = mos("n1", 14.0, 163.0, [("bottom", 0.5), ("bottom", 0.5)], "top")
 pinv = mos("pinv", 14.0, 167.0, [("top", 0.5), ("top", 0.5)], "bottom")
