@@ -139,10 +139,10 @@ run (`signoff/core.toml`, SIGNOFF PASS). The kit's DRC, as signoff runs it,
 finds no violation. Two of the kit's rules that this run does not report on
 the core, M2.e and LU.b, hold in a KLayout check run apart on the GDS (design
 notes, "Layout failures met"). LVS matches the HBTs, the HV MOS and the rhigh
-resistors (78 devices and 14 ports), and the mirror ratio reads 10.07 to 10.18 at tt, slow_cold and
-fast_hot with the Kelvin return and the EMIT route tied ideally, at their
-typical estimates and at the kit's highest metal and via resistance. The
-core is 301.2 by 180.4 um.
+resistors (78 devices and 14 ports), and the mirror ratio reads 10.07 to
+10.18 at tt, slow_cold and fast_hot with the Kelvin return and the EMIT route
+tied ideally, at their typical estimates and at the kit's highest metal and
+via resistance. The core is 301.2 by 180.4 um.
 
 Six planted faults are caught in that run:
 
